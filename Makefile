@@ -1,36 +1,33 @@
 # Durqan
 PYTHON ?= python3
 CONFIG := signoff/durqan.toml
-SIM := build/signoff/durqan.sim.modulator/spec/modulator/tt
+STUDIES := mk/studies.toml
+CORNER ?= tt
+CORNERS ?= tt ss_hot ss_cold ff_hot
+RESULTS := doc/results
+RUNS := build/signoff
 
-.PHONY: all test conversion kick loop-delay startup signoff clean
+.PHONY: all test conversion signoff clean
 
 all: model
 
 -include mk/model.mk
+-include mk/benches.mk
 
-# project tests: measurement code and the model's smoke test
+# project tests: measurement code and the model; pytest's exit 5 (no tests collected) fails too
 test: model
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -v tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
+	exit $$status
 
 # whole modulator on transistors at the typical corner, with its spectrum
-conversion:
-	signoff sim $(CONFIG) modulator --corner tt
-	$(PYTHON) scripts/plot_spectrum.py $(SIM)/bits.txt doc/img/spectrum_tt.png
+conversion: modulator
+	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/durqan.sim.modulator/spec/modulator/tt/bits.txt \
+		doc/img/spectrum_tt.png
 
-kick:
-	signoff sim $(CONFIG) kick --corner tt
-
-loop-delay:
-	signoff sim $(CONFIG) loop_delay --corner tt
-
-# every check at every corner
+# every check at every corner (long)
 signoff:
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
-
-# start-up from a supply ramp, filter and bias only (long)
-startup:
-	signoff sim $(CONFIG) startup --corner tt

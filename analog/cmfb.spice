@@ -1,28 +1,45 @@
 * common-mode feedback
-.subckt cmfb outp outn vcm cmctl cmg nbias ncas vdd vss wsk=4u
+.subckt cmfb outp outn vcm ctl cmg hold pbias vdd vss
 
-* sense tails, 5 uA each
-XMTa ta nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMTb tb nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Sense each node with an NMOS and a PMOS of equal strength. Their square-law terms in the
+* differential swing cancel in the sum, and one of each pair conducts at any node voltage, so the
+* sense keeps its sign and gain from rail to rail.
+XMn1 sn outp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about 1 uA at vcm, long for a wide square-law range
+XMn2 sn outn vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMn1
+XMp1 sp outp vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ strength of XMn1
+XMp2 sp outn vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XMp1
 
-* sense pairs, long devices for a wide linear range, so the differential swing cancels in d1
-XMAo d1 outp ta vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMAr d2 vcm ta vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMBo d1 outn tb vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMBr d2 vcm tb vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the same on vcm, at an eighth
+XMn3 ctl vcm vss vss sg13_hv_nmos w=0.5u l=80u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ an eighth of XMn1 and XMn2 together
+XMp3 ctl vcm vdd vdd sg13_hv_pmos w=1.5u l=80u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ an eighth of XMp1 and XMp2 together
 
-* diode loads
-XMP1 d1 d1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMP2 d2 d2 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* fold an eighth of both sense currents into ctl, which rises with the common mode
+XMsd sn sn vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode for the NMOS sense current
+XMsc ctl sn vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eighth copy, sets the loop gain with the Miller capacitors
+XMpd sp sp vss vss sg13_hv_nmos w=1.2u l=2u ng=1 ad=0.41p as=0.41p pd=2.88u ps=2.88u $ diode for the PMOS sense current
+XMpc ctl sp vss vss sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ eighth copy of XMpd
 
-* copy of d1 at twice its current into the control diode
-XMP3a cmctl d1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMP3b cmctl d1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN3 cmctl cmctl vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Node sinks follow ctl and node sources are fixed, so the loop sinks up to its full range and
+* sources up to 3 uA a node. cmg is ctl except where a testbench breaks the loop.
+XMkp outp cmg vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long for a small output conductance
+XMkn outn cmg vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMkp
+XMsp outp pbias vdd vdd sg13_hv_pmos w=4.8u l=4u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u $ 3 uA, at pbias density with L=4u
+XMsn outn pbias vdd vdd sg13_hv_pmos w=4.8u l=4u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u $ as XMsp
 
-* node sinks, wsk sets their current against the 10 uA control current; cmg is cmctl except where a testbench breaks the loop
-XMSp sp cmg vss vss sg13_hv_nmos w={wsk} l=1u ng=1 ad={wsk*0.34u} as={wsk*0.34u} pd={2*wsk+0.68u} ps={2*wsk+0.68u}
-XMSn sn cmg vss vss sg13_hv_nmos w={wsk} l=1u ng=1 ad={wsk*0.34u} as={wsk*0.34u} pd={2*wsk+0.68u} ps={2*wsk+0.68u}
-XMCp outp ncas sp vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMCn outn ncas sn vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Miller compensation from ctl to both nodes, common mode only
+XCcp outp ctl cap_cmim w=7.3u l=7.3u $ 80 fF, crossover near 1 MHz
+XCcn outn ctl cap_cmim w=7.3u l=7.3u $ as XCcp
+
+* reset to vcm while hold
+XMrp outp hold vcm vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 2 kohm, holds the node within 50 mV of vcm against a full-scale cell
+XMrn outn hold vcm vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMrp
+
+* Park ctl at vss while hold, so the loop does not integrate against the reset switches and the
+* operating point with hold asserted is found at once. The node sources then flow to vcm.
+XMrc ctl hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static
+
+* wire loads
+Xw1 sn vss cparasitic c=3f
+Xw2 sp vss cparasitic c=3f
+Xw3 ctl vss cparasitic c=5f
 .ends

@@ -1,33 +1,30 @@
 * output latch
-.subckt dlatch d db clk clkb q qb vdd vss
+.subckt dlatch d db clkb hold holdb q qb vdd vss
 
-* local complements of the data, settled long before clk rises
-Xn1 dn d vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp1 dn d vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xn2 dbn db vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp2 dbn db vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* enable, late clock edge gated by hold
+Xp1 m1 clkb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair, sets the enable delay
+Xp2 en hold m1 vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xp1
+Xn1 en clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ closes early on the falling clock
+Xn2 en hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeps the latch closed while hold
 
-* pull-down writes
-Xn4 sb d wa vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xn5 wa clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xn6 s db wb vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xn7 wb clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* pull-down writes through a shared foot
+* The comparator outputs are both low while it resets, so the latch holds with the enable open.
+Xn3 w en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shared foot
+Xn4 qb d w vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ overpowers the core pull-up
+Xn5 q db w vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as Xn4
 
-* pull-up writes drive the other side at the same time, so q and qb move together
-Xp4 s dn va vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-Xp5 va clkb vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-Xp6 sb dbn vb vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-Xp7 vb clkb vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* follower pull-ups lift the other side at the same time
+Xn9 u en vdd vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ shared head
+Xn10 q d u vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ lifts q to about 2 V, the core does the rest
+Xn11 qb db u vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as Xn10
 
-* weak back-to-back inverters hold the bit
-Xn8 s sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp8 s sb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xn9 sb s vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xp9 sb s vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* core
+Xn6 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the low side only
+Xp6 q qb vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ completes the high side
+Xn7 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as Xn6
+Xp7 qb q vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as Xp6
 
-* output inverters
-Xn10 q sb vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xp10 q sb vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-Xn11 qb s vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xp11 qb s vdd vdd sg13_hv_pmos w=6u l=0.4u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+* reset to 0 while hold
+Xn8 q hold vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ overpowers the core pull-up
+Xp8 qb holdb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ helps the core
 .ends

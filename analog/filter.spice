@@ -1,86 +1,90 @@
 * loop filter
-.subckt filter inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 cal nbias pbias ncas pcas vdd vss
+.subckt filter inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b
++ cal calb hold holdb nbias pbias ncas pcas ntrk vdd vss
 
-* Array nominals rn0 are 0.94 x 0.85 x 2/gm. The input followers pass about 0.85 of the input to the resistor (body effect), and the 6% centres tt near code 16.
-* Currents if0 exceed the peak resistor current at code 16 by 14% (gm1) to 50% (g2). gc covers its peak at code 0, for its linearity row.
+* Array nominals rn0 are 0.94 x 0.85 x 2/gm: the input followers pass about 0.85 of the input to
+* the resistor, and the 6% centres tt near code 16. The rppd cells take i1 + if0 from ntrk, so if0
+* follows 1/R(code) and stays 1.2 times the peak resistor current (1.3 for gc). g2 and gb1 take a
+* fixed if0 from nbias, sized for code 0 at ff_hot. The feedforward cells drive Rsum and sink
+* exactly what they source (fsink=1).
 
 * I path, input muting
-Xm1ip inip vcm cal g1ip vdd vss tgmux
-Xm1in inin vcm cal g1in vdd vss tgmux
+Xm1ip inip vcm cal calb g1ip vdd vss tgmux
+Xm1in inin vcm cal calb g1in vdd vss tgmux
 
-* I stage 1: g1, -gd, -g2, -gb1; the 10 fF trim capacitor matches the stage-2 node, whose g1b output and mux weigh more than the g1 output
-Xg1i g1ip g1in s1ip s1in r1ip r1in r1ip r1in nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=0.95
-Xr1i r1ip r1in m1ia m1ib c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xgdi dip din s1in s1ip rdip rdin rdip rdin nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=0.95
-Xrdi rdip rdin mdia mdib c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xg2ai s1ip s1in s1in s1ip r2aip r2ain r2aip r2ain nbias pbias ncas pcas vdd vss gm i1=0.4u if0=1.2u fsink=0.95
-Xr2ai r2aip r2ain m2aia m2aib c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=456.6k
-Xmbip s2ip vcm cal gbip vdd vss tgmux
-Xmbin s2in vcm cal gbin vdd vss tgmux
-Xgbi gbip gbin s1in s1ip rbip rbin rbip rbin nbias pbias ncas pcas vdd vss gm i1=0.2u if0=0.4u fsink=0.95
-Xrbi rbip rbin mbia mbib c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=1.48meg
-Xs1i s1ip s1in cal nbias pbias pcas vdd vss sustain
-Xcm1i s1ip s1in vcm cm1i cm1i nbias ncas vdd vss cmfb wsk=0.55u
-XCti s1ip s1in cap_cmim w=2.55u l=2.55u
+* I stage 1: g1, -gd, -g2, -gb1
+Xg1i g1ip g1in s1ip s1in r1ip r1in r1ip r1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=18.5u if0=17u
+Xr1i r1ip r1in m1ia m1ib c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xgdi dip din s1in s1ip rdip rdin rdip rdin ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=22.5u if0=21u
+Xrdi rdip rdin mdia mdib c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xg2ai s1ip s1in s1in s1ip r2aip r2ain r2aip r2ain nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.6u if0=2.2u
+Xr2ai r2aip r2ain m2aia m2aib c4b c3b c2b c1b c0b vss rdeg_hi rn0=456.6k
+Xmbip s2ip vcm cal calb gbip vdd vss tgmux
+Xmbin s2in vcm cal calb gbin vdd vss tgmux
+Xgbi gbip gbin s1in s1ip rbip rbin rbip rbin nbias pbias ncas pcas vdd vss gm i1=0.2u isrc=0.9u if0=0.7u
+Xrbi rbip rbin mbia mbib c4b c3b c2b c1b c0b vss rdeg_hi rn0=1.48meg
+Xs1i s1ip s1in cal calb nbias pbias vdd vss sustain
+Xcm1i s1ip s1in vcm cm1i cm1i hold pbias vdd vss cmfb
+XCti s1ip s1in cap_cmim w=1.67u l=1.67u $ trim against the stage-2 node, set by the node_cap bench
 
 * I stage 2: g1b (steered to vcm in calibration), -g2, dummies
-Xg1bi s1ip s1in o1bip o1bin r1bip r1bin r1bip r1bin nbias pbias ncas pcas vdd vss gm i1=2.5u if0=10u fsink=0.85
-Xr1bi r1bip r1bin m1bia m1bib c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xmoip s2ip vcm cal o1bip vdd vss tgmux
-Xmoin s2in vcm cal o1bin vdd vss tgmux
-Xg2bi s2ip s2in s2in s2ip r2bip r2bin r2bip r2bin nbias pbias ncas pcas vdd vss gm i1=0.4u if0=1.2u fsink=0.95
-Xr2bi r2bip r2bin m2bia m2bib c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=456.6k
-Xdmi s2ip s2in nbias pbias pcas vdd vss dummy2
-Xcm2i s2ip s2in vcm cm2i cm2i nbias ncas vdd vss cmfb wsk=0.72u
+Xg1bi s1ip s1in o1bip o1bin r1bip r1bin r1bip r1bin ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=12.2u if0=10.7u
+Xr1bi r1bip r1bin m1bia m1bib c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xmoip s2ip vcm cal calb o1bip vdd vss tgmux
+Xmoin s2in vcm cal calb o1bin vdd vss tgmux
+Xg2bi s2ip s2in s2in s2ip r2bip r2bin r2bip r2bin nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.6u if0=2.2u
+Xr2bi r2bip r2bin m2bia m2bib c4b c3b c2b c1b c0b vss rdeg_hi rn0=456.6k
+Xdmi s2ip s2in vss dummy2
+Xcm2i s2ip s2in vcm cm2i cm2i hold pbias vdd vss cmfb
 
 * I feedforward into Rsum
-Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=1
-Xrf1i rf1ip rf1in mf1ia mf1ib c4 c3 c2 c1 c0 vdd vss rdeg rn0=21.6k
-Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in nbias pbias ncas pcas vdd vss gm i1=2.5u if0=12u fsink=1
-Xrf2i rf2ip rf2in mf2ia mf2ib c4 c3 c2 c1 c0 vdd vss rdeg rn0=35.5k
-XRsip yip vcm vss rppd w=1u l=19.19u b=0 m=1
-XRsin yin vcm vss rppd w=1u l=19.19u b=0 m=1
+Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=23u if0=21.5u fsink=1
+Xrf1i rf1ip rf1in mf1ia mf1ib c4b c3b c2b c1b c0b vss rdeg rn0=21.6k
+Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
+Xrf2i rf2ip rf2in mf2ia mf2ib c4b c3b c2b c1b c0b vss rdeg rn0=35.5k
+XRsip yip vcm vss rppd w=1u l=19.19u b=0 m=1 $ Rsum, 5 kohm
+XRsin yin vcm vss rppd w=1u l=19.19u b=0 m=1 $ as XRsip
 
 * Q path, input muting
-Xm1qp inqp vcm cal g1qp vdd vss tgmux
-Xm1qn inqn vcm cal g1qn vdd vss tgmux
+Xm1qp inqp vcm cal calb g1qp vdd vss tgmux
+Xm1qn inqn vcm cal calb g1qn vdd vss tgmux
 
-* Q stage 1: g1, -gd, -g2, -gb1; trim capacitor as on I
-Xg1q g1qp g1qn s1qp s1qn r1qp r1qn r1qp r1qn nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=0.95
-Xr1q r1qp r1qn m1qa m1qb c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xgdq dqp dqn s1qn s1qp rdqp rdqn rdqp rdqn nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=0.95
-Xrdq rdqp rdqn mdqa mdqb c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xg2aq s1qp s1qn s1qn s1qp r2aqp r2aqn r2aqp r2aqn nbias pbias ncas pcas vdd vss gm i1=0.4u if0=1.2u fsink=0.95
-Xr2aq r2aqp r2aqn m2aqa m2aqb c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=456.6k
-Xmbqp s2qp vcm cal gbqp vdd vss tgmux
-Xmbqn s2qn vcm cal gbqn vdd vss tgmux
-Xgbq gbqp gbqn s1qn s1qp rbqp rbqn rbqp rbqn nbias pbias ncas pcas vdd vss gm i1=0.2u if0=0.4u fsink=0.95
-Xrbq rbqp rbqn mbqa mbqb c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=1.48meg
-Xs1q s1qp s1qn cal nbias pbias pcas vdd vss sustain
-Xcm1q s1qp s1qn vcm cm1q cm1q nbias ncas vdd vss cmfb wsk=0.55u
-XCtq s1qp s1qn cap_cmim w=2.55u l=2.55u
+* Q stage 1: g1, -gd, -g2, -gb1
+Xg1q g1qp g1qn s1qp s1qn r1qp r1qn r1qp r1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=18.5u if0=17u
+Xr1q r1qp r1qn m1qa m1qb c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xgdq dqp dqn s1qn s1qp rdqp rdqn rdqp rdqn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=22.5u if0=21u
+Xrdq rdqp rdqn mdqa mdqb c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xg2aq s1qp s1qn s1qn s1qp r2aqp r2aqn r2aqp r2aqn nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.6u if0=2.2u
+Xr2aq r2aqp r2aqn m2aqa m2aqb c4b c3b c2b c1b c0b vss rdeg_hi rn0=456.6k
+Xmbqp s2qp vcm cal calb gbqp vdd vss tgmux
+Xmbqn s2qn vcm cal calb gbqn vdd vss tgmux
+Xgbq gbqp gbqn s1qn s1qp rbqp rbqn rbqp rbqn nbias pbias ncas pcas vdd vss gm i1=0.2u isrc=0.9u if0=0.7u
+Xrbq rbqp rbqn mbqa mbqb c4b c3b c2b c1b c0b vss rdeg_hi rn0=1.48meg
+Xs1q s1qp s1qn cal calb nbias pbias vdd vss sustain
+Xcm1q s1qp s1qn vcm cm1q cm1q hold pbias vdd vss cmfb
+XCtq s1qp s1qn cap_cmim w=1.67u l=1.67u $ trim against the stage-2 node, set by the node_cap bench
 
 * Q stage 2: g1b (steered to vcm in calibration), -g2, dummies
-Xg1bq s1qp s1qn o1bqp o1bqn r1bqp r1bqn r1bqp r1bqn nbias pbias ncas pcas vdd vss gm i1=2.5u if0=10u fsink=0.85
-Xr1bq r1bqp r1bqn m1bqa m1bqb c4 c3 c2 c1 c0 vdd vss rdeg rn0=44.4k
-Xmoqp s2qp vcm cal o1bqp vdd vss tgmux
-Xmoqn s2qn vcm cal o1bqn vdd vss tgmux
-Xg2bq s2qp s2qn s2qn s2qp r2bqp r2bqn r2bqp r2bqn nbias pbias ncas pcas vdd vss gm i1=0.4u if0=1.2u fsink=0.95
-Xr2bq r2bqp r2bqn m2bqa m2bqb c4 c3 c2 c1 c0 vdd vss rdeg_hi rn0=456.6k
-Xdmq s2qp s2qn nbias pbias pcas vdd vss dummy2
-Xcm2q s2qp s2qn vcm cm2q cm2q nbias ncas vdd vss cmfb wsk=0.72u
+Xg1bq s1qp s1qn o1bqp o1bqn r1bqp r1bqn r1bqp r1bqn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=12.2u if0=10.7u
+Xr1bq r1bqp r1bqn m1bqa m1bqb c4b c3b c2b c1b c0b vss rdeg rn0=44.4k
+Xmoqp s2qp vcm cal calb o1bqp vdd vss tgmux
+Xmoqn s2qn vcm cal calb o1bqn vdd vss tgmux
+Xg2bq s2qp s2qn s2qn s2qp r2bqp r2bqn r2bqp r2bqn nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.6u if0=2.2u
+Xr2bq r2bqp r2bqn m2bqa m2bqb c4b c3b c2b c1b c0b vss rdeg_hi rn0=456.6k
+Xdmq s2qp s2qn vss dummy2
+Xcm2q s2qp s2qn vcm cm2q cm2q hold pbias vdd vss cmfb
 
 * Q feedforward into Rsum
-Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn nbias pbias ncas pcas vdd vss gm i1=2.5u if0=19u fsink=1
-Xrf1q rf1qp rf1qn mf1qa mf1qb c4 c3 c2 c1 c0 vdd vss rdeg rn0=21.6k
-Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn nbias pbias ncas pcas vdd vss gm i1=2.5u if0=12u fsink=1
-Xrf2q rf2qp rf2qn mf2qa mf2qb c4 c3 c2 c1 c0 vdd vss rdeg rn0=35.5k
-XRsqp yqp vcm vss rppd w=1u l=19.19u b=0 m=1
-XRsqn yqn vcm vss rppd w=1u l=19.19u b=0 m=1
+Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=23u if0=21.5u fsink=1
+Xrf1q rf1qp rf1qn mf1qa mf1qb c4b c3b c2b c1b c0b vss rdeg rn0=21.6k
+Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
+Xrf2q rf2qp rf2qn mf2qa mf2qb c4b c3b c2b c1b c0b vss rdeg rn0=35.5k
+XRsqp yqp vcm vss rppd w=1u l=19.19u b=0 m=1 $ Rsum, 5 kohm
+XRsqn yqn vcm vss rppd w=1u l=19.19u b=0 m=1 $ as XRsqp
 
 * cross-coupling, one gc pair a stage
-Xgc1 s1ip s1in s1qp s1qn c4 c3 c2 c1 c0 nbias pbias ncas pcas x1p x1n x1p x1n vdd vss gc_core
-Xgc2 s2ip s2in s2qp s2qn c4 c3 c2 c1 c0 nbias pbias ncas pcas x2p x2n x2p x2n vdd vss gc_core
+Xgc1 s1ip s1in s1qp s1qn c4b c3b c2b c1b c0b ntrk pbias ncas pcas x1p x1n x1p x1n vdd vss gc_core
+Xgc2 s2ip s2in s2qp s2qn c4b c3b c2b c1b c0b ntrk pbias ncas pcas x2p x2n x2p x2n vdd vss gc_core
 
 * wire loads
 Xws1ip s1ip vss cparasitic c=20f
@@ -105,8 +109,11 @@ Xwdqp dqp vss cparasitic c=10f
 Xwdqn dqn vss cparasitic c=10f
 Xwvcm vcm vss cparasitic c=30f
 Xwcal cal vss cparasitic c=20f
+Xwcalb calb vss cparasitic c=20f
+Xwhold hold vss cparasitic c=20f
 Xwnbias nbias vss cparasitic c=30f
 Xwpbias pbias vss cparasitic c=30f
 Xwncas ncas vss cparasitic c=30f
 Xwpcas pcas vss cparasitic c=30f
+Xwntrk ntrk vss cparasitic c=40f
 .ends

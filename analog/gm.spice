@@ -1,50 +1,55 @@
 * transconductor
-.subckt gm inp inn outp outn rp rn fp fn nbias pbias ncas pcas vdd vss
-+ i1=3u if0=20u fsink=0.95 w1=10u l1=0.5u lf=0.6u
+.subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
++ i1=1.5u isrc=20u if0=18u fsink=0.9 w1=10u l1=0.5u lf=0.6u
 
-* sizes follow the currents: mirrors at L=2u like the bias references, feedback devices, copies and cascodes at 0.5 um per uA (about 0.25 V overdrive), common-mode copy at a quarter
-.param wi1={8u*i1/10u} wis={4u*(i1+if0)/10u} wf={max(0.5u,if0*0.5)} wc={max(0.5u,if0*0.5)}
-.param wq={max(0.3u,wf/4)} wdq={max(0.3u,4u*2*if0*(wq/wf)/10u)} wsn={max(0.3u,wdq*fsink*wf/wq)}
+* nsrc is ntrk for rppd cells and nbias for rhigh cells; both lines carry 2.5 uA per um at L=2u (ntrk at code 16)
+.param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wf={max(0.5u,if0*0.5)} wc={max(0.5u,if0*0.5)}
+.param wq={max(0.3u,wf/4)} wsn={max(0.3u,2*if0/2.5)} wdq={wsn*wq/(wf*fsink)}
 
-* input followers, wide and short so they sit near weak inversion and the source node stays low impedance; the loop holds their current at i1
-XM1p yp inp rp vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u}
-XM1n yn inn rn vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u}
+* input followers
+XM1p yp inp rp vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ wide and short, near weak inversion, so rp follows with low impedance
+XM1n yn inn rn vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ as XM1p
 
-* follower current from pbias
-XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
-XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
+* follower current
+XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ i1 from pbias, 1.25 uA per um
+XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ as XMI1p
 
 * feedback devices carry if0 plus the resistor current
-XMFp gp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
-XMFn gn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
+XMFp gp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u} $ 0.5 um per uA of if0, about 0.25 V overdrive
+XMFn gn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u} $ as XMFp
 
-* cascode the feedback drains like the output copies, so the copy ratio does not move with the signal; fp and fn are tied to rp and rn except where a testbench breaks the loop
-XMFCp fp pcas gp vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XMFCn fn pcas gn vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+* Cascode the feedback drains like the output copies, so the copy ratio does not move with the
+* signal. fp and fn are tied to rp and rn except where a testbench breaks the loop.
+XMFCp fp pcas gp vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as the feedback device
+XMFCn fn pcas gn vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMFCp
 
 * source sinks
-XMSp rp nbias vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
-XMSn rn nbias vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
+XMSp rp nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u} $ isrc = i1 + if0 from the line
+XMSn rn nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u} $ as XMSp
 
-* output copies, two units each for a ratio of 2
-XMOp1 cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
-XMOp2 cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
-XMOn1 cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
-XMOn2 cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u}
+* output copies at twice the feedback current
+XMOp cp yp vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng=2 ad={wf*0.34u} as={wf*0.68u} pd={wf+1.36u} ps={2*wf+2.04u} $ two fingers of the feedback device
+XMOn cn yn vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng=2 ad={wf*0.34u} as={wf*0.68u} pd={wf+1.36u} ps={2*wf+2.04u} $ as XMOp
 
 * output cascodes
-XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=1 ad={wc*0.68u} as={wc*0.68u} pd={4*wc+0.68u} ps={4*wc+0.68u}
-XMPCn outn pcas cn vdd sg13_hv_pmos w={2*wc} l=0.5u ng=1 ad={wc*0.68u} as={wc*0.68u} pd={4*wc+0.68u} ps={4*wc+0.68u}
-XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u} $ output conductance under 0.05 uS
+XMPCn outn pcas cn vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u} $ as XMPCp
+XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMPCp
+XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMPCp
 
-* common-mode copy of both feedback devices sets the output sinks, so a cell whose input is out of range sinks nothing and cannot hold its node low
-XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
-XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
-XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc*wq/wf} l=0.5u ng=1 ad={wc*wq/wf*0.68u} as={wc*wq/wf*0.68u} pd={4*wc*wq/wf+0.68u} ps={4*wc*wq/wf+0.68u}
-XMDQ dq dq vss vss sg13_hv_nmos w={wdq} l=2u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u}
+* Copy both feedback currents into the output sinks, so the sinks follow the sources when a cell
+* clips. They take fsink of the sources, so every cell sources a little common-mode current that
+* the node's CMFB sinks, and the CMFB never has to source more than it can.
+XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ quarter of the feedback device
+XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ as XMQp
+XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc*wq/wf} l=0.5u ng=1 ad={wc*wq/wf*0.68u} as={wc*wq/wf*0.68u} pd={4*wc*wq/wf+0.68u} ps={4*wc*wq/wf+0.68u} $ matches the cascode drain voltage of the copies
+XMDQ dq dq vss vss sg13_hv_nmos w={wdq} l=2u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ scaled with the sinks
+XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ twice if0 at about 0.25 V overdrive; the diode ratio sets fsink
+XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ as XMSNp
 
-* output sinks take fsink of the copied current; the node's CMFB supplies the rest
-XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u}
-XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u}
+* wire loads
+Xwyp yp vss cparasitic c=2f
+Xwyn yn vss cparasitic c=2f
+Xwcp cp vss cparasitic c=2f
+Xwcn cn vss cparasitic c=2f
 .ends

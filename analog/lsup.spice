@@ -1,19 +1,21 @@
 * level shifter up
-.subckt lsup a y vddd vdd vss
+.subckt lsup a y yb vddd vdd vss
 
-* invert the input on vddd
-Xn1 ab a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
-Xp1 ab a vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+* input complement on vddd
+Xn1 ab a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u $ minimum lv inverter
+Xp1 ab a vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u $ balanced with Xn1
 
-* pull-down pair, wide because the gate sees at most 1.08 V at ss_cold
-Xn2 x a vss vss sg13_hv_nmos w=14u l=0.45u ng=2 ad=2.66p as=4.76p pd=14.4u ps=28.7u
-Xn3 xb ab vss vss sg13_hv_nmos w=14u l=0.45u ng=2 ad=2.66p as=4.76p pd=14.4u ps=28.7u
+* pull-down pair and cross-coupled loads
+Xn2 x a vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u $ gate sees 1.08 V at ss_cold
+Xn3 xb ab vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u $ as Xn2
+Xp2 x xb vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ weak so the pull-down wins at ss_cold
+Xp3 xb x vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as Xp2
 
-* cross-coupled loads, weak so the pair wins
-Xp2 x xb vdd vdd sg13_hv_pmos w=0.8u l=0.4u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-Xp3 xb x vdd vdd sg13_hv_pmos w=0.8u l=0.4u ng=1 ad=0.27p as=0.27p pd=2.28u ps=2.28u
-
-* one inverter from the fast side, sized for the clock load of both paths
-Xn4 y x vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xp4 y x vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* true and complement outputs
+* Each output rises from its fast, pulled-down side and falls late from the slow side. The
+* quantizer uses the late fall of yb as its delayed latch clock.
+Xn4 y x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ clock load of both paths
+Xp4 y x vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ fast rise for the sampling edge
+Xn5 yb xb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ latch-clock load of both paths
+Xp5 yb xb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as Xn5
 .ends

@@ -1,36 +1,26 @@
 * degeneration array, rppd
-.subckt rdeg rp rn ma mb c4 c3 c2 c1 c0 vdd vss rn0=31.3k
+.subckt rdeg rp rn ma mb c4b c3b c2b c1b c0b vss rn0=31.3k
 
-* rppd w=1u is 70 ohm + 256.9 ohm/um; a 20u/0.45u switch is about 92 ohm on, which each segment carries
-.param ron=92 rlsb={0.0194*rn0} rhalf={0.35*rn0-2.5*ron}
+* Switches are sized for 1.8% of an LSB at tt (2790 ohm um at ss_hot, 1810 at tt, mid-array near 0.8 V).
+* Each segment carries the nominal on resistance, so a closed switch removes exactly its segment.
+.param rlsb={0.0194*rn0} wsw={max(4u,1810*1u/(0.018*rlsb))} ron={1810*1u/wsw} rhalf={0.35*rn0-2.5*ron}
+.param nf={max(1,int(wsw/10u))}
 
 * outer halves of R_lo
-XRa rp ma vss rppd w=1u l={(rhalf-70)/256.9*1u} b=0 m=1
-XRb mb rn vss rppd w=1u l={(rhalf-70)/256.9*1u} b=0 m=1
+XRa rp ma vss rppd w=1u l={(rhalf-70)/256.9*1u} b=0 m=1 $ rppd w=1u is 70 ohm + 256.9 ohm/um
+XRb mb rn vss rppd w=1u l={(rhalf-70)/256.9*1u} b=0 m=1 $ as XRa
 
 * binary segments, centred where the differential signal is zero
-XR4 ma s3 vss rppd w=1u l={(16*rlsb+ron-70)/256.9*1u} b=0 m=1
-XR3 s3 s2 vss rppd w=1u l={(8*rlsb+ron-70)/256.9*1u} b=0 m=1
-XR2 s2 s1 vss rppd w=1u l={(4*rlsb+ron-70)/256.9*1u} b=0 m=1
-XR1 s1 s0 vss rppd w=1u l={(2*rlsb+ron-70)/256.9*1u} b=0 m=1
-XR0 s0 mb vss rppd w=1u l={(rlsb+ron-70)/256.9*1u} b=0 m=1
+XR4 ma s3 vss rppd w=1u l={(16*rlsb+ron-70)/256.9*1u} b=0 m=1 $ 16 LSB
+XR3 s3 s2 vss rppd w=1u l={(8*rlsb+ron-70)/256.9*1u} b=0 m=1 $ 8 LSB
+XR2 s2 s1 vss rppd w=1u l={(4*rlsb+ron-70)/256.9*1u} b=0 m=1 $ 4 LSB
+XR1 s1 s0 vss rppd w=1u l={(2*rlsb+ron-70)/256.9*1u} b=0 m=1 $ 2 LSB
+XR0 s0 mb vss rppd w=1u l={(rlsb+ron-70)/256.9*1u} b=0 m=1 $ 1 LSB
 
 * shorting switches, on while their bit is low
-XS4 ma n4 s3 vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XS3 s3 n3 s2 vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XS2 s2 n2 s1 vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XS1 s1 n1 s0 vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XS0 s0 n0 mb vss sg13_hv_nmos w=20u l=0.45u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-
-* bit complements
-XI4n n4 c4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XI4p n4 c4 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI3n n3 c3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XI3p n3 c3 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI2n n2 c2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XI2p n2 c2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI1n n1 c1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XI1p n1 c1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XI0n n0 c0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XI0p n0 c0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS4 ma c4b s3 vss sg13_hv_nmos w={wsw} l=0.45u ng={nf} ad={wsw*0.2u} as={wsw*0.2u} pd={wsw+nf*0.68u} ps={wsw+nf*0.68u} $ on resistance under 3% of an LSB at ss_hot
+XS3 s3 c3b s2 vss sg13_hv_nmos w={wsw} l=0.45u ng={nf} ad={wsw*0.2u} as={wsw*0.2u} pd={wsw+nf*0.68u} ps={wsw+nf*0.68u} $ as XS4
+XS2 s2 c2b s1 vss sg13_hv_nmos w={wsw} l=0.45u ng={nf} ad={wsw*0.2u} as={wsw*0.2u} pd={wsw+nf*0.68u} ps={wsw+nf*0.68u} $ as XS4
+XS1 s1 c1b s0 vss sg13_hv_nmos w={wsw} l=0.45u ng={nf} ad={wsw*0.2u} as={wsw*0.2u} pd={wsw+nf*0.68u} ps={wsw+nf*0.68u} $ as XS4
+XS0 s0 c0b mb vss sg13_hv_nmos w={wsw} l=0.45u ng={nf} ad={wsw*0.2u} as={wsw*0.2u} pd={wsw+nf*0.68u} ps={wsw+nf*0.68u} $ as XS4
 .ends

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import spice
-from circuit import VCM, bias_lines, header, supplies
+from circuit import VCM, header, supplies
 
 sys.path.insert(0, str(spice.ROOT))
 from meas import resonance, trim  # noqa: E402
@@ -15,35 +15,37 @@ SWEEP = "ac lin 33 2.5e6 6.5e6"
 def deck(corner, codes):
     """Filter in conversion mode with every integrator pair held by a source.
 
-    The holds give the operating point (the free filter has none that ngspice
-    finds). Driven as a forward rotation, a stage's hold currents give its
-    rotation admittance with the other stage held, so no loop returns through it.
+    The holds give each node pair its differential operating point, and the CM loops hold the
+    common mode. Driven as a forward rotation, a stage's hold currents give its rotation
+    admittance with the other stage held, so no loop returns through it.
     """
     lines = [header(corner, "durqan loop-filter centre against code"), supplies(corner)]
-    extra = " ".join(bias_lines())
     vdd = corner["vdd"]
+    code_lines = "c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b"
 
-    # bias, filter, inputs at rest through the source impedance
+    # bias, filter, inputs at rest through the source impedance, hold released
     lines += [
-        f"Xbias ibias nbias pbias {extra} vdd 0 bias",
-        f"Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 cal "
-        f"nbias pbias {extra} vdd 0 filter",
+        f"Xbias ibias nbias pbias ncas pcas ntrk {code_lines} vdd 0 bias",
+        f"Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm {code_lines}",
+        "+ cal calb hold holdb nbias pbias ncas pcas ntrk vdd 0 filter",
         f"Vin ins 0 {VCM}",
         "Rip ins inip 1k", "Rin ins inin 1k", "Rqp ins inqp 1k", "Rqn ins inqn 1k",
+        f"Vhi his 0 {vdd}", "Vlo los 0 0",
+        "Rcal los cal 100", "Rcalb his calb 100", "Rhold los hold 100", "Rholdb his holdb 100",
+        "Rkick los kick 100", "Rkickb his kickb 100", "Rclk los clk 100", "Rclkb his clkb 100",
     ]
 
     # dacs held at plus full scale, quantizers as loads with the clock stopped
     lines += [
-        f"Vq qs 0 {vdd}", "Rq qs q 100", "Vqb qbs 0 0", "Rqb qbs qb 100",
-        "Vcal cals 0 0", "Rcal cals cal 100",
-        "Xdi q qb cal 0 vrefp vrefn vcm dip din vdd 0 dac",
-        "Xdq q qb cal 0 vrefp vrefn vcm dqp dqn vdd 0 dac",
-        "Vclk clks 0 0", "Rclk clks clk 100",
-        "Xqi yip yin clk qi qib nbias pbias vdd 0 quantizer",
-        "Xqq yqp yqn clk qq qqb nbias pbias vdd 0 quantizer",
+        "Rq his q 100", "Rqb los qb 100",
+        "Xdi q qb cal calb kick kickb vrefp vrefn vcm dip din vdd 0 dac",
+        "Xdq q qb cal calb kick kickb vrefp vrefn vcm dqp dqn vdd 0 dac",
+        "Xqi yip yin clk clkb hold holdb qi qib nbias pbias vdd 0 quantizer",
+        "Xqq yqp yqn clk clkb hold holdb qq qqb nbias pbias vdd 0 quantizer",
     ]
     for bit in range(5):
-        lines += [f"Vc{bit} c{bit}s 0 0", f"Rc{bit} c{bit}s c{bit} 100"]
+        lines += [f"Vc{bit} c{bit}s 0 0", f"Rc{bit} c{bit}s c{bit} 100",
+                  f"Vc{bit}b c{bit}bs 0 {vdd}", f"Rc{bit}b c{bit}bs c{bit}b 100"]
 
     # differential holds on every integrator pair
     for stage in (1, 2):
@@ -53,7 +55,9 @@ def deck(corner, codes):
     control = [".control", "set num_threads=1", "set wr_singlescale"]
     for code in codes:
         for bit in range(5):
-            control.append(f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+            high = (code >> bit) & 1
+            control.append(f"alter vc{bit} dc = {vdd if high else 0}")
+            control.append(f"alter vc{bit}b dc = {0 if high else vdd}")
 
         # drive one stage as a forward rotation (Q lags I by 90 degrees), the other held
         for stage in (1, 2):

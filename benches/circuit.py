@@ -1,4 +1,4 @@
-"""Deck pieces shared by the modulator, kick and loop-delay benches."""
+"""Deck pieces shared by the whole-circuit benches."""
 
 import re
 
@@ -9,6 +9,18 @@ PERIOD = 1 / CLOCK_HZ
 VCM = 1.65
 VREFP = 2.1
 VREFN = 1.2
+EDGE = 100e-12
+CLOCK_TO_OUTPUT = 300e-12  # a logic register's delay, for pins that change on a clock edge
+
+# frozen port lists
+TOP_PORTS = ("vdd vddd vss inip inin inqp inqn vcm vrefp vrefn ibias clk hold cal kick "
+             "code4 code3 code2 code1 code0 qi qq").split()
+BIAS_PORTS = "ibias nbias pbias ncas pcas ntrk c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd vss".split()
+FILTER_PORTS = ("inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 "
+                "c4b c3b c2b c1b c0b cal calb hold holdb nbias pbias ncas pcas ntrk vdd vss").split()
+
+# integrator nodes inside the filter, as (stage, path) pairs of p and n nodes
+STATES = [f"s{stage}{path}" for stage in (1, 2) for path in "iq"]
 
 
 def ports(cell):
@@ -21,26 +33,30 @@ def ports(cell):
     return [word for word in body.split() if "=" not in word]
 
 
+def check_ports(cell, expected):
+    """Fail unless analog/CELL.spice has the frozen port list."""
+    found = ports(cell)
+    if found != list(expected):
+        raise BenchError(f"{cell} ports are '{' '.join(found)}', expected '{' '.join(expected)}'")
+
+
 def bias_lines():
-    """The bias block's lines after nbias and pbias, as the filter takes them."""
-    names = ports("bias")
-    if names[:3] != ["ibias", "nbias", "pbias"] or names[-2:] != ["vdd", "vss"]:
-        raise BenchError("bias ports must start ibias nbias pbias and end vdd vss")
-    return names[3:-2]
+    """The bias block's lines after nbias and pbias: ncas pcas ntrk, the code bits and their complements."""
+    check_ports("bias", BIAS_PORTS)
+    return BIAS_PORTS[3:-2]
 
 
-def header(corner, title):
-    """Title, corner models, cells and the levels above the leaf cells."""
-    return "\n".join([
-        title,
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {ROOT / 'analog' / 'filter.spice'}",
-        f".include {ROOT / 'analog' / 'quantizer.spice'}",
-        f".include {ROOT / 'analog' / 'durqan_analog.spice'}",
-        ".option method=gear reltol=1e-4",
-        "",
-    ])
+def header(corner, title, levels=("filter", "quantizer", "durqan_analog"), reltol=1e-4, klu=False):
+    """Title, corner models, cells, the levels above the leaf cells and the solver options.
+
+    KLU is for transient decks only, because it breaks .noise.
+    """
+    lines = [title, f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / 'analog' / (level + '.spice')}" for level in levels]
+    lines.append(f".option method=gear reltol={reltol:g}")
+    if klu:
+        lines.append(".option klu")
+    return "\n".join(lines + [""])
 
 
 def supplies(corner):
@@ -60,11 +76,59 @@ def supplies(corner):
     ])
 
 
+def pin(name, source, impedance=100):
+    """A logic pin driven by a source through its impedance."""
+    return f"V{name} {name}s 0 {source}\nR{name} {name}s {name} {impedance}"
+
+
 def code_sources(code, vlogic, prefix="code"):
     """Static code bits through a source impedance, at the level given."""
     lines = ["* trim code"]
     for bit in range(5):
-        level = vlogic if (code >> bit) & 1 else 0
-        lines.append(f"V{prefix}{bit} {prefix}{bit}s 0 {level}")
-        lines.append(f"R{prefix}{bit} {prefix}{bit}s {prefix}{bit} 100")
+        lines.append(pin(f"{prefix}{bit}", vlogic if (code >> bit) & 1 else 0))
     return "\n".join(lines) + "\n"
+
+
+def hold_source(vlogic, release):
+    """Hold asserted from time zero and released at `release` with a real edge."""
+    return pin("hold", f"pwl(0 {vlogic} {release} {vlogic} {release + EDGE} 0)")
+
+
+def state_nodes(prefix="xdut.xfilt."):
+    """The eight integrator nodes, with the instance path given."""
+    return [f"{prefix}{state}{side}" for state in STATES for side in "pn"]
+
+
+def ammeter_top(folder):
+    """Write a copy of the top with each instance's vdd through its own 0 V ammeter.
+
+    Returns the copy's path and the ammeters' current vectors by instance.
+    The product netlist is left as it is; only this copy in the run folder
+    is simulated.
+    """
+    source = (ROOT / "analog" / "durqan_analog.spice").read_text()
+    lines = re.sub(r"\n\+", " ", source).splitlines()
+    out = ["* durqan analog top, run copy with an ammeter in each instance's vdd"]
+    ammeters = {}
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0][0] in "xX" and (ROOT / "analog" / f"{words[-1]}.spice").exists():
+            cell = words[-1]
+            names = ports(cell)
+            if len(names) != len(words) - 2:
+                raise BenchError(f"instance {words[0]} does not match the ports of {cell}")
+            if "vdd" in names:
+                name = words[0].lower()
+                words[1 + names.index("vdd")] = f"vdd_{name}"
+                out.append(" ".join(words))
+                out.append(f"Vam_{name} vdd vdd_{name} 0")
+                ammeters[name] = f"i(v.xdut.vam_{name})"
+            else:
+                out.append(line)
+        else:
+            out.append(line)
+    if not ammeters:
+        raise BenchError("no instance in durqan_analog takes vdd")
+    path = folder / "durqan_analog_ammeters.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path, ammeters

@@ -4,7 +4,7 @@ gc linearity on gc_core
 * supplies and bias
 Vdd vdd 0 {vdd}
 Ib vdd ib 10u
-Xb ib nb pb nc pc vdd 0 bias
+Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
 
 * trim code
 V4 c4 0 {vdd*b4}
@@ -12,6 +12,11 @@ V3 c3 0 {vdd*b3}
 V2 c2 0 {vdd*b2}
 V1 c1 0 {vdd*b1}
 V0 c0 0 {vdd*b0}
+V4b c4b 0 {vdd*(1-b4)}
+V3b c3b 0 {vdd*(1-b3)}
+V2b c2b 0 {vdd*(1-b2)}
+V1b c1b 0 {vdd*(1-b1)}
+V0b c0b 0 {vdd*(1-b0)}
 
 * Q node driven through 1 kohm a side, I node held at vcm through the ammeters
 Vid vid 0 0
@@ -21,7 +26,7 @@ Rqp xqp qp 1k
 Rqn xqn qn 1k
 Vip ip 0 1.65
 Vin in 0 1.65
-Xcore ip in qp qn c4 c3 c2 c1 c0 nb pb nc pc xp xn xp xn vdd 0 gc_core
+Xcore ip in qp qn c4b c3b c2b c1b c0b nt pb nc pc xp xn xp xn vdd 0 gc_core
 
 .control
 set num_threads=1

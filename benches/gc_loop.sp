@@ -4,7 +4,7 @@ gc local loop margin on gc_core
 * supplies and bias
 Vdd vdd 0 {vdd}
 Ib vdd ib 10u
-Xb ib nb pb nc pc vdd 0 bias
+Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
 Vcm vcm 0 1.65
 
 * trim code
@@ -13,6 +13,11 @@ V3 c3 0 {vdd*b3}
 V2 c2 0 {vdd*b2}
 V1 c1 0 {vdd*b1}
 V0 c0 0 {vdd*b0}
+V4b c4b 0 {vdd*(1-b4)}
+V3b c3b 0 {vdd*(1-b3)}
+V2b c2b 0 {vdd*(1-b2)}
+V1b c1b 0 {vdd*(1-b1)}
+V0b c0b 0 {vdd*(1-b0)}
 
 * both node pairs at rest on vcm through 1 kohm, which also holds their common mode
 Rip ip vcm 1k
@@ -21,7 +26,7 @@ Rqp qp vcm 1k
 Rqn qn vcm 1k
 
 * loop of the Q-to-I gc broken on its p side between the feedback drain and the source node
-Xcore ip in qp qn c4 c3 c2 c1 c0 nb pb nc pc sp sn fp sn vdd 0 gc_core
+Xcore ip in qp qn c4b c3b c2b c1b c0b nt pb nc pc sp sn fp sn vdd 0 gc_core
 Vz sp fp dc 0 ac 0
 Iz 0 sp dc 0 ac 0
 

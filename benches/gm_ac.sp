@@ -1,100 +1,93 @@
 transconductors at 4.1 MHz
-.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param b4=1 b3=0 b2=0 b1=0 b0=0
 
-* supplies and trim code
+* supplies, bias block and trim code
 Vdd vdd 0 {vdd}
+Ib vdd ib 10u
 Vcm vcm 0 1.65
+Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
 V4 c4 0 {vdd*b4}
 V3 c3 0 {vdd*b3}
 V2 c2 0 {vdd*b2}
 V1 c1 0 {vdd*b1}
 V0 c0 0 {vdd*b0}
+V4b c4b 0 {vdd*(1-b4)}
+V3b c3b 0 {vdd*(1-b3)}
+V2b c2b 0 {vdd*(1-b2)}
+V1b c1b 0 {vdd*(1-b1)}
+V0b c0b 0 {vdd*(1-b0)}
 Vid vid 0 dc 0 ac 1
 
-* g1 with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_g1 vdd ib_g1 10u
-Xb_g1 ib_g1 nb_g1 pb_g1 nc_g1 pc_g1 vdd 0 bias
+* g1, inputs driven through 1 kohm, outputs held by the ammeters
 Eg1p xg1p vcm vid 0 0.5
 Eg1n xg1n vcm vid 0 -0.5
 Rg1p xg1p g1_ip 1k
 Rg1n xg1n g1_in 1k
 Vog1p g1_op vcm dc 0 ac 0
 Vog1n g1_on vcm dc 0 ac 0 180
-Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_rp g1_rn nb_g1 pb_g1 nc_g1 pc_g1 vdd 0 gm i1=2.5u if0=19u fsink=0.95
-XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4 c3 c2 c1 c0 vdd 0 rdeg rn0=44.4k
+Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_rp g1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=18.5u if0=17u
+XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
 
-* g1b with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_g1b vdd ib_g1b 10u
-Xb_g1b ib_g1b nb_g1b pb_g1b nc_g1b pc_g1b vdd 0 bias
+* g1b, inputs driven through 1 kohm, outputs held by the ammeters
 Eg1bp xg1bp vcm vid 0 0.5
 Eg1bn xg1bn vcm vid 0 -0.5
 Rg1bp xg1bp g1b_ip 1k
 Rg1bn xg1bn g1b_in 1k
 Vog1bp g1b_op vcm dc 0 ac 0
 Vog1bn g1b_on vcm dc 0 ac 0 180
-Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_rp g1b_rn nb_g1b pb_g1b nc_g1b pc_g1b vdd 0 gm i1=2.5u if0=10u fsink=0.85
-XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4 c3 c2 c1 c0 vdd 0 rdeg rn0=44.4k
+Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_rp g1b_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
+XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
 
-* g2 with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_g2 vdd ib_g2 10u
-Xb_g2 ib_g2 nb_g2 pb_g2 nc_g2 pc_g2 vdd 0 bias
+* g2, inputs driven through 1 kohm, outputs held by the ammeters
 Eg2p xg2p vcm vid 0 0.5
 Eg2n xg2n vcm vid 0 -0.5
 Rg2p xg2p g2_ip 1k
 Rg2n xg2n g2_in 1k
 Vog2p g2_op vcm dc 0 ac 0
 Vog2n g2_on vcm dc 0 ac 0 180
-Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_rp g2_rn nb_g2 pb_g2 nc_g2 pc_g2 vdd 0 gm i1=0.4u if0=1.2u fsink=0.95
-XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4 c3 c2 c1 c0 vdd 0 rdeg_hi rn0=456.6k
+Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_rp g2_rn nb pb nc pc vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
+XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
 
-* gb1 with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_gb1 vdd ib_gb1 10u
-Xb_gb1 ib_gb1 nb_gb1 pb_gb1 nc_gb1 pc_gb1 vdd 0 bias
+* gb1, inputs driven through 1 kohm, outputs held by the ammeters
 Egb1p xgb1p vcm vid 0 0.5
 Egb1n xgb1n vcm vid 0 -0.5
 Rgb1p xgb1p gb1_ip 1k
 Rgb1n xgb1n gb1_in 1k
 Vogb1p gb1_op vcm dc 0 ac 0
 Vogb1n gb1_on vcm dc 0 ac 0 180
-Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_rp gb1_rn nb_gb1 pb_gb1 nc_gb1 pc_gb1 vdd 0 gm i1=0.2u if0=0.4u fsink=0.95
-XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4 c3 c2 c1 c0 vdd 0 rdeg_hi rn0=1.48meg
+Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_rp gb1_rn nb pb nc pc vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
+XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
 
-* gc with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_gc vdd ib_gc 10u
-Xb_gc ib_gc nb_gc pb_gc nc_gc pc_gc vdd 0 bias
+* gc, inputs driven through 1 kohm, outputs held by the ammeters
 Egcp xgcp vcm vid 0 0.5
 Egcn xgcn vcm vid 0 -0.5
 Rgcp xgcp gc_ip 1k
 Rgcn xgcn gc_in 1k
 Vogcp gc_op vcm dc 0 ac 0
 Vogcn gc_on vcm dc 0 ac 0 180
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nb_gc pb_gc nc_gc pc_gc vdd 0 gm i1=3u if0=20u fsink=0.95
-XRxgc gc_rp gc_rn xgc_ma xgc_mb c4 c3 c2 c1 c0 vdd 0 rdeg rn0=31.3k
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=3u isrc=19.5u if0=20u
+XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 
-* gm1 with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_gm1 vdd ib_gm1 10u
-Xb_gm1 ib_gm1 nb_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 bias
+* gm1, inputs driven through 1 kohm, outputs held by the ammeters
 Egm1p xgm1p vcm vid 0 0.5
 Egm1n xgm1n vcm vid 0 -0.5
 Rgm1p xgm1p gm1_ip 1k
 Rgm1n xgm1n gm1_in 1k
 Vogm1p gm1_op vcm dc 0 ac 0
 Vogm1n gm1_on vcm dc 0 ac 0 180
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nb_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=2.5u if0=19u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4 c3 c2 c1 c0 vdd 0 rdeg rn0=21.6k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=23u if0=21.5u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
 
-* gm2 with its own bias, inputs driven through 1 kohm, outputs held by the ammeters
-Ib_gm2 vdd ib_gm2 10u
-Xb_gm2 ib_gm2 nb_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 bias
+* gm2, inputs driven through 1 kohm, outputs held by the ammeters
 Egm2p xgm2p vcm vid 0 0.5
 Egm2n xgm2n vcm vid 0 -0.5
 Rgm2p xgm2p gm2_ip 1k
 Rgm2n xgm2n gm2_in 1k
 Vogm2p gm2_op vcm dc 0 ac 0
 Vogm2n gm2_on vcm dc 0 ac 0 180
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nb_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=2.5u if0=12u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4 c3 c2 c1 c0 vdd 0 rdeg rn0=35.5k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=35.5k
 
 .control
 set num_threads=1

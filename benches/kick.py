@@ -1,54 +1,61 @@
 #!/usr/bin/env python3
-"""Kick bench: the filter in calibration mode, kicked and left to rotate."""
+"""Kick bench: the whole circuit in calibration mode, kicked and left to rotate."""
 
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from circuit import PERIOD, VCM, code_sources, header, supplies  # noqa: E402
+from circuit import (EDGE, PERIOD, TOP_PORTS, VCM, check_ports, code_sources, header,  # noqa: E402
+                     hold_source, pin, supplies)
 import centre  # noqa: E402
+import modulator  # noqa: E402
 
-sys.path.insert(0, str(spice.ROOT))
-from meas import rotation  # noqa: E402
+from meas import read_named, rotation  # noqa: E402
 
+RELEASE_CLOCKS = 1
 SETTLE_CLOCKS = 16
 KICK_CLOCKS = 2
 WAIT_CLOCKS = 64
 WINDOW_CLOCKS = 2048
+STEP = 2e-9
+
+# stop ngspice a minute before signoff's limit (minutes = 60 in signoff/durqan.toml)
+BUDGET_S = 59 * 60
 
 
 def kick_deck(corner, code):
-    """The IP with its clock stopped, in calibration mode, kicked by the I dac for two clocks."""
+    """The IP with its clock stopped, in calibration mode, kicked by the I DAC for two clocks."""
+    check_ports("durqan_analog", TOP_PORTS)
     vddd = corner["vddd"]
-    kick_at = SETTLE_CLOCKS * PERIOD
-    stop = (SETTLE_CLOCKS + KICK_CLOCKS + WAIT_CLOCKS + WINDOW_CLOCKS) * PERIOD
-    edge = 100e-12
-    lines = [header(corner, "durqan kick test"), supplies(corner), code_sources(code, vddd)]
+    release = RELEASE_CLOCKS * PERIOD
+    kick_at = (RELEASE_CLOCKS + SETTLE_CLOCKS) * PERIOD
+    stop = kick_at + (KICK_CLOCKS + WAIT_CLOCKS + WINDOW_CLOCKS) * PERIOD
+    lines = [header(corner, "durqan kick test", klu=modulator.KLU), supplies(corner), code_sources(code, vddd)]
     lines += [
-        "* calibration mode, kick pulse of two clocks",
-        f"Vcal cals 0 {vddd}", "Rcal cals cal 100",
-        f"Vkick kicks 0 pulse(0 {vddd} {kick_at} {edge} {edge} {KICK_CLOCKS * PERIOD - edge} 1)",
-        "Rkick kicks kick 100",
+        "* calibration mode, hold released after the operating point, kick of two clocks",
+        pin("cal", vddd), hold_source(vddd, release),
+        pin("kick", f"pulse(0 {vddd} {kick_at} {EDGE} {EDGE} {KICK_CLOCKS * PERIOD - EDGE} 1)"),
 
-        "* clock held low: the filter alone is timed here",
+        "* clock stopped low, so only the filter moves",
         "Vclk clks 0 0", "Rclk clks clk 50",
 
         "* inputs at the common mode",
         f"Vin ins 0 {VCM}",
         "Rip ins inip 1k", "Rin ins inin 1k", "Rqp ins inqp 1k", "Rqn ins inqn 1k",
 
-        "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk cal kick",
+        "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk hold cal kick",
         "+ code4 code3 code2 code1 code0 qi qq durqan_analog",
         "",
-        "* hold the integrators at rest for the operating point; ngspice finds none for the free filter",
-        ".ic " + " ".join(f"v(xdut.xfilt.s{stage}{path}{side})={VCM}"
-                          for stage in (1, 2) for path in "iq" for side in "pn"),
         ".control",
-        "set num_threads=1",
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(xdut.xfilt.s1ip) v(xdut.xfilt.s1in) v(xdut.xfilt.s1qp) v(xdut.xfilt.s1qn)",
-        f"tran 2n {stop} 0 2n",
-        "wrdata kick.txt v(xdut.xfilt.s1ip)-v(xdut.xfilt.s1in) v(xdut.xfilt.s1qp)-v(xdut.xfilt.s1qn)",
+        f"tran {STEP} {stop} 0 {STEP}",
+        "rusage all",
+        "let vi = v(xdut.xfilt.s1ip) - v(xdut.xfilt.s1in)",
+        "let vq = v(xdut.xfilt.s1qp) - v(xdut.xfilt.s1qn)",
+        "wrdata kick.txt vi vq",
         "quit",
         ".endc",
         ".end",
@@ -57,39 +64,59 @@ def kick_deck(corner, code):
     return "\n".join(lines)
 
 
-def kick(corner, folder, code):
-    spice.run(kick_deck(corner, code), folder, "kick")
-    t, vi, vq = rotation.read_waveforms(folder / "kick.txt")
-    start = (SETTLE_CLOCKS + KICK_CLOCKS + WAIT_CLOCKS) * PERIOD
-    return rotation.measure(t, vi, vq, start=start)
+def window_start():
+    return (RELEASE_CLOCKS + SETTLE_CLOCKS + KICK_CLOCKS + WAIT_CLOCKS) * PERIOD
+
+
+def kick(corner, folder, code, timeout_s=3600):
+    """Rotation of the stage-1 nodes over the 2048-clock window after the kick."""
+    spice.run(kick_deck(corner, code), folder, "kick", timeout_s=timeout_s, progress=True)
+    table = read_named(Path(folder) / "kick.txt", ["time", "vi", "vq"])
+    return rotation.measure(table["time"], table["vi"], table["vq"], start=window_start())
+
+
+def resonances(corner, folder, code):
+    """Conversion-mode resonance of stage 1 and the centre (mean of both stages), in Hz."""
+    run = Path(folder) / f"code_{code}"
+    if not (run / f"y_{code}_1i.txt").exists():
+        centre.centre(corner, folder, code)
+    stages = centre.stage_resonances(run, code)
+    return stages[1], (stages[1] + stages[2]) / 2
+
+
+def figures(suffix, result, stage1, middle):
+    spice.figure(f"freq_{suffix}_mhz", result["freq_hz"] / 1e6, 6)
+    spice.figure(f"freq_first_{suffix}_mhz", result["freq_first_hz"] / 1e6, 6)
+    spice.figure(f"freq_last_{suffix}_mhz", result["freq_last_hz"] / 1e6, 6)
+    spice.figure(f"drift_{suffix}_pct", result["drift_pct"])
+    spice.figure(f"amp_start_{suffix}_v", result["amp_start"])
+    spice.figure(f"amp_end_{suffix}_v", result["amp_end"])
+    spice.figure(f"stage1_{suffix}_mhz", stage1 / 1e6, 6)
+    spice.figure(f"centre_{suffix}_mhz", middle / 1e6, 6)
+    against_stage1 = 100 * (result["freq_hz"] / stage1 - 1)
+    against_centre = 100 * (result["freq_hz"] / middle - 1)
+    spice.figure(f"kick_vs_stage1_{suffix}_pct", against_stage1)
+    spice.figure(f"kick_vs_centre_{suffix}_pct", against_centre)
+    return against_stage1, against_centre
 
 
 def main():
     corner = spice.corner()
     folder = corner["dir"]
+    start = time.time()
 
-    # conversion-mode centre against code
-    print("kick: centre frequency against code", file=sys.stderr, flush=True)
-    best, law = centre.search(corner, folder / "centre", extra=(0, 31))
+    # trim code from the conversion-mode centre
+    print("kick: trim search", file=sys.stderr, flush=True)
+    best, law = centre.search(corner, folder / "centre")
     code = best["code"]
-
-    worst = 0.0
-    for name, trial in (("trim", code), ("code0", 0), ("code31", 31)):
-        print(f"kick: code {trial}", file=sys.stderr, flush=True)
-        result = kick(corner, folder / f"kick_{trial}", trial)
-        error = 100 * (result["freq_hz"] / law[trial] - 1)
-        worst = max(worst, abs(error))
-        spice.figure(f"freq_{name}_mhz", result["freq_hz"] / 1e6, 6)
-        spice.figure(f"centre_{name}_mhz", law[trial] / 1e6, 6)
-        spice.figure(f"kick_vs_centre_{name}_pct", error)
-        spice.figure(f"drift_{name}_pct", result["drift_pct"])
-        spice.figure(f"amp_start_{name}_v", result["amp_start"])
-        spice.figure(f"amp_end_{name}_v", result["amp_end"])
     spice.figure("code", code)
-    spice.figure("kick_vs_centre_pct", worst)
-    steps = centre.steps_pct(law)
-    spice.figure("trim_step_min_pct", min(steps))
-    spice.figure("trim_step_max_pct", max(steps))
+    stage1, middle = resonances(corner, folder / "centre", code)
+
+    # kicked rotation over the whole window at that code
+    print(f"kick: kicked rotation at code {code}", file=sys.stderr, flush=True)
+    result = kick(corner, folder / f"kick_{code}", code, timeout_s=BUDGET_S - (time.time() - start))
+    _, against_centre = figures("trim", result, stage1, middle)
+    spice.figure("kick_vs_centre_pct", abs(against_centre))
     return 0
 
 

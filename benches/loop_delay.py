@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop-delay bench: sampling edge to the turn of the ramp at the preamplifier output."""
+"""Loop-delay bench: sampling edge to the turn of the ramp at Y and at the preamplifier output."""
 
 import sys
 from pathlib import Path
@@ -7,62 +7,95 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
-from circuit import PERIOD, VCM, bias_lines, header, supplies  # noqa: E402
+from circuit import (CLOCK_TO_OUTPUT, EDGE, PERIOD, VCM, bias_lines, check_ports, FILTER_PORTS,  # noqa: E402
+                     header, hold_source, supplies)
+from meas.ramp import corner_time  # noqa: E402
 
 CODE = 16
 CLOCKS = 24
 FIRST_EDGE = 10e-9
-EDGE = 100e-12
 DRIVE = 0.05              # differential Y forced at the deciding quantizer
 
 
-def deck(corner):
+def clock_edges():
+    """Rising edges of the clock. The first period is half a clock, so that the first dac level
+    after hold is released lasts about half a step and the stage-1 triangle is centred on zero."""
+    return [FIRST_EDGE] + [FIRST_EDGE + PERIOD / 2 + k * PERIOD for k in range(CLOCKS)]
+
+
+def clock_source(vddd, edges):
+    points = ["0 0"]
+    for rise in edges:
+        start = rise - EDGE / 2
+        fall = rise + min(PERIOD / 4, PERIOD / 2 - EDGE) if rise == edges[0] else rise + PERIOD / 2 - EDGE / 2
+        points += [f"{start:.4e} 0", f"{start + EDGE:.4e} {vddd}", f"{fall:.4e} {vddd}", f"{fall + EDGE:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def forced_y(edges, high, low):
+    """Forced Y: the latch's reset level at the first edge, then a flip at every later edge.
+    Each value is set 1.5 ns after the edge before the one that samples it."""
+    levels = [low] + [high if k % 2 == 1 else low for k in range(1, len(edges))]
+    points = [f"0 {levels[0]}"]
+    for k in range(1, len(edges)):
+        change = edges[k - 1] + 1.5e-9
+        points += [f"{change:.4e} {levels[k - 1]}", f"{change + 200e-12:.4e} {levels[k]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(corner, edges):
     """Each path's quantizer decides a forced Y that flips every clock; its dac drives the filter,
-    whose own Y is watched at a second, idle quantizer's preamplifier."""
+    whose Y is watched at a second, idle quantizer."""
     vdd, vddd = corner["vdd"], corner["vddd"]
+    check_ports("filter", FILTER_PORTS)
     extra = " ".join(bias_lines())
-    stop = FIRST_EDGE + CLOCKS * PERIOD
+    stop = edges[-1] + PERIOD
     lines = [header(corner, "durqan loop delay"), supplies(corner)]
+
+    # bias, filter in conversion with its inputs at vcm, code 16
     lines += [
         f"Xbias ibias nbias pbias {extra} vdd 0 bias",
-        "Vcal cals 0 0", "Rcal cals cal 100",
-        f"Xfilt ins ins ins ins dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 cal nbias pbias {extra} vdd 0 filter",
+        f"Xfilt ins ins ins ins dip din dqp dqn yip yin yqp yqn vcm {extra.split(' ', 3)[3]} "
+        "cal calb holdh holdhb nbias pbias ncas pcas ntrk vdd 0 filter",
         f"Vin insrc 0 {VCM}", "Rin insrc ins 250",
+        "Vcal cals 0 0", "Rcal cals cal 100", f"Vcalb calbs 0 {vdd}", "Rcalb calbs calb 100",
     ]
     for bit in range(5):
-        lines.append(f"Vc{bit} c{bit} 0 {vdd if (CODE >> bit) & 1 else 0}")
+        high = (CODE >> bit) & 1
+        lines.append(f"Vc{bit} c{bit}s 0 {vdd if high else 0}")
+        lines.append(f"Rc{bit} c{bit}s c{bit} 100")
+        lines.append(f"Vc{bit}b c{bit}bs 0 {0 if high else vdd}")
+        lines.append(f"Rc{bit}b c{bit}bs c{bit}b 100")
 
-    # clock through its level shifter
+    # clock and hold through their level shifters; hold is released on the first clock
     lines += [
-        f"Vclk clks 0 pulse(0 {vddd} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-        "Rclk clks clk 50",
-        "Xls clk clkh vddd vdd 0 lsup",
+        f"Vclk clks 0 {clock_source(vddd, edges)}", "Rclk clks clk 50",
+        "Xls clk clkh clkhb vddd vdd 0 lsup",
+        "Xwclk clkh 0 cparasitic C=40f", "Xwclkb clkhb 0 cparasitic C=20f",
+        hold_source(vddd, edges[0] + CLOCK_TO_OUTPUT),
+        "Xlh hold holdh holdhb vddd vdd 0 lsup",
     ]
 
-    # forced Y flips half a period before each edge; I and Q in opposite phase
-    flip = FIRST_EDGE - PERIOD / 2
+    # forced Y and its quantizer, I and Q in phase from the latch's reset level; idle quantizers on the filter's Y
     half = DRIVE / 2
-    for path, sign in (("i", 1), ("q", -1)):
-        high, low = VCM + sign * half, VCM - sign * half
+    for path in "iq":
         lines += [
-            f"Vf{path}p f{path}p 0 pulse({high} {low} {flip} 200p 200p {PERIOD - 200e-12} {2 * PERIOD})",
-            f"Vf{path}n f{path}n 0 pulse({low} {high} {flip} 200p 200p {PERIOD - 200e-12} {2 * PERIOD})",
+            f"Vf{path}p f{path}p 0 {forced_y(edges, VCM + half, VCM - half)}",
+            f"Vf{path}n f{path}n 0 {forced_y(edges, VCM - half, VCM + half)}",
             f"Rf{path}p f{path}p y{path}fp 5k", f"Rf{path}n f{path}n y{path}fn 5k",
-            f"Xq{path} y{path}fp y{path}fn clkh q{path} q{path}b nbias pbias vdd 0 quantizer",
-            f"Xw{path} y{path}p y{path}n clkh w{path} w{path}b nbias pbias vdd 0 quantizer",
+            f"Xq{path} y{path}fp y{path}fn clkh clkhb holdh holdhb q{path} q{path}b nbias pbias vdd 0 quantizer",
+            f"Xw{path} y{path}p y{path}n clkh clkhb holdh holdhb w{path} w{path}b nbias pbias vdd 0 quantizer",
         ]
     lines += [
-        "Xdi qi qib 0 0 vrefp vrefn vcm dip din vdd 0 dac",
-        "Xdq qq qqb 0 0 vrefp vrefn vcm dqp dqn vdd 0 dac",
-        "",
-        "* hold the integrators at rest for the operating point; ngspice finds none for the free filter",
-        ".ic " + " ".join(f"v(xfilt.s{stage}{path}{side})={VCM}" for stage in (1, 2) for path in "iq" for side in "pn"),
+        "Xdi qi qib 0 vdd 0 vdd vrefp vrefn vcm dip din vdd 0 dac",
+        "Xdq qq qqb 0 vdd 0 vdd vrefp vrefn vcm dqp dqn vdd 0 dac",
         ".control",
         "set num_threads=1",
-        "save v(clks) v(dip) v(din) v(xwi.ap) v(xwi.an)",
-        f"tran 10p {stop} 0 20p",
-        "wrdata delay.txt v(clks) v(dip)-v(din) v(xwi.ap)-v(xwi.an)",
+        "save v(clks) v(dip) v(din) v(yip) v(yin) v(xwi.ap) v(xwi.an)",
+        f"tran 10p {stop:.4e} 0 20p",
+        "wrdata delay.txt v(clks) v(dip)-v(din) v(yip)-v(yin) v(xwi.ap)-v(xwi.an)",
         "quit",
         ".endc",
         ".end",
@@ -71,47 +104,46 @@ def deck(corner):
     return "\n".join(lines)
 
 
-def corner_time(t, v, before, after):
-    """Intersection of the lines fitted over two windows."""
-    fits = []
-    for lo, hi in (before, after):
-        inside = (t >= lo) & (t <= hi)
-        if inside.sum() < 10:
-            raise spice.BenchError(f"too few points between {lo:g} and {hi:g}")
-        fits.append(np.polyfit(t[inside], v[inside], 1))
-    (a1, b1), (a2, b2) = fits
-    if np.sign(a1) == np.sign(a2):
-        raise spice.BenchError("the ramp does not turn at this edge")
-    return (b2 - b1) / (a1 - a2)
+def dac_midpoint(t, dac, edge):
+    """First zero crossing of the dac output within a period after the edge."""
+    window = (t > edge) & (t < edge + PERIOD)
+    level, times = dac[window], t[window]
+    crossing = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
+    if len(crossing) != 1:
+        raise spice.BenchError(f"dac output crosses zero {len(crossing)} times after the edge at {edge:g} s")
+    j = crossing[0]
+    return times[j] + (times[j + 1] - times[j]) * level[j] / (level[j] - level[j + 1]) - edge
 
 
 def main():
     corner = spice.corner()
+    edges = clock_edges()
     folder = corner["dir"] / "delay"
-    spice.run(deck(corner), folder, "delay")
+    print("loop_delay: simulating", CLOCKS, "clocks", file=sys.stderr, flush=True)
+    spice.run(deck(corner, edges), folder, "delay")
     data = np.loadtxt(folder / "delay.txt")
-    if data.ndim != 2 or data.shape[1] != 6:
+    if data.ndim != 2 or data.shape[1] != 8:
         raise spice.BenchError(f"delay.txt has shape {data.shape}")
-    t, dac, watch = data[:, 0], data[:, 3], data[:, 5]
+    t, dac, y, pre = data[:, 0], data[:, 3], data[:, 5], data[:, 7]
 
-    # turn of the ramp and the dac midpoint after each edge of the second half
-    totals, dacs = [], []
-    for k in range(CLOCKS // 2, CLOCKS - 1):
-        edge = FIRST_EDGE + k * PERIOD
-        totals.append(corner_time(t, watch, (edge - 3e-9, edge + 0.3e-9), (edge + 5e-9, edge + 7.8e-9)) - edge)
-        window = (t > edge) & (t < edge + PERIOD)
-        level = dac[window]
-        times = t[window]
-        crossing = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
-        if len(crossing) != 1:
-            raise spice.BenchError(f"dac output crosses zero {len(crossing)} times after edge {k}")
-        j = crossing[0]
-        dacs.append(times[j] + (times[j + 1] - times[j]) * level[j] / (level[j] - level[j + 1]) - edge)
-
-    spice.figure("total_ns", 1e9 * np.mean(totals))
-    spice.figure("total_ts", np.mean(totals) / PERIOD)
-    spice.figure("spread_ns", 1e9 * (max(totals) - min(totals)))
+    # dac midpoint after each edge of the second half
+    edges_fitted = edges[CLOCKS // 2:-1]
+    dacs = [dac_midpoint(t, dac, edge) for edge in edges_fitted]
     spice.figure("dac_ns", 1e9 * np.mean(dacs))
+
+    # turn of the ramp at Y and at the preamplifier
+    at_y, at_pre = [], []
+    for edge in edges_fitted:
+        before, after = (edge - 3e-9, edge + 0.3e-9), (edge + 5e-9, edge + 7.8e-9)
+        at_y.append(corner_time(t, y, before, after) - edge)
+        at_pre.append(corner_time(t, pre, before, after) - edge)
+    print(f"loop_delay: {len(at_pre)} edges fitted", file=sys.stderr, flush=True)
+
+    spice.figure("total_ns", 1e9 * np.mean(at_pre))
+    spice.figure("total_ts", np.mean(at_pre) / PERIOD)
+    spice.figure("y_ns", 1e9 * np.mean(at_y))
+    spice.figure("y_ts", np.mean(at_y) / PERIOD)
+    spice.figure("spread_ns", 1e9 * (max(at_pre) - min(at_pre)))
     return 0
 
 

@@ -8,24 +8,26 @@ Vdd vdd 0 {vdd}
 Vl vddls 0 {vdd}
 Vlg vddd 0 {vddd}
 
-* bias line for the quantizer loads
-Ibn vdd nbias 10u
-Xbn nbias nbias 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Ibp pbias 0 10u
-Xbp pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* bias block at code 16 for the quantizer loads
+Iib vdd ibias 10u
+Xbias ibias nbias pbias ncas pcas ntrk vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 bias
 
 * 1.2 V clock with 100 ps edges through its source impedance
 Vck cks 0 pulse(0 {vddd} 2n 100p 100p 3.9n 8n)
 Rck cks ck 100
 
-* shift up into the clock pins of both quantizer paths
-Xup ck clk vddd vddls 0 lsup
-Xwck clk 0 cparasitic C=20f
+* shift up into the clock pins of both quantizer paths, hold released after the first edge
+Xup ck clk clkb vddd vddls 0 lsup
+Xwck clk 0 cparasitic C=40f
+Xwckb clkb 0 cparasitic C=20f
+Vhold holds 0 pwl(0 {vddd} 2.3n {vddd} 2.4n 0)
+Rhold holds hold 1k
+Xuph hold holdh holdhb vddd vddls 0 lsup
 Vy y 0 1.65
 Ryp y yp 5k
 Ryn y yn 5k
-Xq1 yp yn clk q1 qb1 nbias pbias vdd 0 quantizer
-Xq2 yp yn clk q2 qb2 nbias pbias vdd 0 quantizer
+Xq1 yp yn clk clkb holdh holdhb q1 qb1 nbias pbias vdd 0 quantizer
+Xq2 yp yn clk clkb holdh holdhb q2 qb2 nbias pbias vdd 0 quantizer
 
 * 3.3 V bit from a latch-sized inverter, shifted down into a flip-flop
 Vb bs 0 pulse({vdd} 0 5n 100p 100p 7.9n 16n)
@@ -48,7 +50,15 @@ meas tran up_hi find v(clk) at=13.5n
 meas tran up_lo find v(clk) at=17.5n
 meas tran vdd_now find v(vdd) at=13.5n
 meas tran vddd_now find v(vddd) at=13.5n
+meas tran upb_rise trig v(ck) val=0.6 fall=2 targ v(clkb) val=1.65 rise=2
+meas tran upb_fall trig v(ck) val=0.6 rise=2 targ v(clkb) val=1.65 fall=2
+meas tran upb_hi find v(clkb) at=17.5n
+meas tran upb_lo find v(clkb) at=13.5n
 let lsup_rise_ps = up_rise*1e12
+let lsupb_rise_ps = upb_rise*1e12
+let lsupb_fall_ps = upb_fall*1e12
+let lsupb_high_v = upb_hi
+let lsupb_low_v = upb_lo
 let lsup_fall_ps = up_fall*1e12
 let lsup_high_v = up_hi
 let lsup_low_v = up_lo
@@ -92,6 +102,10 @@ echo "lsup_rise_ps = $&lsup_rise_ps"
 echo "lsup_fall_ps = $&lsup_fall_ps"
 echo "lsup_high_v = $&lsup_high_v"
 echo "lsup_low_v = $&lsup_low_v"
+echo "lsupb_rise_ps = $&lsupb_rise_ps"
+echo "lsupb_fall_ps = $&lsupb_fall_ps"
+echo "lsupb_high_v = $&lsupb_high_v"
+echo "lsupb_low_v = $&lsupb_low_v"
 echo "lsdn_rise_ps = $&lsdn_rise_ps"
 echo "lsdn_fall_ps = $&lsdn_fall_ps"
 echo "lsdn_high_v = $&lsdn_high_v"

@@ -9,35 +9,62 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-from circuit import PERIOD, VCM, code_sources, header, supplies  # noqa: E402
+from circuit import (CLOCK_TO_OUTPUT, EDGE, PERIOD, STATES, TOP_PORTS, VCM, ammeter_top,  # noqa: E402
+                     check_ports, code_sources, header, hold_source, pin, state_nodes, supplies)
 import centre  # noqa: E402
 
-sys.path.insert(0, str(spice.ROOT))
-from meas import spectrum  # noqa: E402
+from meas import bits, power, read_named, spectrum  # noqa: E402
 
 CLOCKS = 576
+RECORD = 512
 TONE_HZ = 4.150e6
 AMPLITUDE = 0.45          # -6 dBFS on a 0.9 V differential full scale
 FIRST_EDGE = 10e-9
-EDGE = 100e-12
 SAMPLE_AFTER = 4e-9       # read the capture flip-flops this long after their edge
-INITIAL = ".ic " + " ".join(f"v(xdut.xfilt.s{stage}{path}{side})={VCM}"
-                           for stage in (1, 2) for path in "iq" for side in "pn")
-SOURCES = {"vdd": "vdd", "vddd": "vddd", "vcm": "vcms", "vrefp": "vrefps", "vrefn": "vrefns", "vclk": "clks"}
 STEP = 0.5e-9             # largest step; the clock edges set the small ones
 
+# loosest reltol within 10 mV of a reltol 1e-5 run over 32 clocks (doc/results/accuracy.txt)
+RELTOL = 1e-4
 
-def conversion_deck(corner, code):
+# KLU finds no operating point for this circuit (singular matrix, then every stepping method
+# fails), and with .nodeset lines it stops with "out of memory"; SPARSE converges by gmin stepping
+KLU = False
+
+# stop ngspice a minute before signoff's limit (minutes = 45 in signoff/durqan.toml)
+BUDGET_S = 44 * 60
+
+# supply and reference sources: name, node, source
+SOURCES = [("vdd", "vdd", "vdd"), ("vddd", "vddd", "vddd"), ("vcm", "vcms", "vcm"),
+           ("vrefp", "vrefps", "vrefp"), ("vrefn", "vrefns", "vrefn"), ("vclk", "clks", "vclk")]
+BLOCKS = {"xbias": "bias", "xfilt": "filter", "xqi": "quantizers", "xqq": "quantizers",
+          "xdi": "dacs", "xdq": "dacs", "xloi": "shifters_out", "xloq": "shifters_out"}
+
+
+def stop_time(clocks=CLOCKS):
+    """End of the run: one clock after the last decision, so that its capture can be read."""
+    return FIRST_EDGE + (clocks + 1) * PERIOD
+
+
+def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False):
+    """The whole circuit converting the tone; writes its ammeter copy of the top into folder.
+
+    With operating_point, the deck stops after the operating point, so that its cost can be timed.
+    """
+    check_ports("durqan_analog", TOP_PORTS)
+    folder.mkdir(parents=True, exist_ok=True)
+    top, ammeters = ammeter_top(folder)
     vddd = corner["vddd"]
-    stop = FIRST_EDGE + (CLOCKS + 1) * PERIOD
-    window = FIRST_EDGE + (CLOCKS - 512) * PERIOD
+    stop = stop_time(clocks)
     side = AMPLITUDE / 2
-    lines = [header(corner, "durqan conversion of a quadrature tone"), supplies(corner)]
-    lines.append(code_sources(code, vddd))
+    release = FIRST_EDGE + CLOCK_TO_OUTPUT
+    lines = [header(corner, "durqan conversion of a quadrature tone", levels=("filter", "quantizer"),
+                    reltol=reltol, klu=KLU),
+             "* the top with an ammeter in each instance's vdd, written by the bench into its run folder",
+             f".include {top}",
+             supplies(corner), code_sources(code, vddd)]
     lines += [
-        "* calibration off",
-        "Vcal cals 0 0", "Rcal cals cal 100",
-        "Vkick kicks 0 0", "Rkick kicks kick 100",
+        "* conversion mode, hold released one register delay after the first rising edge",
+        pin("cal", 0), pin("kick", 0), hold_source(vddd, release),
 
         "* clock with real edges through 50 ohm, first rising edge at the tone's phase zero",
         f"Vclk clks 0 pulse(0 {vddd} {FIRST_EDGE - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
@@ -50,57 +77,74 @@ def conversion_deck(corner, code):
         f"Vqn qns 0 sin({VCM} {-side} {TONE_HZ} {FIRST_EDGE} 0 0)", "Rqn qns inqn 1k",
 
         "* the IP",
-        "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk cal kick",
+        "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk hold cal kick",
         "+ code4 code3 code2 code1 code0 qi qq durqan_analog",
 
-        "* capture flip-flops on their own supply",
+        "* capture flip-flops on their own supply, reset while hold is asserted",
         f"Vff vff 0 {vddd}",
-        "Xffi qif qifb clk qi vff vff 0 sg13g2_dfrbp_1",
-        "Xffq qqf qqfb clk qq vff vff 0 sg13g2_dfrbp_1",
+        pin("ffreset", f"pwl(0 0 {release} 0 {release + EDGE} {vddd})"),
+        "Xffi qif qifb clk qi ffreset vff 0 sg13g2_dfrbp_1",
+        "Xffq qqf qqfb clk qq ffreset vff 0 sg13g2_dfrbp_1",
         spice.stdcells(),
         "",
-        "* hold the integrators at rest for the operating point; ngspice finds none for the free loop",
-        INITIAL,
-        ".control",
-        "set num_threads=1",
-        "save v(qif) v(qqf) v(xdut.xfilt.s1ip) v(xdut.xfilt.s1in) v(xdut.xfilt.s1qp) v(xdut.xfilt.s1qn)",
-        "+ v(xdut.xfilt.s2ip) v(xdut.xfilt.s2in) v(xdut.xfilt.s2qp) v(xdut.xfilt.s2qn)",
-        "+ v(vdd) v(vddd) v(vcms) v(vrefps) v(vrefns) v(clks) i(vdd) i(vddd) i(vcm) i(vrefp) i(vrefn) i(vclk)",
-        f"tran {STEP} {stop}",
     ]
-    for source, node in SOURCES.items():
-        lines.append(f"let p_{source} = -v({node}) * i({source})")
-        lines.append(f"meas tran pa_{source} avg p_{source} from={window} to={stop}")
-    lines += [
-        "wrdata conversion.txt v(qif) v(qqf)",
-        "+ v(xdut.xfilt.s1ip)-v(xdut.xfilt.s1in) v(xdut.xfilt.s1qp)-v(xdut.xfilt.s1qn)",
-        "+ v(xdut.xfilt.s2ip)-v(xdut.xfilt.s2in) v(xdut.xfilt.s2qp)-v(xdut.xfilt.s2qn)",
+
+    # save only what the figures need
+    nodes = state_nodes()
+    saved = ["v(qif)", "v(qqf)"] + [f"v({node})" for node in nodes]
+    saved += [f"v({node}) i({source})" for _, node, source in SOURCES]
+    saved += list(ammeters.values())
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if operating_point:
+        return "\n".join(lines + control + ["op", "rusage all", "quit", ".endc", ".end", ""]), list(ammeters)
+    control += ["save " + " ".join(saved), f"tran {STEP} {stop}", "rusage all"]
+
+    # name the vectors that the tables hold
+    control += ["let qi = v(qif)", "let qq = v(qqf)"]
+    for state in STATES:
+        control.append(f"let {state} = v(xdut.xfilt.{state}p) - v(xdut.xfilt.{state}n)")
+    for name, node, source in SOURCES:
+        control += [f"let v_{name} = v({node})", f"let i_{name} = i({source})"]
+    for instance, vector in ammeters.items():
+        control.append(f"let i_{instance} = {vector}")
+    control += [
+        "wrdata capture.txt qi qq",
+        "wrdata states.txt " + " ".join(STATES),
+        "wrdata supplies.txt " + " ".join(f"v_{name} i_{name}" for name, _, _ in SOURCES)
+        + " " + " ".join(f"i_{instance}" for instance in ammeters),
+        "quit", ".endc", ".end", "",
     ]
-    for source in SOURCES:
-        lines.append(f"echo \"power_{source} = $&pa_{source}\"")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + control), list(ammeters)
 
 
-def read_bits(folder, vddd):
-    """Sample the capture flip-flops once a clock; bit k is taken at edge k + 1."""
-    data = np.loadtxt(folder / "conversion.txt")
-    if data.ndim != 2 or data.shape[1] != 12:
-        raise spice.BenchError(f"conversion.txt has shape {data.shape}, expected 12 columns")
-    t = data[:, 0]
-    times = FIRST_EDGE + (np.arange(CLOCKS) + 1) * PERIOD + SAMPLE_AFTER
-    bits = []
-    for column in (1, 3):
-        level = np.interp(times, t, data[:, column])
-        if np.any((level > 0.2 * vddd) & (level < 0.8 * vddd)):
-            raise spice.BenchError("a captured bit sits between the logic levels")
-        bits.append(np.where(level > vddd / 2, 1, -1))
-    window = t >= FIRST_EDGE + (CLOCKS - 512) * PERIOD
-    peaks = {
-        "v1_peak": np.max(np.hypot(data[window, 5], data[window, 7])),
-        "v2_peak": np.max(np.hypot(data[window, 9], data[window, 11])),
-    }
-    return bits[0], bits[1], peaks
+def power_figures(folder, instances, clocks=CLOCKS, record=RECORD):
+    """Every source's power and each block's, averaged over the record."""
+    stop = FIRST_EDGE + clocks * PERIOD
+    start = stop - record * PERIOD
+    names = [f"{kind}_{name}" for name, _, _ in SOURCES for kind in "vi"]
+    table = read_named(folder / "supplies.txt", ["time"] + names + [f"i_{x}" for x in instances])
+    t = table["time"]
+    sources = {name: power.delivered(t, table[f"v_{name}"], table[f"i_{name}"], start, stop)
+               for name, _, _ in SOURCES}
+    blocks = {}
+    for instance in instances:
+        group = BLOCKS.get(instance, "shifters_in")
+        blocks[group] = blocks.get(group, 0.0) + power.drawn(t, table["v_vdd"], table[f"i_{instance}"],
+                                                             start, stop)
+    return sources, blocks
+
+
+def conversion_bits(folder, vddd, clocks=CLOCKS):
+    t, qi, qq = bits.read_capture(folder / "capture.txt")
+    return bits.read_bits(t, qi, qq, FIRST_EDGE, PERIOD, clocks, SAMPLE_AFTER, vddd)
+
+
+def state_peaks(folder, clocks=CLOCKS, record=RECORD):
+    """Largest stage-1 and stage-2 state magnitude over the record, on the continuous waveform."""
+    table = read_named(folder / "states.txt", ["time"] + STATES)
+    inside = table["time"] >= FIRST_EDGE + (clocks - record) * PERIOD
+    return (float(np.max(np.hypot(table["s1i"][inside], table["s1q"][inside]))),
+            float(np.max(np.hypot(table["s2i"][inside], table["s2q"][inside]))))
 
 
 def main():
@@ -112,30 +156,46 @@ def main():
     print("modulator: trim search", file=sys.stderr, flush=True)
     best, law = centre.search(corner, folder / "trim", extra=(16,))
     code = best["code"]
-    print(f"modulator: code {code} at {best['freq_hz'] / 1e6:.4f} MHz", file=sys.stderr, flush=True)
-
-    # whole circuit at that code
-    cpu_before = spice.cpu_seconds()
-    print("modulator: conversion", file=sys.stderr, flush=True)
-    log = spice.run(conversion_deck(corner, code), folder / "conversion", "conversion", timeout_s=3 * 3600)
-    cpu = spice.cpu_seconds() - cpu_before
-    powers = spice.values(log, [f"power_{source}" for source in SOURCES])
-    i_bits, q_bits, peaks = read_bits(folder / "conversion", corner["vddd"])
-    np.savetxt(folder / "bits.txt", np.column_stack([i_bits, q_bits]), fmt="%d")
-    result = spectrum.measure(i_bits, q_bits)
-
     spice.figure("code", code)
     spice.figure("fc_trim_mhz", best["freq_hz"] / 1e6, 6)
     spice.figure("fc_untrimmed_mhz", law[16] / 1e6, 6)
+
+    # whole circuit at that code
+    run = folder / "conversion"
+    deck, instances = conversion_deck(corner, code, run)
+    print(f"modulator: conversion at code {code}, reltol {RELTOL:g}", file=sys.stderr, flush=True)
+    cpu_before = spice.cpu_seconds()
+    try:
+        spice.run(deck, run, "conversion", timeout_s=BUDGET_S - (time.time() - start), progress=True)
+    except spice.Timeout as stopped:
+        done = (stopped.progress - FIRST_EDGE) / PERIOD
+        spice.figure("conversion_clocks_done", done)
+        if done > 1:
+            spice.figure("cpu_per_clock_s", stopped.cpu / done)
+        raise
+    cpu = spice.cpu_seconds() - cpu_before
+
+    # spectrum of the captured bits
+    i_bits, q_bits = conversion_bits(run, corner["vddd"])
+    np.savetxt(folder / "bits.txt", np.column_stack([i_bits, q_bits]), fmt="%d")
+    result = spectrum.measure(i_bits, q_bits, clocks=CLOCKS, record=RECORD)
     spice.figure("image_db", result["image_db"])
     spice.figure("tone_dbfs", result["tone_dbfs"])
     spice.figure("sndr_db", result["sndr_db"])
-    spice.figure("power_mw", 1e3 * sum(abs(p) for p in powers.values()))
-    for name, value in powers.items():
-        spice.figure(name.replace("power_", "power_mw_"), 1e3 * abs(value))
-    spice.figure("v1_peak_v", peaks["v1_peak"])
-    spice.figure("v2_peak_v", peaks["v2_peak"])
+
+    # power of every source and each block over the record
+    sources, blocks = power_figures(run, instances)
+    spice.figure("power_mw", 1e3 * power.total(sources, [name for name, _, _ in SOURCES]))
+    for name, value in sources.items():
+        spice.figure(f"power_mw_{name}", 1e3 * value)
+    for name, value in sorted(blocks.items()):
+        spice.figure(f"block_mw_{name}", 1e3 * value)
+
+    peak1, peak2 = state_peaks(run)
+    spice.figure("v1_peak_v", peak1)
+    spice.figure("v2_peak_v", peak2)
     spice.figure("conversion_cpu_s", cpu)
+    spice.figure("cpu_per_clock_s", cpu / CLOCKS)
     spice.figure("bench_wall_s", time.time() - start)
     return 0
 

@@ -4,12 +4,16 @@ integrator node capacitance by mode and stage
 * supplies and bias
 Vdd vdd 0 {vdd}
 Ib vdd ib 10u
-Xb ib nb pb nc pc vdd 0 bias
+Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
 Vcm vcm0 0 1.65
 Rcm vcm0 vcm 50
 .param calmode=0
 Vcal cal0 0 {vdd*calmode}
 Rcal cal0 cal 1k
+Vcalb calb0 0 {vdd*(1-calmode)}
+Rcalb calb0 calb 1k
+Rhold hold 0 1k
+Rholdb vdd holdb 1k
 
 * code 16
 Rc4 vdd c4 1k
@@ -17,6 +21,11 @@ Rc3 c3 0 1k
 Rc2 c2 0 1k
 Rc1 c1 0 1k
 Rc0 c0 0 1k
+Rc4b c4b 0 1k
+Rc3b vdd c3b 1k
+Rc2b vdd c2b 1k
+Rc1b vdd c1b 1k
+Rc0b vdd c0b 1k
 
 * inputs and DAC outputs at rest on vcm, quantizer input load
 Ri1 inip vcm 1k
@@ -33,13 +42,15 @@ Cy3 yqp 0 50f
 Cy4 yqn 0 50f
 
 .include $ROOT/analog/filter.spice
-Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 cal nb pb nc pc vdd 0 filter
+Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b
++ cal calb hold holdb nb pb nc pc nt vdd 0 filter
 
 * differential drives across the I node pairs, holds across the Q node pairs; none of them touches the common mode
 V1i xfilt.s1ip xfilt.s1in dc 0 ac 0
 V1q xfilt.s1qp xfilt.s1qn dc 0 ac 0
 V2i xfilt.s2ip xfilt.s2in dc 0 ac 0
 V2q xfilt.s2qp xfilt.s2qn dc 0 ac 0
+
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-quantizer path with dac, clock shifter and logic capture
+quantizer paths with their dacs, shifters and logic capture
 .include $ROOT/analog/quantizer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
@@ -10,11 +10,9 @@ Vl vddls 0 {vdd}
 Vdd vdd 0 {vdd}
 Vlg vddd 0 {vddd}
 
-* bias lines as the bias block makes them
-Ibn vdd nbias 10u
-Xbn nbias nbias 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Ibp pbias 0 10u
-Xbp pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+* bias block at code 16
+Iib vdd ibias 10u
+Xbias ibias nbias pbias ncas pcas ntrk vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 bias
 
 * references through their source impedance
 Vrp vrp 0 2.1
@@ -27,16 +25,22 @@ Rcm vcms vcm 100
 * clock, 1.2 V with 100 ps edges, first rising edge at 2 ns
 Vck cks 0 pulse(0 {vddd} 2n 100p 100p 3.9n 8n)
 Rck cks ck 100
-Xlsck ck clk vddd vddls 0 lsup
-Xwck clk 0 cparasitic C=20f
+Xlsck ck clk clkb vddd vddls 0 lsup
+Xwck clk 0 cparasitic C=40f
+Xwckb clkb 0 cparasitic C=20f
 
-* mode inputs, loop mode then zero mode then kick
+* hold asserted for the operating point, released just after the first clock edge
+Vhold holds 0 pwl(0 {vddd} 2.3n {vddd} 2.4n 0)
+Rhold holds hold 1k
+Xlshold hold holdh holdhb vddd vddls 0 lsup
+
+* loop mode, then zero mode, then kick
 Vcal cals 0 pwl(0 0 96n 0 96.1n {vddd})
 Rcal cals cal 1k
 Vkick kicks 0 pwl(0 0 109n 0 109.1n {vddd})
 Rkick kicks kick 1k
-Xlscal cal cal33 vddd vddls 0 lsup
-Xlskick kick kick33 vddd vddls 0 lsup
+Xlscal cal calh calhb vddd vddls 0 lsup
+Xlskick kick kickh kickhb vddd vddls 0 lsup
 
 * input Y, new value 1 ns after each edge, once the comparator has decided
 * The first small |Y| after a large one keeps its sign, so the input's settling tail cannot flip it.
@@ -60,22 +64,20 @@ Ryn ynx yn 5k
 Xwyp yp 0 cparasitic C=100f
 Xwyn yn 0 cparasitic C=100f
 
-* path under test and its dac
-Xq yp yn clk q qb nbias pbias vddq 0 quantizer
-Xdac q qb cal33 kick33 vrefp vrefn vcm outp outn vddac 0 dac
-
-* gd gates and wire at the dac outputs
+* path under test and its dac, into the gd gates and wire
+Xq yp yn clk clkb holdh holdhb q qb nbias pbias vddq 0 quantizer
+Xdac q qb calh calhb kickh kickhb vrefp vrefn vcm outp outn vddac 0 dac
 Xwop outp 0 cparasitic C=70f
 Xwon outn 0 cparasitic C=70f
 
-* second path as the clock load
-Vy2 y2 0 1.65
-Ry2p y2 y2p 5k
-Ry2n y2 y2n 5k
+* second path, deciding the opposite sign
+Ry2p ynx y2p 5k
+Ry2n ypx y2n 5k
 Xwy2p y2p 0 cparasitic C=100f
 Xwy2n y2n 0 cparasitic C=100f
-Xq2 y2p y2n clk q2 qb2 nbias pbias vdd 0 quantizer
-Xdac2 q2 qb2 cal33 kick33 vrefp vrefn vcm outp2 outn2 vdd 0 dac
+Xq2 y2p y2n clk clkb holdh holdhb q2 qb2 nbias pbias vddq 0 quantizer
+Xdac2 q2 qb2 calh calhb vss vddac vrefp vrefn vcm outp2 outn2 vddac 0 dac
+Vss vss 0 0
 Xwop2 outp2 0 cparasitic C=70f
 Xwon2 outn2 0 cparasitic C=70f
 
@@ -102,6 +104,20 @@ echo "input_pole_mhz = $&input_pole_mhz"
 
 tran 10p 124n
 let dd = v(outp)-v(outn)
+
+* held start: latch reset before the first edge, then the first decision
+meas tran vheld find dd at=1.9n
+let held_dac_v = vheld
+let start_bits_correct = 0
+if vheld < -0.8
+  let start_bits_correct = start_bits_correct + 1
+end
+meas tran vfirst find dd at=7n
+if vfirst > 0.8
+  let start_bits_correct = start_bits_correct + 1
+end
+echo "held_dac_v = $&held_dac_v"
+echo "start_bits_correct = $&start_bits_correct"
 
 * delay and decision of each loop-mode edge
 compose ysign values 1 (-1) 1 (-1) (-1) 1 (-1) 1 1 (-1) (-1) 1
@@ -161,6 +177,19 @@ meas tran tfall trig dd val=0.72 fall=1 td=25n targ dd val=-0.72 fall=1 td=25n
 let dac_edge_ps = max(trise, tfall)*1e12
 echo "dac_edge_ps = $&dac_edge_ps"
 
+* break before make: time that both switches of one output conduct, summed over every edge
+* A switch counts as on once its gate is 0.3 V past its source, below the hv threshold.
+let pon = (v(vrefp) - v(xdac.pp)) gt 0.3
+let non = (v(xdac.pn) - v(vrefn)) gt 0.3
+let bothp = pon * non
+let pon2 = (v(vrefp) - v(xdac.np)) gt 0.3
+let non2 = (v(xdac.nn) - v(vrefn)) gt 0.3
+let bothn = pon2 * non2
+meas tran ovp integ bothp from=1n to=124n
+meas tran ovn integ bothn from=1n to=124n
+let dac_overlap_ps = (ovp + ovn)*1e12
+echo "dac_overlap_ps = $&dac_overlap_ps"
+
 * zero mode, then kick mode against a negative Y, each counted as a decision
 meas tran vzero find dd at=105n
 meas tran vkick find dd at=121n
@@ -177,7 +206,7 @@ echo "logic_bits_correct = $&bits_right"
 echo "dac_zero_mv = $&dac_zero_mv"
 echo "dac_kick_v = $&dac_kick_v"
 
-* supply currents over ten loop-mode cycles
+* supply currents over ten loop-mode clocks, both paths
 meas tran iq avg i(vq) from=9n to=89n
 meas tran idac avg i(vd) from=9n to=89n
 meas tran ils avg i(vl) from=9n to=89n
@@ -185,10 +214,12 @@ meas tran ilg avg i(vlg) from=9n to=89n
 let quantizer_ua = -iq*1e6
 let dac_ua = -idac*1e6
 let shifters_ua = -ils*1e6
+let chain_ua = quantizer_ua + dac_ua + shifters_ua
 let vddd_ua = -ilg*1e6
 echo "quantizer_ua = $&quantizer_ua"
 echo "dac_ua = $&dac_ua"
 echo "shifters_ua = $&shifters_ua"
+echo "chain_ua = $&chain_ua"
 echo "vddd_ua = $&vddd_ua"
 .endc
 .end

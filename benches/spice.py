@@ -1,16 +1,43 @@
 """Bench support: decks, ngspice runs and figures."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas import MeasError  # noqa: E402
+
+KIT = "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class Timeout(BenchError):
+    """ngspice was stopped at its deadline; progress holds the last reported time."""
+
+    def __init__(self, message, progress, cpu):
+        super().__init__(message)
+        self.progress = progress
+        self.cpu = cpu
+
+
+def pdk_root():
+    """The kit's root from PDK_ROOT, which must be set; no default path is assumed."""
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise BenchError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    kit = Path(value) / KIT
+    if not kit.is_dir():
+        raise BenchError(f"PDK_ROOT is {value}, but {kit} does not exist")
+    return kit
 
 
 def corner():
@@ -19,6 +46,7 @@ def corner():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    pdk_root()
     return {
         "name": os.environ["SIGNOFF_CORNER"],
         "header": Path(os.environ["SIGNOFF_HEADER"]),
@@ -30,54 +58,90 @@ def corner():
     }
 
 
-def levels():
-    """Return the include lines of the levels above the leaf cells."""
-    names = ["filter", "quantizer", "durqan_analog"]
-    return "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in names)
-
-
 def stdcells():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    path = pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if not path.exists():
         raise BenchError(f"missing standard-cell netlist {path}")
     return f".include {path}"
 
 
-def run(deck_text, folder, name, timeout_s=3600):
-    """Write a deck into its own folder, run ngspice in batch mode and return the log."""
+def spiceinit(folder, progress=False):
+    """Write the run folder's .spiceinit: one thread and the kit's compiled device models."""
+    osdi = pdk_root() / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    if not progress:
+        lines.append("set norefvalue")
+    for name in OSDI:
+        path = osdi / name
+        if not path.exists():
+            raise BenchError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def progress_time(log_text):
+    """Last simulated time that ngspice reported in batch mode, or 0."""
+    found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", log_text)
+    return float(found[-1]) if found else 0.0
+
+
+def run(deck_text, folder, name, timeout_s=3600, progress=False):
+    """Write a deck into its own folder, run ngspice in batch mode and return the log.
+
+    With progress, ngspice reports its simulated time, so that a run stopped at
+    its deadline still tells how far it got (Timeout.progress).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, progress)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     print(f"bench: ngspice {deck}", file=sys.stderr, flush=True)
+    before = _children_cpu()
+    started = time.time()
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        try:
+            returncode = process.wait(timeout=max(timeout_s, 1))
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            cpu = _children_cpu() - before
+            reached = progress_time(log.read_text(errors="replace"))
+            raise Timeout(f"ngspice stopped after {time.time() - started:.0f} s at its deadline "
+                          f"({deck}), simulated to {reached:g} s", reached, cpu) from None
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
+    fatal = [line.strip() for line in text.replace("\r", "\n").splitlines()
              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
-             or "simulation(s) aborted" in line or "no such vector" in line]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(fatal[:3]))
+             or "simulation(s) aborted" in line or "no such vector" in line
+             or "measurement failed" in line.lower()]
+    if returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {deck} (exit {returncode}): " + "; ".join(fatal[:3]))
+    print(f"bench: {name} took {_children_cpu() - before:.1f} CPU-s", file=sys.stderr, flush=True)
     return text
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return _children_cpu()
 
 
 def values(text, keys):
     """Read `key = number` lines that a deck echoed; every key must be there once at least."""
     found = {}
-    for line in text.splitlines():
+    for line in text.replace("\r", "\n").splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip() in keys:
             try:
                 found[parts[0].strip()] = float(parts[1].split()[0])
             except (ValueError, IndexError):
-                raise BenchError(f"unreadable value: {line}")
+                raise BenchError(f"unreadable value: {line}") from None
     missing = [key for key in keys if key not in found]
     if missing:
         raise BenchError("missing values: " + ", ".join(missing))
@@ -92,6 +156,6 @@ def bench_main(main, name):
     """Run a bench's main; a failed simulation or measurement exits 1 with its reason."""
     try:
         sys.exit(main())
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, MeasError, OSError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -62,6 +62,30 @@ def read_columns(path, columns, allow_header=False):
     return np.array(rows, dtype=float)
 
 
+def read_named(path, names=None):
+    """Read a table whose first line names its columns, as wrdata writes with wr_vecnames.
+
+    Returns a dict of column arrays. With names, every one must be there.
+    """
+    try:
+        with open(path, encoding="ascii", errors="strict") as handle:
+            first = handle.readline().split()
+    except FileNotFoundError:
+        raise MeasError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasError(f"{path}: cannot read ({error})") from None
+    if not first or any(_is_number(field) for field in first):
+        raise MeasError(f"{path}: the first line must name the columns")
+    if len(set(first)) != len(first):
+        raise MeasError(f"{path}: a column name appears twice")
+    table = read_columns(path, len(first), allow_header=True)
+    columns = {name: table[:, k] for k, name in enumerate(first)}
+    missing = [name for name in (names or []) if name not in columns]
+    if missing:
+        raise MeasError(f"{path}: no column " + ", ".join(missing))
+    return columns
+
+
 def _is_number(text):
     try:
         float(text)

@@ -7,7 +7,7 @@ MODEL_SOURCES := model/durqan_model.sv model/tb_model.sv
 MODEL_VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay -O3 -j 2 \
 	-Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ \
 	-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1"
-MEAS_TESTS := tests/test_spectrum.py tests/test_rotation.py tests/test_trim.py tests/test_model.py
+MEAS_TESTS := $(filter-out tests/test_model.py,$(wildcard tests/test_*.py))
 
 .PHONY: model study test-meas
 

@@ -121,11 +121,19 @@ def test_negative_frequency_tone_is_not_in_band(tmp_path):
     assert levels["image_db"] < -20
 
 
+def ok(run_result):
+    """Output file of a run that must succeed and write something."""
+    result, out = run_result
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert out.exists() and out.stat().st_size > 0, f"{out} is missing or empty"
+    return out
+
+
 def test_seeds_differ_and_repeat(tmp_path):
     param_file = params(tmp_path)
-    _, first = run(tmp_path, param_file, seed=1, name="a.txt")
-    _, again = run(tmp_path, param_file, seed=1, name="b.txt")
-    _, other = run(tmp_path, param_file, seed=2, name="c.txt")
+    first = ok(run(tmp_path, param_file, seed=1, name="a.txt"))
+    again = ok(run(tmp_path, param_file, seed=1, name="b.txt"))
+    other = ok(run(tmp_path, param_file, seed=2, name="c.txt"))
     assert first.read_text() == again.read_text()
     assert first.read_text() != other.read_text()
 
@@ -151,17 +159,17 @@ def test_suffixed_key_wins_whatever_its_place(tmp_path):
     before = params(tmp_path, "before.params")
     before.write_text("g1_q = 32.4e-6\n" + before.read_text())
     after = params(tmp_path, "after.params", g1_q=32.4e-6)
-    _, first = run(tmp_path, before, name="before.txt")
-    _, second = run(tmp_path, after, name="after.txt")
-    _, matched = run(tmp_path, IDEAL, name="matched.txt")
+    first = ok(run(tmp_path, before, name="before.txt"))
+    second = ok(run(tmp_path, after, name="after.txt"))
+    matched = ok(run(tmp_path, IDEAL, name="matched.txt"))
     assert first.read_text() == second.read_text()
     assert first.read_text() != matched.read_text()
 
 
 @pytest.mark.parametrize("key, value", [("c_1q", 2.2e-12), ("cb1", 15e-15)])
 def test_node_and_lead_keys_move_the_output(tmp_path, key, value):
-    _, matched = run(tmp_path, IDEAL, name="matched.txt")
-    _, changed = run(tmp_path, params(tmp_path, **{key: value}), name="changed.txt")
+    matched = ok(run(tmp_path, IDEAL, name="matched.txt"))
+    changed = ok(run(tmp_path, params(tmp_path, **{key: value}), name="changed.txt"))
     assert changed.read_text() != matched.read_text()
 
 

@@ -1,11 +1,21 @@
+"""Tests of meas.resonance."""
+
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import MeasError
 from meas.resonance import damping, resonance, rotation_admittance
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "meas.resonance", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def stage(freq, gc, c, g, lag_deg=0.0):
@@ -54,17 +64,21 @@ def test_short_mismatched_or_garbled_input_fails(tmp_path):
         resonance(FREQ, np.ones(80))
     bad = tmp_path / "bad.txt"
     bad.write_text("4e6 1 0\n4.1e6 one 0\n")
-    for path in (bad, tmp_path / "missing.txt"):
-        result = subprocess.run([sys.executable, "-m", "meas.resonance", str(path)],
-                                capture_output=True, text=True)
+    for path, reason in ((bad, "not a number"), (tmp_path / "missing.txt", "no such file")):
+        result = run_cli(path)
+        print(result.stderr.strip())
+
+        # the command itself must refuse the file, not fail to start
         assert result.returncode == 1
+        assert result.stderr.startswith("error:") and reason in result.stderr
+        assert "Traceback" not in result.stderr
 
 
 def test_command_reads_a_table(tmp_path):
     y = stage(FREQ, 51.4e-6, 2e-12, 3.5e-6)
     table = tmp_path / "stage.txt"
     table.write_text("".join(f"{f:.9e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(FREQ, y)))
-    result = subprocess.run([sys.executable, "-m", "meas.resonance", str(table)],
-                            capture_output=True, text=True, check=True)
+    result = run_cli(table)
+    assert result.returncode == 0, result.stderr
     value = float(result.stdout.split("resonance_hz =")[1].split()[0])
     assert value == pytest.approx(51.4e-6 / (2 * np.pi * 2e-12), rel=1e-9)

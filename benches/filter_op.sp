@@ -1,0 +1,93 @@
+free filter operating point
+* from rest with hold asserted, hold released at 20 ns; DAC inputs at full scale through the DAC's
+* source impedance, clock stopped, code 16
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Ib vdd ib 10u
+Vcm vcm0 0 1.65
+Rcm vcm0 vcm 10
+Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
+
+* code 16 and the mode lines, each pair through its driver impedance
+Vhi hi 0 {vdd}
+Rc4 hi c4 1k
+Rc3 c3 0 1k
+Rc2 c2 0 1k
+Rc1 c1 0 1k
+Rc0 c0 0 1k
+Rc4b c4b 0 1k
+Rc3b hi c3b 1k
+Rc2b hi c2b 1k
+Rc1b hi c1b 1k
+Rc0b hi c0b 1k
+Rcal cal 0 1k
+Rcalb hi calb 1k
+Vhold holds 0 pwl(0 {vdd} 20n {vdd} 30n 0)
+Vholdb holdbs 0 pwl(0 0 20n 0 30n {vdd})
+Rhold holds hold 1k
+Rholdb holdbs holdb 1k
+
+* inputs at rest, DACs at plus full scale through 300 ohm
+Ri1 inip vcm 1k
+Ri2 inin vcm 1k
+Ri3 inqp vcm 1k
+Ri4 inqn vcm 1k
+Vrp refp 0 2.1
+Vrn refn 0 1.2
+Rd1 refp dip 300
+Rd2 refn din 300
+Rd3 refp dqp 300
+Rd4 refn dqn 300
+
+* quantizer input load
+Cy1 yip 0 50f
+Cy2 yin 0 50f
+Cy3 yqp 0 50f
+Cy4 yqn 0 50f
+
+.include $ROOT/analog/filter.spice
+Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b
++ cal calb hold holdb nb pb nc pc nt vdd 0 filter
+
+.control
+set num_threads=1
+
+* at rest with hold asserted: supply current of filter and bias
+op
+let idd = -i(vdd)*1e3
+echo "filter and bias at rest, hold asserted: $&idd mA from vdd"
+echo "idd_ma = $&idd"
+
+* Release hold and let the free filter settle. A DC operating point of the free filter is not
+* found by gmin stepping, source stepping or ngspice's own transient start, so the states are
+* followed from rest instead, and the end of the run must be still.
+option method=gear
+tran 20n 6u 0 20n
+let n = length(time)
+let late = time gt 5e-6
+let cms = vector(4)
+let drift = vector(4)
+let k = 0
+foreach pair s1i s1q s2i s2q
+  let c = (v(xfilt.$pair{}p)+v(xfilt.$pair{}n))/2
+  let d = v(xfilt.$pair{}p)-v(xfilt.$pair{}n)
+  let cms[k] = c[n-1]
+  let drift[k] = 1e3*vecmax(late*abs(d-d[n-1]))
+  let cm = cms[k]
+  let dm = d[n-1]
+  let dr = drift[k]
+  echo "$pair: common mode $&cm V, differential $&dm V, differential moves $&dr mV in the last 1 us"
+  let k = k + 1
+end
+let idd2 = -i(vdd)
+let idd2 = idd2[n-1]*1e3
+echo "free filter: supply $&idd2 mA"
+
+* cms stays at zero where the run failed, which reads as 1650 mV
+let worst = 1e3*vecmax(abs(cms-1.65))
+let still = vecmax(drift)
+echo "cm_error_mv = $&worst"
+echo "settle_drift_mv = $&still"
+.endc
+.end

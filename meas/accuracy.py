@@ -1,0 +1,53 @@
+"""Accuracy of integrator states against a tight-tolerance run."""
+
+import numpy as np
+
+from meas import MeasError
+
+
+def worst_difference(t_reference, reference, t, states, start=None, stop=None):
+    """Largest difference of any state from the reference over their common span.
+
+    reference and states are (points, states) arrays on their own time steps;
+    both are interpolated onto the union of the two sets of time points.
+    Returns the difference and the index of the state that has it.
+    """
+    t_reference, t = np.asarray(t_reference, dtype=float), np.asarray(t, dtype=float)
+    reference, states = np.asarray(reference, dtype=float), np.asarray(states, dtype=float)
+    for name, times, values in (("reference", t_reference, reference), ("run", t, states)):
+        if values.ndim != 2 or times.ndim != 1 or values.shape[0] != times.size or times.size < 2:
+            raise MeasError(f"{name}: states must be a (points, states) array with one time a point")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+            raise MeasError(f"{name}: a value is not finite")
+        if np.any(np.diff(times) < 0):
+            raise MeasError(f"{name}: time goes backwards")
+    if reference.shape[1] != states.shape[1]:
+        raise MeasError(f"{reference.shape[1]} reference states against {states.shape[1]}")
+
+    # compare on both runs' time points inside the common span
+    first = max(t_reference[0], t[0], -np.inf if start is None else start)
+    last = min(t_reference[-1], t[-1], np.inf if stop is None else stop)
+    if not first < last:
+        raise MeasError("the runs share no time span")
+    grid = np.union1d(t_reference, t)
+    grid = grid[(grid >= first) & (grid <= last)]
+    worst, index = 0.0, 0
+    for k in range(reference.shape[1]):
+        difference = np.max(np.abs(np.interp(grid, t_reference, reference[:, k])
+                                   - np.interp(grid, t, states[:, k])))
+        if difference > worst:
+            worst, index = float(difference), k
+    return worst, index
+
+
+def loosest(differences, limit):
+    """The loosest tolerance whose worst difference is within the limit."""
+    if not differences:
+        raise MeasError("no runs to choose from")
+    for tolerance, difference in differences.items():
+        if not (np.isfinite(tolerance) and tolerance > 0 and np.isfinite(difference)):
+            raise MeasError(f"tolerance {tolerance} with difference {difference} is unusable")
+    good = [tolerance for tolerance, difference in differences.items() if difference <= limit]
+    if not good:
+        raise MeasError(f"no tolerance keeps the states within {limit:g}")
+    return max(good)

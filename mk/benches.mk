@@ -1,0 +1,29 @@
+# Benches one at a time, and the studies behind the recorded results
+
+# one bench of the sign-off at one corner: make BENCH-NAME [CORNER=ss_hot]
+BENCHES := modulator kick startup loop_delay gc_lin gc_loop loops gm_ac gm_dc node_cap \
+	quantizer quantizer_offset ls_shifters
+BENCH_TARGETS := $(subst _,-,$(BENCHES))
+
+.PHONY: $(BENCH_TARGETS) accuracy rate kick-ends
+
+$(BENCH_TARGETS):
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+
+# reltol of the conversion against a reltol 1e-5 run over 32 clocks
+accuracy:
+	signoff sim $(STUDIES) accuracy --corner $(CORNER)
+	@mkdir -p $(RESULTS)
+	cp $(RUNS)/studies.sim.accuracy/spec/accuracy/$(CORNER)/accuracy.txt $(RESULTS)/accuracy.txt
+
+# CPU time of 32 clocks of the conversion at every corner, one corner at a time
+rate:
+	for corner in $(CORNERS); do signoff sim $(STUDIES) rate --corner $$corner || exit 1; done
+	$(PYTHON) scripts/results.py rate $(RESULTS)/conversion_rate.txt \
+		$(foreach corner,$(CORNERS),$(RUNS)/studies.sim.rate/spec/rate/$(corner)/rate.txt)
+
+# kicked rotation at codes 0 and 31
+kick-ends:
+	for corner in $(CORNERS); do signoff sim $(STUDIES) kick_ends --corner $$corner || exit 1; done
+	$(PYTHON) scripts/results.py kick_ends $(RESULTS)/kick_ends.txt \
+		$(foreach corner,$(CORNERS),$(RUNS)/studies.sim.kick_ends/spec/kick_ends/$(corner)/kick_ends.txt)

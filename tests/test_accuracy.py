@@ -1,0 +1,70 @@
+"""Tests of meas.accuracy."""
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.accuracy import loosest, worst_difference
+
+
+def states(t, scale=1.0, shift=0.0):
+    return np.column_stack([scale * 0.3 * np.sin(2 * np.pi * 4.1e6 * t + shift),
+                            scale * 0.2 * np.cos(2 * np.pi * 4.1e6 * t + shift)])
+
+
+def test_identical_runs_on_other_steps_agree():
+    t_ref = np.linspace(0, 256e-9, 20001)
+    t = np.sort(np.random.default_rng(1).uniform(0, 256e-9, 3000))
+    t = np.concatenate(([0.0], t, [256e-9]))
+    difference, _ = worst_difference(t_ref, states(t_ref), t, states(t))
+    assert difference < 1e-5
+
+
+def test_offset_on_one_state_is_found_with_its_index():
+    t = np.linspace(0, 256e-9, 5001)
+    run = states(t)
+    run[:, 1] += 0.008
+    difference, index = worst_difference(t, states(t), t, run)
+    assert difference == pytest.approx(0.008, rel=1e-9)
+    assert index == 1
+    run = states(t)
+    run[:, 0] -= 0.004
+    assert worst_difference(t, states(t), t, run) == (pytest.approx(0.004, rel=1e-9), 0)
+
+
+def test_window_limits_the_comparison():
+    t = np.linspace(0, 256e-9, 5001)
+    run = states(t)
+    run[t > 200e-9, 0] += 0.05
+    assert worst_difference(t, states(t), t, run, stop=190e-9)[0] < 1e-12
+    assert worst_difference(t, states(t), t, run)[0] == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("differences", [{1e-3: 0.012, 3e-4: 0.006, 1e-4: 0.002},
+                                         {1e-4: 0.002, 3e-4: 0.006, 1e-3: 0.012}])
+def test_loosest_passing_tolerance_in_either_order(differences):
+    assert loosest(differences, 0.01) == 3e-4
+    assert loosest(differences, 0.02) == 1e-3
+
+
+def test_no_passing_tolerance_fails():
+    with pytest.raises(MeasError):
+        loosest({1e-3: 0.02, 3e-4: 0.011}, 0.01)
+
+
+def test_missing_or_garbled_input_fails():
+    t = np.linspace(0, 256e-9, 101)
+    with pytest.raises(MeasError):
+        worst_difference(t, states(t), t, states(t)[:, :1])
+    with pytest.raises(MeasError):
+        worst_difference(t, states(t), t + 1e-6, states(t))
+    broken = states(t)
+    broken[3, 0] = np.nan
+    with pytest.raises(MeasError):
+        worst_difference(t, states(t), t, broken)
+    with pytest.raises(MeasError):
+        worst_difference(t, states(t), t[:-1], states(t))
+    with pytest.raises(MeasError):
+        loosest({}, 0.01)
+    with pytest.raises(MeasError):
+        loosest({1e-3: float("nan")}, 0.01)
