@@ -30,9 +30,9 @@ XMr1 vmid vmid vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XMfi yr pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2.5 uA follower current
 XMfo yr vref xr vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMr2 in size, current and source level
 XMfs xr nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ takes the follower current back out of the array node
-XMff xr yr vdd vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ carries the array current, 5 uA at code 16
+XMff xr yr vdd vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ carries the array current, about 5.7 uA at code 16 at tt
 XCf yr vdd cap_cmim w=5u l=5u $ loop compensation, 37 fF
-Xrep xr vss rma rmb c4b c3b c2b c1b c0b vss rdeg rn0=168k
+Xrep xr vss rma rmb c4b c3b c2b c1b c0b vss rdeg rn0=161.3k
 
 * ntrk line, 2.5 uA per um at L=2u at code 16
 XMtc ntrk yr vdd vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ copy of the array current

@@ -9,15 +9,23 @@ XMn2 sn outn vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMp1 sp outp vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ strength of XMn1
 XMp2 sp outn vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XMp1
 
-* the same on vcm, at an eighth
-XMn3 ctl vcm vss vss sg13_hv_nmos w=0.5u l=80u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ an eighth of XMn1 and XMn2 together
-XMp3 ctl vcm vdd vdd sg13_hv_pmos w=1.5u l=80u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ an eighth of XMp1 and XMp2 together
+* The same on vcm, at an eighth. Each reference is four sense-length devices in series, so the
+* ratio holds at every corner (a single 80u device set the common mode 40 mV off, with 90 mV of
+* spread over the corners).
+XMn3a ctl vcm n3a vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ with XMn3b to XMn3d, an eighth of XMn1 and XMn2 together
+XMn3b n3a vcm n3b vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMn3a
+XMn3c n3b vcm n3c vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMn3a
+XMn3d n3c vcm vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XMn3a
+XMp3a ctl vcm p3a vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ with XMp3b to XMp3d, an eighth of XMp1 and XMp2 together
+XMp3b p3a vcm p3b vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XMp3a
+XMp3c p3b vcm p3c vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XMp3a
+XMp3d p3c vcm vdd vdd sg13_hv_pmos w=1.5u l=20u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XMp3a
 
 * fold an eighth of both sense currents into ctl, which rises with the common mode
-XMsd sn sn vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode for the NMOS sense current
-XMsc ctl sn vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eighth copy, sets the loop gain with the Miller capacitors
-XMpd sp sp vss vss sg13_hv_nmos w=1.2u l=2u ng=1 ad=0.41p as=0.41p pd=2.88u ps=2.88u $ diode for the PMOS sense current
-XMpc ctl sp vss vss sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ eighth copy of XMpd
+XMsd sn sn vdd vdd sg13_hv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode for the NMOS sense current, same L as its copy
+XMsc ctl sn vdd vdd sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ eighth copy, sets the loop gain with the Miller capacitors
+XMpd sp sp vss vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ diode for the PMOS sense current, same L as its copy
+XMpc ctl sp vss vss sg13_hv_nmos w=1.12u l=4u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u $ eighth copy of XMpd, 12% wide to null the residual set-point offset (about -25 mV at 1u)
 
 * Node sinks follow ctl and node sources are fixed, so the loop sinks up to its full range and
 * sources up to 3 uA a node. cmg is ctl except where a testbench breaks the loop.
@@ -33,10 +41,6 @@ XCcn outn ctl cap_cmim w=7.3u l=7.3u $ as XCcp
 * reset to vcm while hold
 XMrp outp hold vcm vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 2 kohm, holds the node within 50 mV of vcm against a full-scale cell
 XMrn outn hold vcm vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMrp
-
-* Park ctl at vss while hold, so the loop does not integrate against the reset switches and the
-* operating point with hold asserted is found at once. The node sources then flow to vcm.
-XMrc ctl hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static
 
 * wire loads
 Xw1 sn vss cparasitic c=3f

@@ -5,13 +5,14 @@
 Xn0 tail clk vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ decides within 0.5 ns at ss_hot
 
 * input pair
-Xn1 da inp tail vss sg13_hv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.5 um2, its offset divided by the preamplifier gain
-Xn2 db inn tail vss sg13_hv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as Xn1
+Xn1 da inp tail vss sg13_hv_nmos w=6u l=1u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u $ 6 um2 at L = 1 um, shared drain keeps da small
+Xn2 db inn tail vss sg13_hv_nmos w=6u l=1u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u $ as Xn1
 
 * regenerative pairs
-Xn3 xa xb da vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ a third of the first circuit, for power
-Xn4 xb xa db vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as Xn3
-Xp3 xa xb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xn3
+* The NMOS pair sets most of the offset, so it is wider and longer than the PMOS pair.
+Xn3 xa xb da vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 1.8 um2, 10 mV sigma at the input with Xn1
+Xn4 xb xa db vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as Xn3
+Xp3 xa xb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, its offset is a quarter of Xn3's
 Xp4 xb xa vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xn3
 
 * reset all four nodes high while clk is low

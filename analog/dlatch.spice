@@ -2,8 +2,8 @@
 .subckt dlatch d db clkb hold holdb q qb vdd vss
 
 * enable, late clock edge gated by hold
-Xp1 m1 clkb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair, sets the enable delay
-Xp2 en hold m1 vdd sg13_hv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xp1
+Xp1 m1 clkb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair, sets the enable delay, 100 ps after the slowest decision at ff_hot
+Xp2 en hold m1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xp1
 Xn1 en clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ closes early on the falling clock
 Xn2 en hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeps the latch closed while hold
 

@@ -1,10 +1,10 @@
 * transconductor
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
-+ i1=1.5u isrc=20u if0=18u fsink=0.9 w1=10u l1=0.5u lf=0.6u
++ i1=1.5u isrc=20u if0=18u fsink=1 w1=10u l1=0.5u lf=0.6u
 
 * nsrc is ntrk for rppd cells and nbias for rhigh cells; both lines carry 2.5 uA per um at L=2u (ntrk at code 16)
 .param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wf={max(0.5u,if0*0.5)} wc={max(0.5u,if0*0.5)}
-.param wq={max(0.3u,wf/4)} wsn={max(0.3u,2*if0/2.5)} wdq={wsn*wq/(wf*fsink)}
+.param wq={max(0.3u,wf/4)} wsn={max(0.3u,if0/2.5)} wdq={wsn*wq/(wf*fsink)}
 
 * input followers
 XM1p yp inp rp vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ wide and short, near weak inversion, so rp follows with low impedance
@@ -38,14 +38,16 @@ XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34
 XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMPCp
 
 * Copy both feedback currents into the output sinks, so the sinks follow the sources when a cell
-* clips. They take fsink of the sources, so every cell sources a little common-mode current that
-* the node's CMFB sinks, and the CMFB never has to source more than it can.
+* clips and the cell passes no common-mode current. The copy must be fast: the trim switches put
+* about 1 pF of common-mode capacitance on the array, which the feedback devices charge whenever
+* the input common mode moves, and a slow sink copy lets that charge through to the output, where
+* the gc, g1b, gb1 and g2 cells close a common-mode loop around the filter.
 XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ quarter of the feedback device
 XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ as XMQp
 XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc*wq/wf} l=0.5u ng=1 ad={wc*wq/wf*0.68u} as={wc*wq/wf*0.68u} pd={4*wc*wq/wf+0.68u} ps={4*wc*wq/wf+0.68u} $ matches the cascode drain voltage of the copies
-XMDQ dq dq vss vss sg13_hv_nmos w={wdq} l=2u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ scaled with the sinks
-XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ twice if0 at about 0.25 V overdrive; the diode ratio sets fsink
-XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=2u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ as XMSNp
+XMDQ dq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ scaled with the sinks
+XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ twice if0; L=1u puts the dq pole four times higher than L=2u, the diode ratio sets fsink
+XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ as XMSNp
 
 * wire loads
 Xwyp yp vss cparasitic c=2f

@@ -1,6 +1,5 @@
 free filter operating point
-* from rest with hold asserted, hold released at 20 ns; DAC inputs at full scale through the DAC's
-* source impedance, clock stopped, code 16
+* DAC inputs at plus full scale through the DAC's source impedance, clock stopped, code 16
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -23,8 +22,8 @@ Rc1b hi c1b 1k
 Rc0b hi c0b 1k
 Rcal cal 0 1k
 Rcalb hi calb 1k
-Vhold holds 0 pwl(0 {vdd} 20n {vdd} 30n 0)
-Vholdb holdbs 0 pwl(0 0 20n 0 30n {vdd})
+Vhold holds 0 {vdd}
+Ehold holdbs 0 vdd holds 1
 Rhold holds hold 1k
 Rholdb holdbs holdb 1k
 
@@ -55,39 +54,33 @@ set num_threads=1
 
 * at rest with hold asserted: supply current of filter and bias
 op
+let vdd_level = v(vdd)
 let idd = -i(vdd)*1e3
 echo "filter and bias at rest, hold asserted: $&idd mA from vdd"
 echo "idd_ma = $&idd"
 
-* Release hold and let the free filter settle. A DC operating point of the free filter is not
-* found by gmin stepping, source stepping or ngspice's own transient start, so the states are
-* followed from rest instead, and the end of the run must be still.
-option method=gear
-tran 20n 6u 0 20n
-let n = length(time)
-let late = time gt 5e-6
+* Release hold by a DC sweep of its level, each point starting from the last. Newton does not
+* find the free filter from its own start (gmin and source stepping both fail), but the held
+* filter is found at once and the solution follows the reset switches as they open.
+dc vhold $&vdd_level 0 -0.05
+let n = length(v(holds))
+let hend = v(holds)[n-1]
+if abs(hend) > 1e-6
+  echo "free filter: the hold sweep stopped at $&hend V"
+  quit 1
+end
 let cms = vector(4)
-let drift = vector(4)
 let k = 0
 foreach pair s1i s1q s2i s2q
-  let c = (v(xfilt.$pair{}p)+v(xfilt.$pair{}n))/2
-  let d = v(xfilt.$pair{}p)-v(xfilt.$pair{}n)
-  let cms[k] = c[n-1]
-  let drift[k] = 1e3*vecmax(late*abs(d-d[n-1]))
-  let cm = cms[k]
-  let dm = d[n-1]
-  let dr = drift[k]
-  echo "$pair: common mode $&cm V, differential $&dm V, differential moves $&dr mV in the last 1 us"
+  let cm = (v(xfilt.$pair{}p)[n-1]+v(xfilt.$pair{}n)[n-1])/2
+  let dm = v(xfilt.$pair{}p)[n-1]-v(xfilt.$pair{}n)[n-1]
+  let cms[k] = cm
+  echo "$pair: common mode $&cm V, differential $&dm V"
   let k = k + 1
 end
-let idd2 = -i(vdd)
-let idd2 = idd2[n-1]*1e3
+let idd2 = -i(vdd)[n-1]*1e3
 echo "free filter: supply $&idd2 mA"
-
-* cms stays at zero where the run failed, which reads as 1650 mV
 let worst = 1e3*vecmax(abs(cms-1.65))
-let still = vecmax(drift)
 echo "cm_error_mv = $&worst"
-echo "settle_drift_mv = $&still"
 .endc
 .end

@@ -25,8 +25,8 @@ Rg1p xg1p g1_ip 1k
 Rg1n xg1n g1_in 1k
 Vog1p g1_op vcm dc 0 ac 0
 Vog1n g1_on vcm dc 0 ac 0 180
-Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_rp g1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=18.5u if0=17u
-XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_rp g1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=17.7u if0=17u
+XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 
 * g1b, inputs driven through 1 kohm, outputs held by the ammeters
 Eg1bp xg1bp vcm vid 0 0.5
@@ -35,8 +35,8 @@ Rg1bp xg1bp g1b_ip 1k
 Rg1bn xg1bn g1b_in 1k
 Vog1bp g1b_op vcm dc 0 ac 0
 Vog1bn g1b_on vcm dc 0 ac 0 180
-Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_rp g1b_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
-XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_rp g1b_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=11.7u if0=10.7u
+XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 
 * g2, inputs driven through 1 kohm, outputs held by the ammeters
 Eg2p xg2p vcm vid 0 0.5
@@ -45,8 +45,8 @@ Rg2p xg2p g2_ip 1k
 Rg2n xg2n g2_in 1k
 Vog2p g2_op vcm dc 0 ac 0
 Vog2n g2_on vcm dc 0 ac 0 180
-Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_rp g2_rn nb pb nc pc vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
-XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
+Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_rp g2_rn nb pb nc pc vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
+XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
 
 * gb1, inputs driven through 1 kohm, outputs held by the ammeters
 Egb1p xgb1p vcm vid 0 0.5
@@ -55,8 +55,8 @@ Rgb1p xgb1p gb1_ip 1k
 Rgb1n xgb1n gb1_in 1k
 Vogb1p gb1_op vcm dc 0 ac 0
 Vogb1n gb1_on vcm dc 0 ac 0 180
-Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_rp gb1_rn nb pb nc pc vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
-XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
+Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_rp gb1_rn nb pb nc pc vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
+XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
 
 * gc, inputs driven through 1 kohm, outputs held by the ammeters
 Egcp xgcp vcm vid 0 0.5
@@ -65,8 +65,8 @@ Rgcp xgcp gc_ip 1k
 Rgcn xgcn gc_in 1k
 Vogcp gc_op vcm dc 0 ac 0
 Vogcn gc_on vcm dc 0 ac 0 180
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 
 * gm1, inputs driven through 1 kohm, outputs held by the ammeters
@@ -76,8 +76,8 @@ Rgm1p xgm1p gm1_ip 1k
 Rgm1n xgm1n gm1_in 1k
 Vogm1p gm1_op vcm dc 0 ac 0
 Vogm1n gm1_on vcm dc 0 ac 0 180
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=23u if0=21.5u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
 
 * gm2, inputs driven through 1 kohm, outputs held by the ammeters
 Egm2p xgm2p vcm vid 0 0.5
@@ -86,8 +86,8 @@ Rgm2p xgm2p gm2_ip 1k
 Rgm2n xgm2n gm2_in 1k
 Vogm2p gm2_op vcm dc 0 ac 0
 Vogm2n gm2_on vcm dc 0 ac 0 180
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=35.5k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from circuit import (CLOCK_TO_OUTPUT, EDGE, PERIOD, VCM, bias_lines, check_ports, FILTER_PORTS,  # noqa: E402
-                     header, hold_source, supplies)
-from meas.ramp import corner_time  # noqa: E402
+                     header, hold_source, state_nodes, supplies)
+from meas.ramp import corner_time, dac_midpoint, lag_at_half_rate, without_slow_part  # noqa: E402
 
 CODE = 16
 CLOCKS = 24
@@ -88,14 +88,21 @@ def deck(corner, edges):
             f"Xq{path} y{path}fp y{path}fn clkh clkhb holdh holdhb q{path} q{path}b nbias pbias vdd 0 quantizer",
             f"Xw{path} y{path}p y{path}n clkh clkhb holdh holdhb w{path} w{path}b nbias pbias vdd 0 quantizer",
         ]
+    # The dacs stay in zero mode while hold is asserted, so that stage 1 is released with no
+    # differential charge and the gc resonator is not rung by the release. The dac-to-Y paths
+    # load Y as in the top but take vcm, so that Y shows the main loop's delay alone.
+    states = " ".join(f"v(xfilt.{node})" for node in state_nodes(""))
     lines += [
-        "Xdi qi qib 0 vdd 0 vdd vrefp vrefn vcm dip din vdd 0 dac",
-        "Xdq qq qqb 0 vdd 0 vdd vrefp vrefn vcm dqp dqn vdd 0 dac",
+        "Xdi qi qib holdh holdhb 0 vdd vrefp vrefn vcm dip din vdd 0 dac",
+        "Xdq qq qqb holdh holdhb 0 vdd vrefp vrefn vcm dqp dqn vdd 0 dac",
+        "Xdyi vcm vcm yip yin 0 dac_to_y",
+        "Xdyq vcm vcm yqp yqn 0 dac_to_y",
         ".control",
         "set num_threads=1",
-        "save v(clks) v(dip) v(din) v(yip) v(yin) v(xwi.ap) v(xwi.an)",
+        f"save v(clks) v(dip) v(din) v(yip) v(yin) v(xwi.ap) v(xwi.an) {states}",
         f"tran 10p {stop:.4e} 0 20p",
         "wrdata delay.txt v(clks) v(dip)-v(din) v(yip)-v(yin) v(xwi.ap)-v(xwi.an)",
+        f"wrdata states.txt v(yip) v(yin) {states}",
         "quit",
         ".endc",
         ".end",
@@ -104,15 +111,24 @@ def deck(corner, edges):
     return "\n".join(lines)
 
 
-def dac_midpoint(t, dac, edge):
-    """First zero crossing of the dac output within a period after the edge."""
-    window = (t > edge) & (t < edge + PERIOD)
-    level, times = dac[window], t[window]
-    crossing = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
-    if len(crossing) != 1:
-        raise spice.BenchError(f"dac output crosses zero {len(crossing)} times after the edge at {edge:g} s")
-    j = crossing[0]
-    return times[j] + (times[j + 1] - times[j]) * level[j] / (level[j] - level[j + 1]) - edge
+def report_states(path, vdd, edges):
+    """Print each node pair's single-ended and differential range after hold is released, so that a
+    filter that rails or slews shows where it does."""
+    data = np.loadtxt(path)
+    names = ["y_i", "s1i", "s1q", "s2i", "s2q"]
+    if data.ndim != 2 or data.shape[1] != 2 * 2 * len(names):
+        raise spice.BenchError(f"states.txt has shape {data.shape}")
+    t = data[:, 0]
+    after = t > edges[1]
+    for k, name in enumerate(names):
+        plus, minus = data[after, 4 * k + 1], data[after, 4 * k + 3]
+        low, high = min(plus.min(), minus.min()), max(plus.max(), minus.max())
+        common = (plus + minus) / 2
+        difference = plus - minus
+        railed = "  railed" if low < 0.3 or high > vdd - 0.3 else ""
+        print(f"loop_delay: {name} nodes {low:.2f} to {high:.2f} V, common mode {common.min():.2f} to "
+              f"{common.max():.2f} V, difference {difference.min():+.3f} to {difference.max():+.3f} V{railed}",
+              file=sys.stderr, flush=True)
 
 
 def main():
@@ -126,17 +142,27 @@ def main():
         raise spice.BenchError(f"delay.txt has shape {data.shape}")
     t, dac, y, pre = data[:, 0], data[:, 3], data[:, 5], data[:, 7]
 
+    report_states(folder / "states.txt", corner["vdd"], edges)
+
     # dac midpoint after each edge of the second half
     edges_fitted = edges[CLOCKS // 2:-1]
-    dacs = [dac_midpoint(t, dac, edge) for edge in edges_fitted]
+    dacs = [dac_midpoint(t, dac, edge, PERIOD) for edge in edges_fitted]
     spice.figure("dac_ns", 1e9 * np.mean(dacs))
 
-    # turn of the ramp at Y and at the preamplifier
+    # equivalent delay from the phase at half the clock rate, which needs no sharp turn
+    periods = (len(edges_fitted) - 1) // 2
+    start = edges_fitted[0]
+    spice.figure("y_half_rate_ns", 1e9 * (np.mean(dacs) + lag_at_half_rate(t, dac, y, start, periods, PERIOD)))
+    spice.figure("pre_half_rate_ns", 1e9 * (np.mean(dacs) + lag_at_half_rate(t, dac, pre, start, periods, PERIOD)))
+
+    # turn of the ramp at Y and at the preamplifier, once the slow part is taken out
+    ty, y = without_slow_part(t, y, PERIOD)
+    tp, pre = without_slow_part(t, pre, PERIOD)
     at_y, at_pre = [], []
     for edge in edges_fitted:
         before, after = (edge - 3e-9, edge + 0.3e-9), (edge + 5e-9, edge + 7.8e-9)
-        at_y.append(corner_time(t, y, before, after) - edge)
-        at_pre.append(corner_time(t, pre, before, after) - edge)
+        at_y.append(corner_time(ty, y, before, after) - edge)
+        at_pre.append(corner_time(tp, pre, before, after) - edge)
     print(f"loop_delay: {len(at_pre)} edges fitted", file=sys.stderr, flush=True)
 
     spice.figure("total_ns", 1e9 * np.mean(at_pre))

@@ -28,8 +28,8 @@ Xmg1p g1_xp vcm cal calb g1_ip vdd 0 tgmux
 Xmg1n g1_xn vcm cal calb g1_in vdd 0 tgmux
 Rg1op g1_op vcm 1k
 Rg1on g1_on vcm 1k
-Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_fp g1_rn nt_g1 pb_g1 nc_g1 pc_g1 vdd 0 gm i1=1.5u isrc=18.5u if0=17u
-XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_fp g1_rn nt_g1 pb_g1 nc_g1 pc_g1 vdd 0 gm i1=1.5u isrc=17.7u if0=17u
+XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Vz_g1 g1_rp g1_fp dc 0 ac 0
 Iz_g1 0 g1_rp dc 0 ac 0
 
@@ -42,8 +42,8 @@ Rgdipx gd_xp gd_ip 0.001
 Rgdinx gd_xn gd_in 0.001
 Rgdop gd_op vcm 1k
 Rgdon gd_on vcm 1k
-Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_fp gd_rn nt_gd pb_gd nc_gd pc_gd vdd 0 gm i1=1.5u isrc=22.5u if0=21u
-XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_fp gd_rn nt_gd pb_gd nc_gd pc_gd vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Vz_gd gd_rp gd_fp dc 0 ac 0
 Iz_gd 0 gd_rp dc 0 ac 0
 
@@ -56,8 +56,8 @@ Rg1bipx g1b_xp g1b_ip 0.001
 Rg1binx g1b_xn g1b_in 0.001
 Rg1bop g1b_op vcm 1k
 Rg1bon g1b_on vcm 1k
-Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_fp g1b_rn nt_g1b pb_g1b nc_g1b pc_g1b vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
-XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xxg1b g1b_ip g1b_in g1b_op g1b_on g1b_rp g1b_rn g1b_fp g1b_rn nt_g1b pb_g1b nc_g1b pc_g1b vdd 0 gm i1=1.5u isrc=11.7u if0=10.7u
+XRxg1b g1b_rp g1b_rn xg1b_ma xg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Vz_g1b g1b_rp g1b_fp dc 0 ac 0
 Iz_g1b 0 g1b_rp dc 0 ac 0
 
@@ -70,8 +70,8 @@ Rg2ipx g2_xp g2_ip 0.001
 Rg2inx g2_xn g2_in 0.001
 Rg2op g2_op vcm 1k
 Rg2on g2_on vcm 1k
-Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_fp g2_rn nb_g2 pb_g2 nc_g2 pc_g2 vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
-XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
+Xxg2 g2_ip g2_in g2_op g2_on g2_rp g2_rn g2_fp g2_rn nb_g2 pb_g2 nc_g2 pc_g2 vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
+XRxg2 g2_rp g2_rn xg2_ma xg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
 Vz_g2 g2_rp g2_fp dc 0 ac 0
 Iz_g2 0 g2_rp dc 0 ac 0
 
@@ -84,8 +84,8 @@ Xmgb1p gb1_xp vcm cal calb gb1_ip vdd 0 tgmux
 Xmgb1n gb1_xn vcm cal calb gb1_in vdd 0 tgmux
 Rgb1op gb1_op vcm 1k
 Rgb1on gb1_on vcm 1k
-Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_fp gb1_rn nb_gb1 pb_gb1 nc_gb1 pc_gb1 vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
-XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
+Xxgb1 gb1_ip gb1_in gb1_op gb1_on gb1_rp gb1_rn gb1_fp gb1_rn nb_gb1 pb_gb1 nc_gb1 pc_gb1 vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
+XRxgb1 gb1_rp gb1_rn xgb1_ma xgb1_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
 Vz_gb1 gb1_rp gb1_fp dc 0 ac 0
 Iz_gb1 0 gb1_rp dc 0 ac 0
 
@@ -98,8 +98,8 @@ Rgcipx gc_xp gc_ip 0.001
 Rgcinx gc_xn gc_in 0.001
 Rgcop gc_op vcm 1k
 Rgcon gc_on vcm 1k
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 Vz_gc gc_rp gc_fp dc 0 ac 0
 Iz_gc 0 gc_rp dc 0 ac 0
@@ -113,8 +113,8 @@ Rgm1ipx gm1_xp gm1_ip 0.001
 Rgm1inx gm1_xn gm1_in 0.001
 Rgm1op gm1_op vcm 1k
 Rgm1on gm1_on vcm 1k
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=23u if0=21.5u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
 Vz_gm1 gm1_rp gm1_fp dc 0 ac 0
 Iz_gm1 0 gm1_rp dc 0 ac 0
 
@@ -127,8 +127,8 @@ Rgm2ipx gm2_xp gm2_ip 0.001
 Rgm2inx gm2_xn gm2_in 0.001
 Rgm2op gm2_op vcm 1k
 Rgm2on gm2_on vcm 1k
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=35.5k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
 Vz_gm2 gm2_rp gm2_fp dc 0 ac 0
 Iz_gm2 0 gm2_rp dc 0 ac 0
 
@@ -143,30 +143,30 @@ Rnaq1 naq1 vcm 1k
 Rnaq2 naq2 vcm 1k
 Rnay1 nay1 vcm 5k
 Rnay2 nay2 vcm 5k
-Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRnagc nac1 nac2 nagc_ma nagc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRnagc nac1 nac2 nagc_ma nagc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagc nagc_ma nagc_mb cap_cmim w=7u l=7u
-Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRnagcq nak1 nak2 nagcq_ma nagcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRnagcq nak1 nak2 nagcq_ma nagcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagcq nagcq_ma nagcq_mb cap_cmim w=7u l=7u
-Xnag2 nap nan nan nap nae1 nae2 nae1 nae2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
-XRnag2 nae1 nae2 nag2_ma nag2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
+Xnag2 nap nan nan nap nae1 nae2 nae1 nae2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
+XRnag2 nae1 nae2 nag2_ma nag2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
 Xmna1 vcm vcm 0 vdd nai1 vdd 0 tgmux
 Xmna2 vcm vcm 0 vdd nai2 vdd 0 tgmux
-Xnag1 nai1 nai2 nap nan naa1 naa2 naa1 naa2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=18.5u if0=17u
-XRnag1 naa1 naa2 nag1_ma nag1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
-Xnagd vcm vcm nan nap nad1 nad2 nad1 nad2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=22.5u if0=21u
-XRnagd nad1 nad2 nagd_ma nagd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xnag1 nai1 nai2 nap nan naa1 naa2 naa1 naa2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=17.7u if0=17u
+XRnag1 naa1 naa2 nag1_ma nag1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
+Xnagd vcm vcm nan nap nad1 nad2 nad1 nad2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+XRnagd nad1 nad2 nagd_ma nagd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmna3 vcm vcm 0 vdd nab1 vdd 0 tgmux
 Xmna4 vcm vcm 0 vdd nab2 vdd 0 tgmux
-Xnagb nab1 nab2 nan nap naf1 naf2 naf1 naf2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
-XRnagb naf1 naf2 nagb_ma nagb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
-Xnag1b nap nan nao1 nao2 nah1 nah2 nah1 nah2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
-XRnag1b nah1 nah2 nag1b_ma nag1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xnagb nab1 nab2 nan nap naf1 naf2 naf1 naf2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
+XRnagb naf1 naf2 nagb_ma nagb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
+Xnag1b nap nan nao1 nao2 nah1 nah2 nah1 nah2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=11.7u if0=10.7u
+XRnag1b nah1 nah2 nag1b_ma nag1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmna5 vcm vcm 0 vdd nao1 vdd 0 tgmux
 Xmna6 vcm vcm 0 vdd nao2 vdd 0 tgmux
-Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=23u if0=21.5u fsink=1
-XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
+Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
+XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
 Xsna nap nan 0 vdd nb_na pb_na vdd 0 sustain
 XCtna nap nan cap_cmim w=2.55u l=2.55u
 Xcmna nap nan vcm nactl nacmg 0 pb_na vdd 0 cmfb
@@ -184,30 +184,30 @@ Rnkq1 nkq1 vcm 1k
 Rnkq2 nkq2 vcm 1k
 Rnky1 nky1 vcm 5k
 Rnky2 nky2 vcm 5k
-Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRnkgc nkc1 nkc2 nkgc_ma nkgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRnkgc nkc1 nkc2 nkgc_ma nkgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgc nkgc_ma nkgc_mb cap_cmim w=7u l=7u
-Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRnkgcq nkk1 nkk2 nkgcq_ma nkgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRnkgcq nkk1 nkk2 nkgcq_ma nkgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgcq nkgcq_ma nkgcq_mb cap_cmim w=7u l=7u
-Xnkg2 nkp nkn nkn nkp nke1 nke2 nke1 nke2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
-XRnkg2 nke1 nke2 nkg2_ma nkg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
+Xnkg2 nkp nkn nkn nkp nke1 nke2 nke1 nke2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
+XRnkg2 nke1 nke2 nkg2_ma nkg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
 Xmnk1 vcm vcm vdd 0 nki1 vdd 0 tgmux
 Xmnk2 vcm vcm vdd 0 nki2 vdd 0 tgmux
-Xnkg1 nki1 nki2 nkp nkn nka1 nka2 nka1 nka2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=18.5u if0=17u
-XRnkg1 nka1 nka2 nkg1_ma nkg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
-Xnkgd vcm vcm nkn nkp nkd1 nkd2 nkd1 nkd2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=22.5u if0=21u
-XRnkgd nkd1 nkd2 nkgd_ma nkgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xnkg1 nki1 nki2 nkp nkn nka1 nka2 nka1 nka2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=17.7u if0=17u
+XRnkg1 nka1 nka2 nkg1_ma nkg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
+Xnkgd vcm vcm nkn nkp nkd1 nkd2 nkd1 nkd2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+XRnkgd nkd1 nkd2 nkgd_ma nkgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnk3 vcm vcm vdd 0 nkb1 vdd 0 tgmux
 Xmnk4 vcm vcm vdd 0 nkb2 vdd 0 tgmux
-Xnkgb nkb1 nkb2 nkn nkp nkf1 nkf2 nkf1 nkf2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
-XRnkgb nkf1 nkf2 nkgb_ma nkgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
-Xnkg1b nkp nkn nko1 nko2 nkh1 nkh2 nkh1 nkh2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
-XRnkg1b nkh1 nkh2 nkg1b_ma nkg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xnkgb nkb1 nkb2 nkn nkp nkf1 nkf2 nkf1 nkf2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
+XRnkgb nkf1 nkf2 nkgb_ma nkgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
+Xnkg1b nkp nkn nko1 nko2 nkh1 nkh2 nkh1 nkh2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=11.7u if0=10.7u
+XRnkg1b nkh1 nkh2 nkg1b_ma nkg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnk5 vcm vcm vdd 0 nko1 vdd 0 tgmux
 Xmnk6 vcm vcm vdd 0 nko2 vdd 0 tgmux
-Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=23u if0=21.5u fsink=1
-XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
+Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
+XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
 Xsnk nkp nkn vdd 0 nb_nk pb_nk vdd 0 sustain
 XCtnk nkp nkn cap_cmim w=2.55u l=2.55u
 Xcmnk nkp nkn vcm nkctl nkcmg 0 pb_nk vdd 0 cmfb
@@ -225,24 +225,24 @@ Rncq1 ncq1 vcm 1k
 Rncq2 ncq2 vcm 1k
 Rncy1 ncy1 vcm 5k
 Rncy2 ncy2 vcm 5k
-Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRncgc ncc1 ncc2 ncgc_ma ncgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRncgc ncc1 ncc2 ncgc_ma ncgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgc ncgc_ma ncgc_mb cap_cmim w=7u l=7u
-Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=19.5u if0=20u
-XRncgcq nck1 nck2 ncgcq_ma ncgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=31.3k
+Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=17.5u if0=20u
+XRncgcq nck1 nck2 ncgcq_ma ncgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgcq ncgcq_ma ncgcq_mb cap_cmim w=7u l=7u
-Xncg2 ncp ncn ncn ncp nce1 nce2 nce1 nce2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.4u isrc=2.6u if0=2.2u
-XRncg2 nce1 nce2 ncg2_ma ncg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
-Xncg1b vcm vcm nco1 nco2 nch1 nch2 nch1 nch2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=12.2u if0=10.7u
-XRncg1b nch1 nch2 ncg1b_ma ncg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.4k
+Xncg2 ncp ncn ncn ncp nce1 nce2 nce1 nce2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
+XRncg2 nce1 nce2 ncg2_ma ncg2_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
+Xncg1b vcm vcm nco1 nco2 nch1 nch2 nch1 nch2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=11.7u if0=10.7u
+XRncg1b nch1 nch2 ncg1b_ma ncg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnc5 ncp vcm 0 vdd nco1 vdd 0 tgmux
 Xmnc6 ncn vcm 0 vdd nco2 vdd 0 tgmux
 Xmnc3 ncp vcm 0 vdd ncb1 vdd 0 tgmux
 Xmnc4 ncn vcm 0 vdd ncb2 vdd 0 tgmux
-Xncgb ncb1 ncb2 ncq1 ncq2 ncf1 ncf2 ncf1 ncf2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.2u isrc=0.9u if0=0.7u
-XRncgb ncf1 ncf2 ncgb_ma ncgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.48meg
-Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=14.8u if0=13.3u fsink=1
-XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=35.5k
+Xncgb ncb1 ncb2 ncq1 ncq2 ncf1 ncf2 ncf1 ncf2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
+XRncgb ncf1 ncf2 ncgb_ma ncgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
+Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
+XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
 Xdnc ncp ncn 0 dummy2
 Xcmnc ncp ncn vcm ncctl nccmg 0 pb_nc vdd 0 cmfb
 Vz_nc nccmg ncctl dc 0 ac 0

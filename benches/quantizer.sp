@@ -171,6 +171,28 @@ echo "dac_delay_shift_ps = $&dac_delay_shift_ps"
 let clk_to_dac_ns = vecmax(tdel33)*1e9
 echo "clk_to_dac_ns = $&clk_to_dac_ns"
 
+* latch enable against the comparator decision, on the 0.25 mV edges
+* A negative margin means the dac edge follows the decision time.
+compose slow values 4 5 6 7 10 11
+let enable_margin_ps = 1
+let k = 0
+while k < 6
+  let tfrom = slow[k]*8n + 1n
+  meas tran tc when v(ck)=0.6 rise=1 from=$&tfrom
+  meas tran tcp when v(xq.cp)=1.65 rise=1 from=$&tc
+  meas tran tcn when v(xq.cn)=1.65 rise=1 from=$&tc
+  meas tran ten when v(xq.xlat.en)=1.65 rise=1 from=$&tc
+  let margin = (ten - min(tcp, tcn))*1e12
+  if k = 0
+    let enable_margin_ps = margin
+  end
+  if margin < enable_margin_ps
+    let enable_margin_ps = margin
+  end
+  let k = k + 1
+end
+echo "enable_margin_ps = $&enable_margin_ps"
+
 * dac 10-90% on one rising and one falling step
 meas tran trise trig dd val=-0.72 rise=1 td=17n targ dd val=0.72 rise=1 td=17n
 meas tran tfall trig dd val=0.72 fall=1 td=25n targ dd val=-0.72 fall=1 td=25n

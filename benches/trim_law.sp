@@ -16,8 +16,8 @@ V1 c1b 0 {vdd}
 V0 c0b 0 {vdd}
 
 * gm1's rppd array and g2's rhigh array
-Xp ap bot pma pmb c4b c3b c2b c1b c0b 0 rdeg rn0=21.6k
-Xh hp bot hma hmb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=456.6k
+Xp ap bot pma pmb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xh hp bot hma hmb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=438.3k
 
 .control
 set num_threads=1
@@ -58,16 +58,16 @@ while code < 32
   if code = 0
     let ip0[0] = i(vap)
     let ih0[0] = i(vhp)
-    let vswp[4] = v(pma)-v(xp.s3)
-    let vswp[3] = v(xp.s3)-v(xp.s2)
-    let vswp[2] = v(xp.s2)-v(xp.s1)
-    let vswp[1] = v(xp.s1)-v(xp.s0)
-    let vswp[0] = v(xp.s0)-v(pmb)
-    let vswh[4] = v(hma)-v(xh.s3)
-    let vswh[3] = v(xh.s3)-v(xh.s2)
-    let vswh[2] = v(xh.s2)-v(xh.s1)
-    let vswh[1] = v(xh.s1)-v(xh.s0)
-    let vswh[0] = v(xh.s0)-v(hmb)
+    let vswp[4] = v(xp.t2)-v(xp.t3)
+    let vswp[3] = v(pma)-v(xp.t1)
+    let vswp[2] = v(xp.t4)-v(pmb)
+    let vswp[1] = v(xp.t1)-v(xp.t2)
+    let vswp[0] = v(xp.t3)-v(xp.t4)
+    let vswh[4] = v(xh.t2)-v(xh.t3)
+    let vswh[3] = v(hma)-v(xh.t1)
+    let vswh[2] = v(xh.t4)-v(hmb)
+    let vswh[1] = v(xh.t1)-v(xh.t2)
+    let vswh[0] = v(xh.t3)-v(xh.t4)
   end
   let code = code + 1
 end

@@ -2,11 +2,189 @@ Design notes
 ============
 
 Each entry is a design failure met while building Durqan, with its cause and
-the fix that the design now carries. Figures are from schematic simulations
-named by their bench.
+the fix that the design carries. Figures are from schematic simulations named
+by their bench. The first circuit's notes are kept below the second circuit's,
+because several of their fixes were replaced when the filter and the quantizer
+chain were rebuilt.
 
-Quantizer, DAC and level shifters
----------------------------------
+Second circuit: loop filter
+---------------------------
+
+CM loop integrated against the reset switches
+   While hold was asserted, the CM amplifier's high-gain control node kept
+   integrating the small error across the 2 kohm reset switches with a time
+   constant of about 3 us, so the operating point with hold asserted took
+   over 6 minutes. Parking the control node at vss while hold was asserted
+   made that operating point converge, but it threw the common mode to 2.9 V
+   at release, so the park was removed again once the references were
+   matched (see below). The filter with hold asserted now converges at once.
+
+Sink ratio cancelled fsink
+   The output-sink ratio was written as wdq = wsn wq / wf, which cancelled
+   fsink, so every cell sank 0.9 to 1.8 uA more than its sources and the
+   3 uA CM source could not cover it. At ff_hot the common mode fell to
+   0.80 V and the CM loop measured nothing. The ratio is now
+   wdq = wsn wq / (wf fsink), and cmfb_stability at ff_hot reads 78.9 deg
+   (loops bench).
+
+CM loop margin at code 31
+   A quarter-size sense copy put the CM loop's crossover too high (36.1 deg
+   at tt). An eighth-size copy gives 83.9 deg at tt (loops bench).
+
+Loop injections met through a shared bias block
+   Every injection of the loops bench reached the other loops through one
+   bias block, which read margins of about 248 deg. Each probed loop now has
+   its own bias block.
+
+Phase read on the wrong branch
+   The continuous phase of the stage-2 and code-31 loops started on another
+   branch and read about 400 deg. The bench now reads the principal phase.
+
+Sustaining cell moved the node capacitance
+   The disabled cell's gates moved the stage-1 capacitance by 11.1 fF between
+   modes. A 2.5u/0.5u cross pair and a 1u/0.5u damping pair on a 9 uA tail
+   give 1.41 fF between modes and -14.6 uS when enabled (node_cap bench).
+
+Common-mode loop closed through the transconductors
+   The free filter never settled: its common modes burst between 0.8 and
+   2.9 V at about 12 MHz, and with every differential state held at zero the
+   common mode grew from nanovolts to the rails within 0.5 us. The trim
+   switches put about 1 pF of common-mode capacitance on each array, the
+   feedback devices charge it whenever the input common mode moves, and the
+   L = 2 um sink copy lagged, so each cell passed that current to its output.
+   The gc, g1b, gb1 and g2 cells then closed a common-mode loop between node
+   pairs that a bench probing one loop at a time cannot see. Switches ten
+   times smaller removed the growth, which confirmed the cause. The sink copy
+   is now L = 1 um with fsink 1, and the free filter settles within about
+   2.5 us of hold release with the DAC at full scale (scratch transients).
+   The loop_delay bench's Y relaxation every 80 ns had the same cause.
+
+Common-mode set point off vcm
+   The CMFB held its nodes 42 to 48 mV above vcm at tt, because its long
+   references were scaled by length against the sense devices and its 2 um
+   diodes fed 4 um copies. Each reference is now four devices in series, and
+   the diodes share their copies' length. The set point is within -15 to
+   +11 mV of vcm at every corner (CMFB alone, scratch runs).
+
+Free filter operating point
+   Gmin stepping, source stepping and the transient start all fail on the
+   free filter, while the filter with hold asserted converges at once. The
+   filter_op bench therefore follows the solution with a DC sweep of the hold
+   level from vdd to 0 as the reset switches open (22 s at tt).
+
+I/Q resonance split at code 16
+   Stage 1 read 0.77% higher on I than on Q at code 16 (stage 2 0.95%), with
+   no split at codes 0 and 31. The 16-LSB segment sat next to one end of the
+   array, so at code 16 every closed switch hung to one side of the array's
+   electrical centre. The segments are now in the order 8, 2, 16, 1, 4, and I
+   and Q agree within 0.01% at code 16 (centre deck, scratch run).
+
+Trim centre
+   With its parasitics, tt trimmed to code 13.6. Every array and the replica
+   are scaled by 0.96, and tt now lands near code 15.7, ss_hot near 5.9 and
+   ff_hot near 26.9 (centre deck at codes 0, 16 and 31, scratch runs).
+
+Feedback-current margin
+   The replica voltage is a gate-source voltage that falls 7% from tt to
+   ff_hot, so a cell sized at tt would carry too little if0 there. Each if0
+   is set for 1.2 times the peak resistor current at ff_hot and code 31 (gm_dc
+   reads 1.209 there and 1.286 at tt), which costs about 7% of the
+   transconductor current at tt. This is part of why the filter draws
+   1.874 mA against 1.64 mA (open).
+
+Second circuit: quantizer, DAC and level shifters
+-------------------------------------------------
+
+Latch loaded the regenerative nodes
+   PMOS writes gated by the comparator's own latch nodes loaded them
+   differently after each bit, so every 0.25 mV decision came out opposite
+   to the one before (7 of 13 correct). The latch now takes only the
+   comparator's output inverters, with pull-down writes and follower
+   pull-ups, and all 13 decisions are correct (quantizer bench).
+
+One latch side slow
+   With pull-down writes only, the side not written rose through the core
+   PMOS 250 ps after the written side fell. NMOS follower pull-ups sharing
+   the enable cut this to about 160 ps.
+
+DAC output PMOS too weak
+   A 3 um PMOS to vrefp took about 700 ps to settle 70 fF (DAC edge 684 ps at
+   tt). A 6 um two-finger PMOS and a 3 um NMOS give 300 ps.
+
+Preamplifier gain with resistor loads
+   At a 25 uA tail, 15 kohm loads gave a gain of 3.77. 18 kohm loads give 4.49
+   at 511 MHz, with no load-device offset.
+
+Offset ramp clipped
+   A +-8 mV ramp about the preamplifier's offset left 3 of 30 samples with no
+   trip point, because the comparator's own share reached 7.5 mV at Y. The
+   ramp is now +-16 mV and every sample trips with at least 4 mV to spare
+   (quantizer_offset bench).
+
+DAC-to-Y resistor too slow
+   A single 333 kohm rppd carries about 60 fF along its length, several ns of
+   distributed delay. The DAC step is now divided by 11 first (60, 12 and
+   60 kohm) and fed into Y through 25 kohm: 0.49 ns to 63% with 100 fF at Y.
+
+Preamplifier offset from length mismatch
+   A 32u x 0.5u pair gave 3.4 mV sigma of offset at Y against 2.4 mV expected
+   from its threshold mismatch, because the kit's length mismatch is not
+   scaled by area and matters at L = 0.5 um. A 28u x 1u pair with cascodes
+   on vdd gives 1.97 mV sigma (quantizer_offset bench, tt). Without the
+   cascodes the gain would multiply the gate-drain capacitance at Y.
+
+Comparator offset from the regenerative NMOS
+   The comparator's own offset was 19.4 mV sigma at its input, 8 mV of it
+   from the 1.5u x 0.45u regenerative NMOS, so the quantizer read 19.35 mV
+   at 3 sigma at Y. A 6u x 1u input pair with 3u x 0.6u regenerative NMOS
+   and a preamplifier gain of 6.4 give 9.21 mV at tt (quantizer_offset bench,
+   30 samples). At ff_hot the gain is 5.4 and the offset 12.5 mV, which is
+   still open.
+
+Decision later than the latch enable
+   With an 8u x 1u comparator pair the 0.25 mV decision came 71 ps after the
+   latch enable and the DAC edge moved 91 ps with abs(Y). A faster level
+   shifter and enable PMOS of L = 0.5 um leave 97 to 178 ps of margin over
+   the corners, and the edge moves 1.5 to 5.6 ps (quantizer bench).
+
+Level shifter at ss_hot
+   lsup took 548 ps at ss_hot. A 12 um four-finger pull-down, a 1 um output
+   NMOS and a 6 um output PMOS give 350 ps at ss_hot and 198 ps at tt
+   (ls_shifters bench).
+
+Loop-delay bench reads no turn at Y
+   At half the clock rate the stage-1 signal is 0.35 of the ideal integrator
+   and lags it by 87 degrees, and Y lags stage 1 by a further 63 degrees, so
+   Y is a rounded wave with no corner to fit. From the phase at half the
+   clock rate the equivalent delay is 0.98 Ts at Y (loop_delay bench, tt),
+   against the 0.4 Ts budget. gd's output pole near 20 MHz is the likely
+   cause, against the 150 MHz that the plan asks. Not fixed yet.
+
+Second circuit: whole circuit
+-----------------------------
+
+KLU finds no operating point for the whole circuit
+   With hold asserted and KLU, ngspice reports singular matrices on
+   flip-flop and filter nodes, then gmin stepping, source stepping and the
+   transient start all fail. With ``rshunt = 1e12`` KLU converges but takes
+   2.3 times as many iterations. The conversion and kick decks use SPARSE,
+   which converges by dynamic gmin stepping in about 22 CPU-s at tt.
+
+Reltol 3e-4 too loose
+   Over 32 clocks the integrator states at reltol 3e-4 were 15.0 mV from a
+   reltol 1e-5 run (30.0 mV at 1e-3), against the 10 mV the conversion
+   allows, so the conversion runs at reltol 1e-4 (5.8 mV, ``make accuracy``).
+   A trtol of 30 cut the time points by a third but flipped a bit within 32
+   clocks (states 187 mV apart), so trtol stays at its default.
+
+Start-up judged against its own end
+   The first start-up bench compared each node with its own final value, so
+   a stuck node passed. Nodes are now judged against vcm +- 20 mV and bias
+   lines against +-1% of an operating point at full supply, and a case with
+   a node stuck at 0.3 V must fail (tests/test_startup.py).
+
+First circuit: quantizer, DAC and level shifters
+------------------------------------------------
 
 Level-shifter delay
    ``lsup`` with three output inverters took 380 ps at tt and 730 ps at
@@ -49,8 +227,8 @@ Comparator offset
    is still above the 10 mV budget and stays open: every further step costs
    loop delay through input capacitance or a later latch clock.
 
-Loop filter
------------
+First circuit: loop filter
+--------------------------
 
 Operating point latched low
    The first filter settled with every integrator node at 0.17 V, because
@@ -116,8 +294,8 @@ Start-up not shown
    0.48 V after 3 us, and the 12 us start-up run did not finish in 34
    minutes. The cause is not found yet.
 
-Whole circuit
--------------
+First circuit: whole circuit
+----------------------------
 
 No operating point for the free loop filter
    ngspice finds no operating point for the loop filter with its integrators

@@ -130,3 +130,191 @@ Where the run does not exist yet, the row says so and the item stands in
        through one trim step.
      - not covered yet: needs the calibration logic and the per-instance
        model (pending)
+
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was read block by block and its blocks were run
+at tt. Each row below is a fault found there, with the fix that the circuit
+now carries and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The CMFB only sank current and its sense pairs saturated once the
+       integrators railed, so the CM loop gain fell to zero. With one DAC bit
+       held and the clock stopped there was no operating point, and in 10
+       clocks of the conversion the common modes swung from 0 to 2.9 V.
+     - critical
+     - Each integrator node pair has a CMFB whose NMOS and PMOS sense pair
+       keeps its sign from rail to rail and whose control sources and
+       sinks, with reset switches to vcm while hold is asserted. Every
+       bench finds its operating point with hold asserted; no bench uses
+       .ic. A common-mode loop that closed through the transconductors
+       (trim-array capacitance and a slow sink copy) was found and fixed.
+     - loops bench (CM margins 78.9 to 87.6 deg at every corner);
+       filter_op bench (the free filter with the DAC at full scale
+       converges at tt and ss_cold, CM error 87 mV at tt, open against 50
+       mV); startup bench (not met at tt on the filter before the repair,
+       pending)
+   * - R2
+     - The core drew 8.2 mW: gc_core carried code-0 current, the sustaining
+       cells and their stage-2 copies drew 145 uA, the other transconductors
+       216 uA over budget and the quantizer chains about 470 uA.
+     - critical
+     - if0 follows a trim replica, stage-2 dummies are cap_cmim, disabled
+       sustaining cells draw nothing, and the quantizer chains were
+       redrawn.
+     - filter_op bench: filter and bias 1.873 mA at tt (budget 1.64 mA,
+       open); quantizer bench: chain 303 uA (budget 235 uA, open); the
+       power row waits for a finished conversion (pending)
+   * - R3
+     - gm1 and gm2 clipped at code 4 (77% error) and gd compressed its
+       full-scale current by 7.3%, because if0 was fixed while the resistor
+       current grows as the code falls.
+     - major
+     - A replica of the rppd array in the bias block sets every rppd
+       cell's if0 to at least 1.2 times its peak resistor current at every
+       code; g2 and gb1 take a fixed if0.
+     - gm_dc bench: gd over +-0.9 V and g2, gb1, gm1 and gm2 over +-0.45 V
+       at codes 0, 4, 16 and 31 within 1.5% at every corner, if0 at 1.209
+       of the peak resistor current or more
+   * - R4
+     - The 20 um trim switch read 95 ohm at tt and 149 ohm at ss_hot against
+       the 92 ohm its segment allowed, so one step at ss_hot was 1.28 LSB.
+     - major
+     - Switches with fingers sized for under 3% of an LSB, driven by the
+       complements that the level shifters make once.
+     - trim_law bench: 1.84% (rppd) and 1.53% (rhigh) of an LSB at tt,
+       steps 1.51 to 2.77%, monotonic; the bench runs at every corner in
+       CI
+   * - R5
+     - Two-unit output copies gave about 1.1% one-sigma gm mismatch against
+       0.5%, and the comparator offset was judged from 10 samples.
+     - major
+     - The comparator pair and the preamplifier were resized and their
+       offset is judged from 30 fixed-seed samples; the transconductors'
+       output copies are not resized yet.
+     - quantizer_offset bench: 9.21 mV at 3 sigma at tt (met), 12.5 mV at
+       ff_hot (open); gm matching not covered yet (pending)
+   * - R6
+     - The loop-delay bench started its DAC square wave from rest, so the gc
+       resonator grew a 4.1 MHz rotation and the ramp fits failed. The
+       DAC-to-Y path that the study asks for was not built.
+     - major
+     - The bench starts with a half period and hold asserted; a resistive
+       DAC-to-Y path of 3 uS (the study's value for 0.4 Ts) is placed.
+     - loop_delay bench: the ramp has no corner to fit at Y yet, about
+       0.98 Ts from the phase at half the clock rate (open, pending)
+   * - R7
+     - The output latches came out of the operating point balanced and fell
+       on numerical noise, and the DAC's plus and minus selects could bridge
+       vrefp and vrefn at a transition.
+     - major
+     - The output latches are reset by hold; the DAC's switches are driven
+       so that each turns off before the other turns on.
+     - quantizer bench: select overlap 0 ps and correct first bits from a
+       held start at every corner
+   * - R8
+     - The conversion cost 37 CPU-seconds a clock (about 6 hours for 576
+       clocks), and its operating point 4.6 CPU-minutes at tt.
+     - critical
+     - reltol 1e-4 from a recorded accuracy study; fewer devices (no array
+       inverters, passive dummies, single wide devices).
+     - make accuracy (doc/results/accuracy.txt) and make rate
+       (doc/results/conversion_rate.txt): about 6.2 CPU-s a clock at tt,
+       against 4.7 (open, pending)
+   * - R9
+     - The 2048-clock kicked transient did not finish in 60 minutes.
+     - major
+     - The kick bench stops the clock and limits the step to 2 ns.
+     - kick bench: the whole window runs in about 30 CPU-minutes at tt;
+       the rotation on the repaired filter is not measured yet (pending)
+   * - R10
+     - The startup bench judged each node against its own end value; three
+       benches fed the quantizer from ideal bias sources; loops.sp rebuilt the
+       stages by hand; internal nodes had no wire loads; bench measurement
+       code had no tests; two tests could pass for the wrong reason; some
+       README figures had no target; the pending list was incomplete; a fixed
+       kit path stood in for PDK_ROOT.
+     - major
+     - The startup bench judges absolute values with a stuck-node test;
+       the quantizer benches take the bias block; loops.sp probes the real
+       cells through their loop-break pins; internal wire loads; bench
+       measurement code moved to meas/ with tests; the two tests fixed;
+       make targets for the README figures; PDK_ROOT required.
+     - make test (tests/test_startup.py, test_bits.py, test_power.py,
+       test_ramp.py, test_worst.py, test_accuracy.py, test_resonance.py,
+       test_model.py); loops bench; signoff/pending
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A 0.2% gc match needs over six times the mirror area of a 0.5% match,
+       which puts gc's pole at 6 to 9 MHz, beyond lead compensation.
+     - critical
+     - gc is matched to 0.5%; the systematic calibration offsets are taken
+       out of the logic's target constant; the stage term is budgeted at two
+       sigma (1.9%, 2.15% at three sigma); dual-stage observation is the
+       fallback.
+     - not covered yet: needs the calibration logic and the per-instance
+       model (pending, fc_calibrated)
+   * - P2
+     - The power table left out the preamplifiers' static current and the
+       5% lower R at code 16, which gave 6.9 to 7.06 mW with the logic.
+     - critical
+     - Both are in the table; g1 is sized for -2 dBFS and the chain switches
+       about 0.45 pF a clock.
+     - the power row waits for a finished conversion (pending); filter_op
+       and quantizer benches give the parts
+   * - P3
+     - gd's mirror pole at 40 to 60 MHz is 2.7 to 4 ns of delay, the whole
+       loop budget.
+     - major
+     - gd's output pole above about 150 MHz or lead-compensated; the DAC-to-Y
+       path is resistive.
+     - not met: the loop_delay bench reads gd's response near a 20 MHz
+       pole (pending)
+   * - P4
+     - g2 and gb1 (rhigh) biased from an rppd replica fall to 0.86 of their
+       peak current at ff_hot.
+     - major
+     - g2 and gb1 take a fixed if0 sized for their worst code and corner.
+     - gm_dc bench: g2 and gb1 within 1.5% over +-0.45 V at every corner
+   * - P5
+     - The 45 CPU-minute conversion rested on an unmeasured lever.
+     - major
+     - 32 clocks are timed at every corner before a CI time is stated, and
+       the bench's ``minutes`` keeps CI under 100 minutes.
+     - make rate at every corner (doc/results/conversion_rate.txt); CI
+       wall time in the README
+   * - P6
+     - With cal_bypass, a hold released when calibration starts would never
+       be released.
+     - minor
+     - hold is released at reset release.
+     - not covered yet: needs the calibration logic (pending, logic_bench)
+   * - P7
+     - A 512-clock kick bench would not measure the locked row's whole count
+       window.
+     - minor
+     - The kick bench runs 2048 clocks with the clock stopped and a 2 ns step
+       limit.
+     - kick bench at every corner in CI

@@ -16,14 +16,25 @@ accuracy:
 	@mkdir -p $(RESULTS)
 	cp $(RUNS)/studies.sim.accuracy/spec/accuracy/$(CORNER)/accuracy.txt $(RESULTS)/accuracy.txt
 
+# Each signoff sim empties its run folder first, so every corner's rows are kept in $(ROWS) at once.
+ROWS := build/results
+
 # CPU time of 32 clocks of the conversion at every corner, one corner at a time
 rate:
-	for corner in $(CORNERS); do signoff sim $(STUDIES) rate --corner $$corner || exit 1; done
+	@mkdir -p $(ROWS)
+	for corner in $(CORNERS); do \
+		signoff sim $(STUDIES) rate --corner $$corner || exit 1; \
+		cp $(RUNS)/studies.sim.rate/spec/rate/$$corner/rate.txt $(ROWS)/rate_$$corner.txt || exit 1; \
+	done
 	$(PYTHON) scripts/results.py rate $(RESULTS)/conversion_rate.txt \
-		$(foreach corner,$(CORNERS),$(RUNS)/studies.sim.rate/spec/rate/$(corner)/rate.txt)
+		$(foreach corner,$(CORNERS),$(ROWS)/rate_$(corner).txt)
 
 # kicked rotation at codes 0 and 31
 kick-ends:
-	for corner in $(CORNERS); do signoff sim $(STUDIES) kick_ends --corner $$corner || exit 1; done
+	@mkdir -p $(ROWS)
+	for corner in $(CORNERS); do \
+		signoff sim $(STUDIES) kick_ends --corner $$corner || exit 1; \
+		cp $(RUNS)/studies.sim.kick_ends/spec/kick_ends/$$corner/kick_ends.txt $(ROWS)/kick_ends_$$corner.txt || exit 1; \
+	done
 	$(PYTHON) scripts/results.py kick_ends $(RESULTS)/kick_ends.txt \
-		$(foreach corner,$(CORNERS),$(RUNS)/studies.sim.kick_ends/spec/kick_ends/$(corner)/kick_ends.txt)
+		$(foreach corner,$(CORNERS),$(ROWS)/kick_ends_$(corner).txt)

@@ -27,49 +27,74 @@ vddd (1.08 to 1.32 V). Every block is a hand-written SPICE subcircuit in
 ## Results
 
 Every figure below is from a simulation of the schematic (no block is drawn
-yet) or from the behavioural model, as the table says, at the typical corner
-(tt, 3.3 V, 27 C) unless a corner is named. The run that made each figure is
-named by its bench, which `signoff sim signoff/durqan.toml BENCH --corner tt`
-repeats. Noise has not been estimated yet.
+yet) or from the behavioural model, as the table says. The run that made each
+figure is named: a bench is repeated by `make BENCH CORNER=tt` (which runs
+`signoff sim signoff/durqan.toml BENCH --corner tt`), and a study by its own
+make target. Noise has not been estimated yet.
+
+The second circuit repairs the first one's common mode, bias and quantizer
+chain, but the whole modulator has not yet converted a full record on
+transistors: at about 6.2 CPU-seconds a clock at tt the 576-clock conversion
+needs about 60 CPU-minutes, over the bench's 45. The image and power rows
+therefore stay on `signoff/pending` with their measured parts.
+
+### Whole circuit
 
 | figure | value | limit | source and run |
 |---|---|---|---|
-| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | not measured: the conversion does not finish (see below) | 30 dB at tt | schematic, `modulator` bench |
-| total power in conversion | 8.2 mW (vdd 8.14 mW) averaged over clocks 6 to 12 of a conversion cut to 12 clocks; not yet over the 512-clock window | 7 mW at tt | schematic, `modulator` deck cut to 12 clocks at code 16 |
-| CPU time of the 576-clock conversion | about 34 CPU-seconds a clock at tt (12 clocks in 412 s), about 5.5 hours for 576 clocks | bench limit 20 minutes | schematic, `modulator` deck cut to 12 clocks |
-| trim code found at tt | 16 | | schematic, `kick` bench (trim search from node admittances) |
-| loop-filter centre at codes 0, 15, 16, 31 | 5.825, 4.143, 4.069, 3.176 MHz | 4.092 MHz at the code found | schematic, `kick` bench |
-| untrimmed centre error (code 16) | -0.56% | reported | schematic, `kick` bench |
-| kick rotation at the trim code, against the centre | not measured: the 2048-clock kicked transient of the whole circuit did not finish inside the bench's 60 minutes at tt | 2% (model against transistors, pending) | schematic, `kick` bench |
-| total loop delay, sampling edge to the turn of the ramp at the preamplifier | not measured: at tt the watching preamplifier's output was not the expected ramp, so the bench's line fits stopped | 0.4 Ts at ss_cold | schematic, `loop_delay` bench |
-| clock pin to DAC midpoint, abs(Y) 100 mV and 0.5 mV | 1.179 and 1.177 ns (edge shift 1.9 ps) | | schematic, `quantizer` bench |
-| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 1.01% (ss_hot 0.59, ss_cold 0.61, ff_hot 1.92) | 2% | schematic of gc_core (not drawn yet), `gc_lin` bench |
-| gc local-loop phase margin | 56.0 deg (ss_hot 56.1) | 55 deg at ss_hot | schematic of gc_core, `gc_loop` bench |
-| least local-loop phase margin, every variant at codes 0 and 31 | 56.4 deg (ss_cold 57.0, ff_hot 56.1) | 45 deg | schematic, `loops` bench |
-| least CM-loop phase margin | 87.3 deg (ss_cold 85.8, ff_hot 87.5) | 45 deg | schematic, `loops` bench |
-| gc at 4.1 MHz, code 16: magnitude and lag | 53.3 uS, 0.67 deg | lag 1.5 deg | schematic, `gm_ac` bench |
-| net stage damping g2 + g_out - gc sin(phi), stage 1 and 2 | 3.22 and 3.15 uS | above 1 uS | schematic, `gm_ac` bench |
-| stage-1 node capacitance, conversion and calibration | 2084.3 and 2090.1 fF (5.8 fF apart) | 4 fF | schematic, `node_cap` bench |
-| node capacitance, stage 1 against stage 2 (conversion) | 0.2 fF | 4 fF | schematic, `node_cap` bench |
-| preamplifier gain | 5.26 | 4 | schematic, `quantizer` bench |
-| comparator offset at Y, 3 sigma (10 mismatch samples) | 11.75 mV | 10 mV | schematic, `quantizer_offset` bench |
-| SQNR at -6 dBFS, ideal loop, 0.1 and 0.4 Ts of delay | 57.7 and 55.6 dB | | model, `make study` |
-| image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB); 33.6 dB with a 3 uS DAC-to-Y path | | model, `make study` |
+| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | not measured: the conversion is stopped at 45 minutes | 30 dB at tt | schematic, `modulator` bench |
+| total power in conversion | not measured over the record; the parts are in the rows below | 7 mW at tt | schematic, `modulator` bench |
+| conversion CPU time, 32 clocks at code 16, reltol 1e-4 | 6.2 CPU-s a clock at tt (about 60 CPU-minutes for 576 clocks) | 45 CPU-minutes | schematic, `make rate` (doc/results/conversion_rate.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks | 5.8 mV at reltol 1e-4, 15.0 mV at 3e-4, 30.0 mV at 1e-3 | 10 mV | schematic, `make accuracy` (doc/results/accuracy.txt) |
 
-Of the 8.2 mW, about 6.7 mW is the loop filter with its bias (2.03 mA at its
-operating point, `node_cap` bench) and about 1.55 mW the two quantizer paths
-with their DACs and the clock level shifter (470 uA averaged over 10 toggling
-clocks, `quantizer` bench). The logic supply and the references draw under
-0.1 mW together.
+### Loop filter
 
-Every figure in this table is at tt unless a corner is named. The
-whole-circuit conversion is the main job of the transistor benches, and it is
-not yet fast enough to finish: about 1300 PSP devices need about 34
-CPU-seconds a clock at tt. Until it runs, the image and power rows of the
-specification stay on the pending list, as do the corners of every row that
-was sized at tt only. The power row is missed by about 1.2 mW: the filter's
-transconductors draw about 40% more than their budget (see
-`doc/design_notes.rst`).
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.587% | 0.585% | 0.310% | 1.148% | 2% | schematic of gc_core, `gc_lin` |
+| gc local-loop phase margin | 67.2 deg | 67.7 deg | 66.9 deg | 67.0 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop` |
+| least local-loop phase margin, every variant at codes 0 and 31 | 63.7 deg | 64.1 deg | 62.8 deg | 64.7 deg | 45 deg | schematic, `loops` |
+| least CM-loop phase margin | 83.9 deg | 86.0 deg | 87.6 deg | 78.9 deg | 45 deg | schematic, `loops` |
+| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.38% | 1.25% | 1.08% | 0.48% | 2% | schematic, `gm_dc` |
+| worst gm error: gm1 and gm2 over +-0.45 V | 0.62% | 0.58% | 0.40% | 1.13% | 2% | schematic, `gm_dc` |
+| least if0 over the peak resistor current | 1.286 | 1.320 | 1.370 | 1.209 | 1.2 | schematic, `gm_dc` |
+| gc lag at 4.1 MHz (negative is lead) | -0.87 deg | -0.83 deg | -1.39 deg | -0.32 deg | 1.5 deg | schematic, `gm_ac` |
+| net stage damping, stage 1 and 2 | 4.97, 4.87 uS | 4.46, 4.36 uS | 4.23, 4.13 uS | 6.41, 6.30 uS | 1 uS | schematic, `gm_ac` |
+
+| figure | value at tt | limit | source and run |
+|---|---|---|---|
+| filter and bias supply current, hold asserted, code 16 | 1.873 mA | 1.64 mA (plan) | schematic, `filter_op` |
+| worst CM error of the free filter, DAC at full scale, clock stopped | 87 mV | 50 mV | schematic, `filter_op` |
+| stage-1 node capacitance, conversion against calibration | 1.41 fF apart | 4 fF | schematic, `node_cap` |
+| node capacitance, stage 2 against stage 1 | 0.045 fF | 4 fF | schematic, `node_cap` |
+| trim switch resistance, rppd and rhigh arrays | 1.84% and 1.53% of an LSB | 3% | schematic, `trim_law` |
+| trim steps, both array types | 1.51 to 2.77%, monotonic | 1 to 3% | schematic, `trim_law` |
+
+### Quantizer chain
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| DAC select overlap | 0 ps | 0 ps | 0 ps | 0 ps | 0 | schematic, `quantizer` |
+| clock pin to DAC midpoint | 1.360 ns | 2.031 ns | 1.549 ns | 1.253 ns | 1.5 ns | schematic, `quantizer` |
+| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 2.38 ps | 1.53 ps | 5.64 ps | 4.79 ps | 20 ps | schematic, `quantizer` |
+| DAC 10 to 90% | 303.3 ps | 425.3 ps | 312.7 ps | 298.8 ps | 300 ps | schematic, `quantizer` |
+| preamplifier gain | 6.44 | 6.18 | 7.61 | 5.43 | 4 | schematic, `quantizer` |
+| quantizer chains' vdd current at 125 MHz, both paths | 303.2 uA | 270.2 uA | 261.2 uA | 354.4 uA | 235 uA (plan) | schematic, `quantizer` |
+| lsup rising edge | 197.8 ps | 349.6 ps | 277.9 ps | 157.6 ps | 500 ps | schematic, `ls_shifters` |
+| comparator offset at Y, 3 sigma of 30 samples | 9.21 mV | not run | not run | 12.53 mV | 10 mV | schematic, `quantizer_offset` |
+
+The total loop delay is not measured yet. The `loop_delay` bench drives the
+filter from a forced square-wave DAC, but the response at Y is rounded and has
+no corner to fit; from its phase at half the clock rate the equivalent delay
+is about 0.98 Ts at tt (`loop_delay`), against the 0.4 Ts budget. The
+DAC-to-Y path is placed at the 3 uS that the study gives for 0.4 Ts.
+
+### Behavioural model
+
+| figure | value | source and run |
+|---|---|---|
+| SQNR at -6 dBFS, ideal loop, 0.1 and 0.4 Ts of delay | 57.7 and 55.6 dB | model, `make study` |
+| image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB); 33.6 dB with a 3 uS DAC-to-Y path | model, `make study` |
 
 ## Using it
 
@@ -84,9 +109,11 @@ make test
 ```
 
 `make test` builds the behavioural model with Verilator and runs the tests of
-the measurement code (`meas/`) and the model. `make study` reruns the loop
-study of `doc/study.rst`, and `make kick`, `make loop-delay` and
-`make startup` run those benches at tt.
+the measurement code (`meas/`) and the model. `make BENCH` runs one bench of
+the sign-off at one corner (`make loop-delay CORNER=ss_cold`). `make study`
+reruns the loop study of `doc/study.rst`; `make accuracy`, `make rate` and
+`make kick-ends` rerun the studies recorded in `doc/results/`. You must set
+`PDK_ROOT` to the folder that holds `ihp-sg13g2`.
 
 ## Tools
 
