@@ -9,6 +9,17 @@ import numpy as np
 class MeasError(ValueError):
     """An input that a measurement cannot use."""
 
+def _text(path, first_line=False):
+    """An ASCII file's text, or its first line; a missing or unreadable file is a MeasError."""
+    try:
+        with open(path, encoding="ascii", errors="strict") as handle:
+            return handle.readline() if first_line else handle.read()
+    except FileNotFoundError:
+        raise MeasError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasError(f"{path}: cannot read ({error})") from None
+
+
 
 def read_columns(path, columns, allow_header=False):
     """Read a whitespace table of numbers with a fixed count of columns per line.
@@ -19,13 +30,7 @@ def read_columns(path, columns, allow_header=False):
     """
     if isinstance(columns, int):
         columns = (columns,)
-    try:
-        with open(path, encoding="ascii", errors="strict") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasError(f"{path}: cannot read ({error})") from None
+    lines = _text(path).splitlines()
 
     rows = []
     width = None
@@ -67,13 +72,7 @@ def read_named(path, names=None):
 
     Returns a dict of column arrays. With names, every one must be there.
     """
-    try:
-        with open(path, encoding="ascii", errors="strict") as handle:
-            first = handle.readline().split()
-    except FileNotFoundError:
-        raise MeasError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasError(f"{path}: cannot read ({error})") from None
+    first = _text(path, first_line=True).split()
     if not first or any(_is_number(field) for field in first):
         raise MeasError(f"{path}: the first line must name the columns")
     if len(set(first)) != len(first):

@@ -5,23 +5,22 @@ import math
 from meas import MeasError
 
 
-def worst(values):
-    """Name and value of the figure farthest from zero, either sign."""
+def _checked(values):
     if not values:
         raise MeasError("no figures to pick from")
     for name, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasError(f"figure {name} is {value!r}, not a finite number")
-    name = max(values, key=lambda key: abs(values[key]))
+    return values
+
+
+def worst(values):
+    """Name and value of the figure farthest from zero, either sign."""
+    name = max(_checked(values), key=lambda key: abs(values[key]))
     return name, values[name]
 
 
 def lowest(values):
     """Name and value of the smallest figure."""
-    if not values:
-        raise MeasError("no figures to pick from")
-    for name, value in values.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasError(f"figure {name} is {value!r}, not a finite number")
-    name = min(values, key=lambda key: values[key])
+    name = min(_checked(values), key=lambda key: values[key])
     return name, values[name]
