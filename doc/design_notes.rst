@@ -157,11 +157,21 @@ Loop-delay bench reads no turn at Y
    and lags it by 87 degrees, and Y lags stage 1 by a further 63 degrees, so
    Y is a rounded wave with no corner to fit. From the phase at half the
    clock rate the equivalent delay is 0.98 Ts at Y (loop_delay bench, tt),
-   against the 0.4 Ts budget. gd's output pole near 20 MHz is the likely
-   cause, against the 150 MHz that the plan asks. Not fixed yet.
+   against the 0.4 Ts budget. gd alone does not explain it: an AC run of
+   the same cell (g1) at tt lags 19.7 deg more at 62.5 MHz than at 4.1 MHz,
+   about 0.88 ns, with its gain 30% higher there (scratch run of the gm_ac
+   deck's g1 section swept to 1 GHz). The cause is not found yet.
 
 Second circuit: whole circuit
 -----------------------------
+
+Conversion slower after the common-mode repair
+   The whole circuit ran at 6.2 CPU-s a clock at tt before the filter's
+   common-mode repair and the quantizer's offset resizing, and at 12.1 CPU-s
+   a clock after them (``make rate``, 32 clocks), with about the same number
+   of time points a clock (252 and 267). The cost a point doubled, and the
+   cause is not found yet. In the last CI run the tt conversion also stopped
+   at clock 141 with "timestep too small" at the Q DAC's supply ammeter.
 
 KLU finds no operating point for the whole circuit
    With hold asserted and KLU, ngspice reports singular matrices on

@@ -162,8 +162,8 @@ now carries and the run that shows it.
      - loops bench (CM margins 78.9 to 87.6 deg at every corner);
        filter_op bench (the free filter with the DAC at full scale
        converges at tt and ss_cold, CM error 87 mV at tt, open against 50
-       mV); startup bench (not met at tt on the filter before the repair,
-       pending)
+       mV); startup bench (the Y pair's common mode ends 30 to
+       108 mV off vcm at every corner, pending)
    * - R2
      - The core drew 8.2 mW: gc_core carried code-0 current, the sustaining
        cells and their stage-2 copies drew 145 uA, the other transconductors
@@ -229,14 +229,15 @@ now carries and the run that shows it.
      - reltol 1e-4 from a recorded accuracy study; fewer devices (no array
        inverters, passive dummies, single wide devices).
      - make accuracy (doc/results/accuracy.txt) and make rate
-       (doc/results/conversion_rate.txt): about 6.2 CPU-s a clock at tt,
+       (doc/results/conversion_rate.txt): 12.1 CPU-s a clock at tt,
        against 4.7 (open, pending)
    * - R9
      - The 2048-clock kicked transient did not finish in 60 minutes.
      - major
      - The kick bench stops the clock and limits the step to 2 ns.
-     - kick bench: the whole window runs in about 30 CPU-minutes at tt;
-       the rotation on the repaired filter is not measured yet (pending)
+     - kick bench: the whole window runs at tt, ss_hot and ff_hot, where the
+       rotation is within 0.46% of the stage resonance; at ss_cold the trim
+       search does not finish in time (pending)
    * - R10
      - The startup bench judged each node against its own end value; three
        benches fed the quantizer from ideal bias sources; loops.sp rebuilt the
@@ -290,8 +291,9 @@ Review of the revised plan
      - major
      - gd's output pole above about 150 MHz or lead-compensated; the DAC-to-Y
        path is resistive.
-     - not met: the loop_delay bench reads gd's response near a 20 MHz
-       pole (pending)
+     - not met: the loop_delay bench finds no turn at Y (about 0.98 Ts from
+       the phase at half the clock rate), while gd alone lags about 0.88 ns
+       at 62.5 MHz with 30% gain peaking (pending)
    * - P4
      - g2 and gb1 (rhigh) biased from an rppd replica fall to 0.86 of their
        peak current at ff_hot.

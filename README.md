@@ -34,9 +34,12 @@ make target. Noise has not been estimated yet.
 
 The second circuit repairs the first one's common mode, bias and quantizer
 chain, but the whole modulator has not yet converted a full record on
-transistors: at about 6.2 CPU-seconds a clock at tt the 576-clock conversion
-needs about 60 CPU-minutes, over the bench's 45. The image and power rows
-therefore stay on `signoff/pending` with their measured parts.
+transistors: at about 12.1 CPU-seconds a clock at tt the 576-clock conversion
+needs about 117 CPU-minutes, over the bench's 45, and in the last CI run the
+tt conversion stopped at clock 141 on a time-step failure. The image and
+power rows therefore stay on `signoff/pending` with their measured parts.
+The kick test, the technique that sets Durqan apart, works on transistors at
+tt, ss_hot and ff_hot.
 
 ### Whole circuit
 
@@ -44,7 +47,13 @@ therefore stay on `signoff/pending` with their measured parts.
 |---|---|---|---|
 | image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | not measured: the conversion is stopped at 45 minutes | 30 dB at tt | schematic, `modulator` bench |
 | total power in conversion | not measured over the record; the parts are in the rows below | 7 mW at tt | schematic, `modulator` bench |
-| conversion CPU time, 32 clocks at code 16, reltol 1e-4 | 6.2 CPU-s a clock at tt (about 60 CPU-minutes for 576 clocks) | 45 CPU-minutes | schematic, `make rate` (doc/results/conversion_rate.txt) |
+| conversion CPU time, 32 clocks at code 16, reltol 1e-4 | 12.1 CPU-s a clock at tt, 267 time points a clock (about 117 CPU-minutes for 576 clocks) | 45 CPU-minutes | schematic, `make rate CORNERS=tt` (doc/results/conversion_rate.txt) |
+| clocks converted in the bench's 45 minutes | tt 141 (stopped by a time-step failure), ss_hot 223, ff_hot 200 | 576 | schematic, `modulator` bench, last CI run |
+| trim code found, and the centre there | tt 16 (4.0683 MHz), ss_hot 6 (4.0781 MHz), ff_hot 27 (4.0720 MHz) | 4.092 MHz | schematic, `modulator` bench, last CI run |
+| untrimmed centre (code 16) | tt 4.0683 MHz (-0.58%), ss_hot 3.3016 MHz (-19.3%), ff_hot 4.9371 MHz (+20.7%) | reported | schematic, `modulator` bench, last CI run |
+| kicked rotation at the trim code, whole 2048-clock window | tt 4.0539 MHz, ss_hot 4.0595 MHz, ff_hot 4.0610 MHz | | schematic, `kick` bench, last CI run |
+| kicked rotation against the centre at the trim code | tt -0.36%, ss_hot -0.46%, ff_hot -0.27% | 2% (against the model, pending) | schematic, `kick` bench, last CI run |
+| kicked amplitude, start and end of the window | tt 0.227 and 0.226 V, ss_hot 0.316 and 0.316 V, ff_hot 0.223 and 0.224 V | about 0.2 V | schematic, `kick` bench, last CI run |
 | integrator states against a reltol 1e-5 run, 32 clocks | 5.8 mV at reltol 1e-4, 15.0 mV at 3e-4, 30.0 mV at 1e-3 | 10 mV | schematic, `make accuracy` (doc/results/accuracy.txt) |
 
 ### Loop filter
@@ -139,3 +148,5 @@ uses, runs `make test`, then `signoff run` on every configuration in
   covered.
 - `doc/design_notes.rst`: design failures met so far, each with its cause and
   fix.
+- `doc/results/`: the recorded studies of the conversion (solver accuracy and
+  CPU time a clock at every corner), each written by its make target.
