@@ -138,7 +138,14 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, each row with its reason. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the pending list.
+`signoff/`, and prints the pending list. Its last full run, in a fresh clone of this
+tree with an empty HOME on an 8-core machine, took 3628 s of wall time and
+ended `SIGNOFF OPEN` with 4 of the 18 specification rows met (gc_linearity,
+gc_loop_margin, gm_loop_stability and cmfb_stability at every corner); its
+total CPU time was not recorded. The conversions at four corners (45 minutes
+each) and the kick benches (up to 60 minutes each) set that time. On a
+2-core machine the same run would need more than the 120 minutes CI allows,
+so the conversion must get faster before CI can run there.
 
 ## Documents
 
