@@ -19,22 +19,23 @@ accuracy:
 # Each signoff sim empties its run folder first, so every corner's rows are kept in $(ROWS) at once.
 ROWS := build/results
 
-# CPU time of 32 clocks of the conversion at every corner, one corner at a time
-rate:
+# run one study at every corner and keep each corner's table: $(call per_corner,BENCH)
+define per_corner
 	@mkdir -p $(ROWS)
 	for corner in $(CORNERS); do \
-		signoff sim $(STUDIES) rate --corner $$corner || exit 1; \
-		cp $(RUNS)/studies.sim.rate/spec/rate/$$corner/rate.txt $(ROWS)/rate_$$corner.txt || exit 1; \
+		signoff sim $(STUDIES) $(1) --corner $$corner || exit 1; \
+		cp $(RUNS)/studies.sim.$(1)/spec/$(1)/$$corner/$(1).txt $(ROWS)/$(1)_$$corner.txt || exit 1; \
 	done
+endef
+
+# CPU time of 32 clocks of the conversion at every corner, one corner at a time
+rate:
+	$(call per_corner,rate)
 	$(PYTHON) scripts/results.py rate $(RESULTS)/conversion_rate.txt \
 		$(foreach corner,$(CORNERS),$(ROWS)/rate_$(corner).txt)
 
 # kicked rotation at codes 0 and 31
 kick-ends:
-	@mkdir -p $(ROWS)
-	for corner in $(CORNERS); do \
-		signoff sim $(STUDIES) kick_ends --corner $$corner || exit 1; \
-		cp $(RUNS)/studies.sim.kick_ends/spec/kick_ends/$$corner/kick_ends.txt $(ROWS)/kick_ends_$$corner.txt || exit 1; \
-	done
+	$(call per_corner,kick_ends)
 	$(PYTHON) scripts/results.py kick_ends $(RESULTS)/kick_ends.txt \
 		$(foreach corner,$(CORNERS),$(ROWS)/kick_ends_$(corner).txt)
