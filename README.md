@@ -54,6 +54,7 @@ tt, ss_hot and ff_hot.
 | kicked rotation at the trim code, whole 2048-clock window | tt 4.0539 MHz, ss_hot 4.0595 MHz, ff_hot 4.0610 MHz | | schematic, `kick` bench, last CI run |
 | kicked rotation against the centre at the trim code | tt -0.36%, ss_hot -0.46%, ff_hot -0.27% | 2% (against the model, pending) | schematic, `kick` bench, last CI run |
 | kicked amplitude, start and end of the window | tt 0.227 and 0.226 V, ss_hot 0.316 and 0.316 V, ff_hot 0.223 and 0.224 V | about 0.2 V | schematic, `kick` bench, last CI run |
+| CPU time of the long benches | kick transient 282, 292 and 283 CPU-s at tt, ss_hot and ff_hot; loop_delay 480, 469 and 538 CPU-s at tt, ss_hot and ff_hot; one trim-search code at ss_cold 950 to 1050 CPU-s, against about 20 elsewhere | | schematic, `kick`, `loop_delay` and `modulator` benches, last CI run |
 | integrator states against a reltol 1e-5 run, 32 clocks | 5.8 mV at reltol 1e-4, 15.0 mV at 3e-4, 30.0 mV at 1e-3 | 10 mV | schematic, `make accuracy` (doc/results/accuracy.txt) |
 
 ### Loop filter
