@@ -28,11 +28,11 @@ XMpd sp sp vss vss sg13_hv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16
 XMpc ctl sp vss vss sg13_hv_nmos w=1.12u l=4u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u $ eighth copy of XMpd, 12% wide to null the residual set-point offset (about -25 mV at 1u)
 
 * Node sinks follow ctl and node sources are fixed, so the loop sinks up to its full range and
-* sources up to 3 uA a node. cmg is ctl except where a testbench breaks the loop.
+* sources up to 1.5 uA a node. cmg is ctl except where a testbench breaks the loop.
 XMkp outp cmg vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long for a small output conductance
 XMkn outn cmg vss vss sg13_hv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XMkp
-XMsp outp pbias vdd vdd sg13_hv_pmos w=4.8u l=4u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u $ 3 uA, at pbias density with L=4u
-XMsn outn pbias vdd vdd sg13_hv_pmos w=4.8u l=4u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u $ as XMsp
+XMsp outp pbias vdd vdd sg13_hv_pmos w=2.4u l=4u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u $ 1.5 uA, at pbias density with L=4u; the cells on the node source a few uA more (fsink)
+XMsn outn pbias vdd vdd sg13_hv_pmos w=2.4u l=4u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u $ as XMsp
 
 * Miller compensation from ctl to both nodes, common mode only
 XCcp outp ctl cap_cmim w=7.3u l=7.3u $ 80 fF, crossover near 1 MHz

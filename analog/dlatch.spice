@@ -9,9 +9,9 @@ Xn2 en hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u 
 
 * pull-down writes through a shared foot
 * The comparator outputs are both low while it resets, so the latch holds with the enable open.
-Xn3 w en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shared foot
-Xn4 qb d w vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ overpowers the core pull-up
-Xn5 q db w vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as Xn4
+Xn3 w en vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u $ shared foot, twice a write device
+Xn4 qb d w vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ overpowers the core pull-up within 300 ps at ss_hot
+Xn5 q db w vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as Xn4
 
 * follower pull-ups lift the other side at the same time
 Xn9 u en vdd vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ shared head
@@ -20,9 +20,9 @@ Xn11 qb db u vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=
 
 * core
 Xn6 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the low side only
-Xp6 q qb vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ completes the high side
+Xp6 q qb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ completes the high side, small so the write wins early
 Xn7 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as Xn6
-Xp7 qb q vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as Xp6
+Xp7 qb q vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as Xp6
 
 * reset to 0 while hold
 Xn8 q hold vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ overpowers the core pull-up

@@ -1,10 +1,15 @@
 * transconductor
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
-+ i1=1.5u isrc=20u if0=18u fsink=1 w1=10u l1=0.5u lf=0.6u
++ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u
 
-* nsrc is ntrk for rppd cells and nbias for rhigh cells; both lines carry 2.5 uA per um at L=2u (ntrk at code 16)
-.param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wf={max(0.5u,if0*0.5)} wc={max(0.5u,if0*0.5)}
-.param wq={max(0.3u,wf/4)} wsn={max(0.3u,if0/2.5)} wdq={wsn*wq/(wf*fsink)}
+* nsrc is ntrk for rppd cells and nbias for rhigh cells; nbias carries 2.5 uA per um at L=2u, ntrk about 2.9 at code 16 at tt
+.param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wc={max(0.5u,if0*0.5)}
+
+* Mirror ratios are set by finger counts of one finger width, because a narrow device carries
+* 5 to 10% more current per um than a wide one (a 2.1 um copy of an 8.5 um device gave 3.79
+* instead of 4). The common-mode copy is one finger of the feedback device, nq fingers.
+.param wq={max(0.3u,if0*0.5/nq)} wf={nq*wq} wu={max(0.3u,if0/(2.5*nq))} wsn={nq*wu} wdq={wu/fsink}
+.param wdc={max(0.3u,wc/(nq*fsink))}
 
 * input followers
 XM1p yp inp rp vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ wide and short, near weak inversion, so rp follows with low impedance
@@ -15,8 +20,8 @@ XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.3
 XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ as XMI1p
 
 * feedback devices carry if0 plus the resistor current
-XMFp gp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u} $ 0.5 um per uA of if0, about 0.25 V overdrive
-XMFn gn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng=1 ad={wf*0.34u} as={wf*0.34u} pd={2*wf+0.68u} ps={2*wf+0.68u} $ as XMFp
+XMFp gp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ 0.5 um per uA of if0, about 0.25 V overdrive
+XMFn gn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ as XMFp
 
 * Cascode the feedback drains like the output copies, so the copy ratio does not move with the
 * signal. fp and fn are tied to rp and rn except where a testbench breaks the loop.
@@ -28,8 +33,8 @@ XMSp rp nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u
 XMSn rn nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u} $ as XMSp
 
 * output copies at twice the feedback current
-XMOp cp yp vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng=2 ad={wf*0.34u} as={wf*0.68u} pd={wf+1.36u} ps={2*wf+2.04u} $ two fingers of the feedback device
-XMOn cn yn vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng=2 ad={wf*0.34u} as={wf*0.68u} pd={wf+1.36u} ps={2*wf+2.04u} $ as XMOp
+XMOp cp yp vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng={2*nq} ad={nq*wq*0.34u} as={(nq+1)*wq*0.34u} pd={2*nq*0.34u} ps={(nq+1)*0.68u+2*wq} $ twice the fingers of the feedback device
+XMOn cn yn vdd vdd sg13_hv_pmos w={2*wf} l={lf} ng={2*nq} ad={nq*wq*0.34u} as={(nq+1)*wq*0.34u} pd={2*nq*0.34u} ps={(nq+1)*0.68u+2*wq} $ as XMOp
 
 * output cascodes
 XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u} $ output conductance under 0.05 uS
@@ -42,12 +47,19 @@ XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34
 * about 1 pF of common-mode capacitance on the array, which the feedback devices charge whenever
 * the input common mode moves, and a slow sink copy lets that charge through to the output, where
 * the gc, g1b, gb1 and g2 cells close a common-mode loop around the filter.
-XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ quarter of the feedback device
+XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ one finger of the feedback device
 XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ as XMQp
-XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc*wq/wf} l=0.5u ng=1 ad={wc*wq/wf*0.68u} as={wc*wq/wf*0.68u} pd={4*wc*wq/wf+0.68u} ps={4*wc*wq/wf+0.68u} $ matches the cascode drain voltage of the copies
-XMDQ dq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ scaled with the sinks
-XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ twice if0; L=1u puts the dq pole four times higher than L=2u, the diode ratio sets fsink
-XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng=1 ad={wsn*0.34u} as={wsn*0.34u} pd={2*wsn+0.68u} ps={2*wsn+0.68u} $ as XMSNp
+XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc/nq} l=0.5u ng=1 ad={wc/nq*0.68u} as={wc/nq*0.68u} pd={4*wc/nq+0.68u} ps={4*wc/nq+0.68u} $ matches the cascode drain voltage of the copies
+
+* Cascode the sink diode like the sinks, because at the sinks' 0.38 V drain voltage a plain
+* diode copied 15% short and every cell pushed its excess into its output common mode. The
+* sinks now take fsink of the sources exactly. Integrator cells keep 0.95, so each node's CMFB
+* sinks a few uA and keeps range on both sides of the cells' random sink mismatch; the
+* feedforward cells into Rsum, which has no CM loop, take 1.
+XMDC dq ncas xq vss sg13_hv_nmos w={wdc} l=0.5u ng=1 ad={wdc*0.34u} as={wdc*0.34u} pd={2*wdc+0.68u} ps={2*wdc+0.68u} $ at the density of the output NMOS cascodes
+XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ one finger of the sinks
+XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ fsink times twice if0; L=1u puts the dq pole four times higher than L=2u
+XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ as XMSNp
 
 * wire loads
 Xwyp yp vss cparasitic c=2f

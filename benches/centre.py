@@ -12,14 +12,21 @@ from meas import resonance, trim  # noqa: E402
 SWEEP = "ac lin 33 2.5e6 6.5e6"
 
 
-def deck(corner, codes):
+def deck(corner, codes, nodeset=None, operating_point=False, shunt=False):
     """Filter in conversion mode with every integrator pair held by a source.
 
     The holds give each node pair its differential operating point, and the CM loops hold the
     common mode. Driven as a forward rotation, a stage's hold currents give its rotation
     admittance with the other stage held, so no loop returns through it.
+
+    nodeset names a file of .nodeset lines to start every operating point from. The deck
+    writes its own operating point into op.raw; with operating_point it stops there. shunt puts
+    1 pS from every node to ground, for a starting point only.
     """
-    lines = [header(corner, "durqan loop-filter centre against code"), supplies(corner)]
+    options = {"rshunt": 1e12} if shunt else None
+    lines = [header(corner, "durqan loop-filter centre against code", options=options), supplies(corner)]
+    if nodeset:
+        lines.append(f".include {nodeset}")
     vdd = corner["vdd"]
     code_lines = "c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b"
 
@@ -59,6 +66,11 @@ def deck(corner, codes):
             control.append(f"alter vc{bit} dc = {vdd if high else 0}")
             control.append(f"alter vc{bit}b dc = {0 if high else vdd}")
 
+        # operating point of this code, the start of the next code's
+        control += ["op", "set filetype=ascii", "write op.raw", "destroy all"]
+        if operating_point:
+            continue
+
         # drive one stage as a forward rotation (Q lags I by 90 degrees), the other held
         for stage in (1, 2):
             control += [
@@ -94,10 +106,23 @@ def stage_resonances(folder, code):
 
 
 def centre(corner, folder, code):
-    """Simulate one code and return the mean of the two stage resonances in Hz."""
-    folder = Path(folder) / f"code_{code}"
-    spice.run(deck(corner, [code]), folder, "centre")
-    stages = stage_resonances(folder, code)
+    """Simulate one code and return the mean of the two stage resonances in Hz.
+
+    Every AC analysis finds its operating point afresh. From zero that takes gmin stepping, about
+    1150 Newton iterations at tt and over 20 CPU-minutes at ss_cold, where nodes held only by
+    leakage (inside stacks whose devices are all off) leave Newton with a near-singular matrix.
+    Each deck therefore starts from .nodeset lines of the last operating point found in this
+    folder (12 iterations at tt, 36 at ss_cold). The first code's starting point comes from a
+    deck with 1 pS on every node (25 CPU-s at ss_cold), and no shunt is left in any result.
+    """
+    nodeset = Path(folder) / "nodeset.inc"
+    run = Path(folder) / f"code_{code}"
+    if not nodeset.exists():
+        spice.run(deck(corner, [code], operating_point=True, shunt=True), run / "start", "start")
+        nodeset.write_text(spice.nodesets(spice.operating_point(run / "start" / "op.raw")))
+    spice.run(deck(corner, [code], nodeset), run, "centre")
+    nodeset.write_text(spice.nodesets(spice.operating_point(run / "op.raw")))
+    stages = stage_resonances(run, code)
     value = (stages[1] + stages[2]) / 2
     print(f"centre: code {code}: stage 1 {stages[1] / 1e6:.5f} MHz, stage 2 {stages[2] / 1e6:.5f} MHz",
           file=sys.stderr, flush=True)

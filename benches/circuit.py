@@ -46,17 +46,23 @@ def bias_lines():
     return BIAS_PORTS[3:-2]
 
 
-def header(corner, title, levels=("filter", "quantizer", "durqan_analog"), reltol=1e-4, klu=False):
+def header(corner, title, levels=("filter", "quantizer", "durqan_analog"), reltol=1e-4, klu=False, options=None):
     """Title, corner models, cells, the levels above the leaf cells and the solver options.
 
+    options adds or overrides .option settings by name (method, chgtol, abstol).
     KLU is for transient decks only, because it breaks .noise.
     """
     lines = [title, f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {ROOT / 'analog' / (level + '.spice')}" for level in levels]
-    lines.append(f".option method=gear reltol={reltol:g}")
+    settings = {"method": "gear", "reltol": reltol, **(options or {})}
+    lines.append(".option " + " ".join(f"{name}={option_text(value)}" for name, value in settings.items()))
     if klu:
         lines.append(".option klu")
     return "\n".join(lines + [""])
+
+
+def option_text(value):
+    return f"{value:g}" if isinstance(value, (int, float)) else str(value)
 
 
 def supplies(corner):

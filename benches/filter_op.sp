@@ -61,8 +61,9 @@ echo "idd_ma = $&idd"
 
 * Release hold by a DC sweep of its level, each point starting from the last. Newton does not
 * find the free filter from its own start (gmin and source stepping both fail), but the held
-* filter is found at once and the solution follows the reset switches as they open.
-dc vhold $&vdd_level 0 -0.05
+* filter is found at once and the solution follows the reset switches as they open. Steps of
+* 50 mV lost the solution near 2.6 V, so the sweep takes 20 mV steps.
+dc vhold $&vdd_level 0 -0.02
 let n = length(v(holds))
 let hend = v(holds)[n-1]
 if abs(hend) > 1e-6

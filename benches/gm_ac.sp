@@ -28,6 +28,16 @@ Vog1n g1_on vcm dc 0 ac 0 180
 Xxg1 g1_ip g1_in g1_op g1_on g1_rp g1_rn g1_rp g1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=17.7u if0=17u
 XRxg1 g1_rp g1_rn xg1_ma xg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 
+* gd, inputs driven through 300 ohm like the DAC, outputs held by the ammeters
+Egdp xgdp vcm vid 0 0.5
+Egdn xgdn vcm vid 0 -0.5
+Rgdp xgdp gd_ip 300
+Rgdn xgdn gd_in 300
+Vogdp gd_op vcm dc 0 ac 0
+Vogdn gd_on vcm dc 0 ac 0 180
+Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_rp gd_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
+
 * g1b, inputs driven through 1 kohm, outputs held by the ammeters
 Eg1bp xg1bp vcm vid 0 0.5
 Eg1bn xg1bn vcm vid 0 -0.5
@@ -65,7 +75,7 @@ Rgcp xgcp gc_ip 1k
 Rgcn xgcn gc_in 1k
 Vogcp gc_op vcm dc 0 ac 0
 Vogcn gc_on vcm dc 0 ac 0 180
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 
@@ -213,5 +223,18 @@ let damp1 = g2re + 2*gout_g1 + gout_g2 + gout_gb1 + gout_gc - gcs
 let damp2 = g2re + gout_g1b + gout_g2 + gout_gc - gcs
 echo "stage1_damping_us = $&damp1"
 echo "stage2_damping_us = $&damp2"
+
+* gd at half the clock rate: lag beyond the 4.1 MHz lag as a time, and gain against 4.1 MHz.
+* Two linear points give one row in ngspice, so the sweep takes a third point past 62.5 MHz.
+alter vid acmag=1
+alter vogdp acmag=0
+alter vogdn acmag=0
+ac lin 3 4.1meg 120.9meg
+let y_gd = (i(vogdp)-i(vogdn))/2
+let lag_gd = -ph(y_gd)*180/pi
+let delay = (lag_gd[1]-lag_gd[0])/360/62.5e6*1e9
+let peak = mag(y_gd[1])/mag(y_gd[0])
+echo "gd_delay_62m_ns = $&delay"
+echo "gd_gain_62m = $&peak"
 .endc
 .end

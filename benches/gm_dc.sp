@@ -90,7 +90,7 @@ Vffg1bp fg1b_fp fg1b_rp 0
 Vffg1bn fg1b_fn fg1b_rn 0
 Efgcp fgc_ip vcm pk 0 0.225
 Efgcn fgc_in vcm pk 0 -0.225
-Xfgc fgc_ip fgc_in vcm vcm fgc_rp fgc_rn fgc_fp fgc_fn nt pb nc pc vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xfgc fgc_ip fgc_in vcm vcm fgc_rp fgc_rn fgc_fp fgc_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRfgc fgc_rp fgc_rn fgc_ma fgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 Vffgcp fgc_fp fgc_rp 0
 Vffgcn fgc_fn fgc_rn 0

@@ -11,12 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from circuit import (CLOCK_TO_OUTPUT, EDGE, PERIOD, VCM, bias_lines, check_ports, FILTER_PORTS,  # noqa: E402
                      header, hold_source, state_nodes, supplies)
-from meas.ramp import corner_time, dac_midpoint, lag_at_half_rate, without_slow_part  # noqa: E402
+from meas.ramp import (dac_midpoint, lag_at_half_rate, swing_ratio, synchronous_average, turn_time,  # noqa: E402
+                       without_slow_part)
 
 CODE = 16
 CLOCKS = 24
 FIRST_EDGE = 10e-9
 DRIVE = 0.05              # differential Y forced at the deciding quantizer
+MIN_GAIN = 2              # least ramp gain from Y to the preamplifier output (its small-signal gain is over 4)
 
 
 def clock_edges():
@@ -47,7 +49,7 @@ def forced_y(edges, high, low):
 
 def deck(corner, edges):
     """Each path's quantizer decides a forced Y that flips every clock; its dac drives the filter,
-    whose Y is watched at a second, idle quantizer."""
+    whose Y is watched at a second quantizer that is not clocked."""
     vdd, vddd = corner["vdd"], corner["vddd"]
     check_ports("filter", FILTER_PORTS)
     extra = " ".join(bias_lines())
@@ -79,6 +81,8 @@ def deck(corner, edges):
     ]
 
     # forced Y and its quantizer, I and Q in phase from the latch's reset level; idle quantizers on the filter's Y
+    # The idle quantizers' clock is held low, so that their comparators stay in reset as before a
+    # sampling edge and no kickback hides the turn at the preamplifier output.
     half = DRIVE / 2
     for path in "iq":
         lines += [
@@ -86,7 +90,7 @@ def deck(corner, edges):
             f"Vf{path}n f{path}n 0 {forced_y(edges, VCM - half, VCM + half)}",
             f"Rf{path}p f{path}p y{path}fp 5k", f"Rf{path}n f{path}n y{path}fn 5k",
             f"Xq{path} y{path}fp y{path}fn clkh clkhb holdh holdhb q{path} q{path}b nbias pbias vdd 0 quantizer",
-            f"Xw{path} y{path}p y{path}n clkh clkhb holdh holdhb w{path} w{path}b nbias pbias vdd 0 quantizer",
+            f"Xw{path} y{path}p y{path}n 0 vdd holdh holdhb w{path} w{path}b nbias pbias vdd 0 quantizer",
         ]
     # The dacs stay in zero mode while hold is asserted, so that stage 1 is released with no
     # differential charge and the gc resonator is not rung by the release. The dac-to-Y paths
@@ -155,20 +159,39 @@ def main():
     spice.figure("y_half_rate_ns", 1e9 * (np.mean(dacs) + lag_at_half_rate(t, dac, y, start, periods, PERIOD)))
     spice.figure("pre_half_rate_ns", 1e9 * (np.mean(dacs) + lag_at_half_rate(t, dac, pre, start, periods, PERIOD)))
 
-    # turn of the ramp at Y and at the preamplifier, once the slow part is taken out
+    # turn of the ramp at Y and at the preamplifier
+    # The response at half the clock rate is rounded and only tens of millivolts at Y, so each
+    # waveform loses its slow part and is reduced to its median period first; the turn is then
+    # the extreme of that ramp. Y is the negative integral of the DAC, so a rising DAC step
+    # ends a rising ramp. A window of 2 Ts from half a clock before the edge holds one turn of
+    # each sign.
+    y_min, y_max = y[t > edges_fitted[0]].min(), y[t > edges_fitted[0]].max()
     ty, y = without_slow_part(t, y, PERIOD)
     tp, pre = without_slow_part(t, pre, PERIOD)
-    at_y, at_pre = [], []
-    for edge in edges_fitted:
-        before, after = (edge - 3e-9, edge + 0.3e-9), (edge + 5e-9, edge + 7.8e-9)
-        at_y.append(corner_time(ty, y, before, after) - edge)
-        at_pre.append(corner_time(tp, pre, before, after) - edge)
-    print(f"loop_delay: {len(at_pre)} edges fitted", file=sys.stderr, flush=True)
-
-    spice.figure("total_ns", 1e9 * np.mean(at_pre))
-    spice.figure("total_ts", np.mean(at_pre) / PERIOD)
+    at_y, pre_periods, gains = [], [], []
+    for edge in edges_fitted[:2]:
+        rising = np.interp(edge + 0.9 * PERIOD, t, dac) > np.interp(edge, t, dac)
+        start = edge - PERIOD / 2
+        _, y_period = synchronous_average(ty, y, start, periods, 2 * PERIOD)
+        grid, pre_period = synchronous_average(tp, pre, start, periods, 2 * PERIOD)
+        at_y.append(turn_time(grid, y_period, 0, 2 * PERIOD, peak=rising) - PERIOD / 2)
+        gains.append(swing_ratio(pre_period, y_period))
+        pre_periods.append((pre_period, rising))
+    print(f"loop_delay: turns after a rising and a falling DAC step, each from the median of {periods} periods",
+          file=sys.stderr, flush=True)
     spice.figure("y_ns", 1e9 * np.mean(at_y))
     spice.figure("y_ts", np.mean(at_y) / PERIOD)
+
+    # The open-loop filter drifts, and a Y far from zero saturates the preamplifier, whose output
+    # then carries no ramp to time, so the total is left out rather than read from noise.
+    if min(gains) < MIN_GAIN:
+        print(f"loop_delay: no total, the preamplifier passes the ramp at Y with a gain of {min(gains):.2f} "
+              f"only (Y from {y_min:+.3f} to {y_max:+.3f} V), so it is saturated", file=sys.stderr, flush=True)
+        return 0
+    at_pre = [turn_time(grid, wave, 0, 2 * PERIOD, peak=rising) - PERIOD / 2 for wave, rising in pre_periods]
+    spice.figure("ramp_gain", min(gains))
+    spice.figure("total_ns", 1e9 * np.mean(at_pre))
+    spice.figure("total_ts", np.mean(at_pre) / PERIOD)
     spice.figure("spread_ns", 1e9 * (max(at_pre) - min(at_pre)))
     return 0
 

@@ -98,7 +98,7 @@ Rgcipx gc_xp gc_ip 0.001
 Rgcinx gc_xn gc_in 0.001
 Rgcop gc_op vcm 1k
 Rgcon gc_on vcm 1k
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 Vz_gc gc_rp gc_fp dc 0 ac 0
@@ -143,10 +143,10 @@ Rnaq1 naq1 vcm 1k
 Rnaq2 naq2 vcm 1k
 Rnay1 nay1 vcm 5k
 Rnay2 nay2 vcm 5k
-Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRnagc nac1 nac2 nagc_ma nagc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagc nagc_ma nagc_mb cap_cmim w=7u l=7u
-Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRnagcq nak1 nak2 nagcq_ma nagcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagcq nagcq_ma nagcq_mb cap_cmim w=7u l=7u
 Xnag2 nap nan nan nap nae1 nae2 nae1 nae2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
@@ -184,10 +184,10 @@ Rnkq1 nkq1 vcm 1k
 Rnkq2 nkq2 vcm 1k
 Rnky1 nky1 vcm 5k
 Rnky2 nky2 vcm 5k
-Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRnkgc nkc1 nkc2 nkgc_ma nkgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgc nkgc_ma nkgc_mb cap_cmim w=7u l=7u
-Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRnkgcq nkk1 nkk2 nkgcq_ma nkgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgcq nkgcq_ma nkgcq_mb cap_cmim w=7u l=7u
 Xnkg2 nkp nkn nkn nkp nke1 nke2 nke1 nke2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
@@ -225,10 +225,10 @@ Rncq1 ncq1 vcm 1k
 Rncq2 ncq2 vcm 1k
 Rncy1 ncy1 vcm 5k
 Rncy2 ncy2 vcm 5k
-Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRncgc ncc1 ncc2 ncgc_ma ncgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgc ncgc_ma ncgc_mb cap_cmim w=7u l=7u
-Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=3u isrc=17.5u if0=20u
+Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=16u if0=20u
 XRncgcq nck1 nck2 ncgcq_ma ncgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgcq ncgcq_ma ncgcq_mb cap_cmim w=7u l=7u
 Xncg2 ncp ncn ncn ncp nce1 nce2 nce1 nce2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u

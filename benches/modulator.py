@@ -26,12 +26,23 @@ STEP = 0.5e-9             # largest step; the clock edges set the small ones
 # loosest reltol within 10 mV of a reltol 1e-5 run over 32 clocks (doc/results/accuracy.txt)
 RELTOL = 1e-4
 
-# KLU finds no operating point for this circuit (singular matrix, then every stepping method
-# fails), and with .nodeset lines it stops with "out of memory"; SPARSE converges by gmin stepping
+# Nearly every device charge is below chgtol, so chgtol, not reltol, sets the truncation error
+# that places the time points. chgtol 1e-13 with trap takes 0.43 of gear's Newton iterations
+# with the states within 10 mV of a reltol 1e-5 run (doc/results/accuracy.txt).
+# Every supply ammeter is a branch current that must converge to abstol, and between edges the
+# Q DAC draws a few nA: at the default 1 pA the short steps after a clock edge never converged
+# ("timestep too small" at clock 141), so abstol is 1 nA, far below any block's current.
+SOLVER = {"method": "trap", "chgtol": 1e-13, "abstol": 1e-9}
+
+# KLU finds no operating point for this circuit. Its pivots vanish on internal nodes of off
+# devices (a trim switch's source, an rppd contact in the bias replica), because ngspice's KLU
+# has no absolute pivot threshold, and every stepping method then fails; rshunt does not help,
+# and .nodeset lines are refused ("KLU mode cannot create a new element"). SPARSE converges by
+# gmin stepping.
 KLU = False
 
-# stop ngspice a minute before signoff's limit (minutes = 45 in signoff/durqan.toml)
-BUDGET_S = 44 * 60
+# stop ngspice a minute before signoff's limit (minutes = 75 in signoff/durqan.toml)
+BUDGET_S = 74 * 60
 
 # supply and reference sources: name, node, source
 SOURCES = [("vdd", "vdd", "vdd"), ("vddd", "vddd", "vddd"), ("vcm", "vcms", "vcm"),
@@ -45,10 +56,11 @@ def stop_time(clocks=CLOCKS):
     return FIRST_EDGE + (clocks + 1) * PERIOD
 
 
-def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False):
+def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False, solver=None):
     """The whole circuit converting the tone; writes its ammeter copy of the top into folder.
 
     With operating_point, the deck stops after the operating point, so that its cost can be timed.
+    solver replaces SOLVER's options.
     """
     check_ports("durqan_analog", TOP_PORTS)
     folder.mkdir(parents=True, exist_ok=True)
@@ -58,7 +70,7 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     side = AMPLITUDE / 2
     release = FIRST_EDGE + CLOCK_TO_OUTPUT
     lines = [header(corner, "durqan conversion of a quadrature tone", levels=("filter", "quantizer"),
-                    reltol=reltol, klu=KLU),
+                    reltol=reltol, klu=KLU, options=SOLVER if solver is None else solver),
              "* the top with an ammeter in each instance's vdd, written by the bench into its run folder",
              f".include {top}",
              supplies(corner), code_sources(code, vddd)]

@@ -128,6 +128,35 @@ def run(deck_text, folder, name, timeout_s=3600, progress=False):
     return text
 
 
+def operating_point(path):
+    """Node voltages of an operating point that ngspice wrote as an ASCII raw file.
+
+    Device-internal nodes (named with '#') and branch currents are left out.
+    """
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        values = [float(word) for word in " ".join(lines[lines.index("Values:") + 1:]).split()]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file") from None
+    if points != 1 or len(values) != count + 1:
+        raise BenchError(f"{path}: expected one point of {count} values, found {len(values) - 1} values")
+    voltages = {}
+    for name, value in zip(names, values[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in name:
+            voltages[match.group(1)] = value
+    if not voltages:
+        raise BenchError(f"{path}: no node voltages")
+    return voltages
+
+
+def nodesets(voltages):
+    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in voltages.items()) + "\n"
+
+
 def cpu_seconds():
     return _children_cpu()
 

@@ -14,6 +14,10 @@ from meas import startup  # noqa: E402
 CODE = 16
 RAMP = 1e-6
 STOP = 12e-6
+
+# With a 20 ns step limit the ramp stopped near 1.9 V at ss_hot with "timestep too small" at
+# ibias, as the tracking line switched on; a 2 ns limit follows it and adds few points.
+MAX_STEP = 2e-9
 BIAS = ["nbias", "pbias", "ncas", "pcas", "ntrk"]
 PAIRS = STATES + ["yi", "yq"]
 
@@ -70,7 +74,7 @@ def ramp_deck(corner):
              circuit(f"pwl(0 0 {RAMP} {corner['vdd']})", f"pwl(0 0 {RAMP} 10u)"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({node})" for node in nodes.values()),
-             f"tran 10n {STOP} 0 20n"]
+             f"tran 10n {STOP} 0 {MAX_STEP:g}"]
     lines += [f"let {name} = v({node})" for name, node in nodes.items()]
     lines += ["wrdata startup.txt " + " ".join(nodes), "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -92,6 +92,34 @@ Feedback-current margin
    transconductor current at tt. This is part of why the filter draws
    1.874 mA against 1.64 mA (open).
 
+Y common mode set by the cells' sink error
+   The Y pair has no CM loop, so the feedforward cells' net CM current sets
+   it through Rsum, and after the supply ramp cm_yi ended at 1.709 V at tt
+   (11.8 uA into each Y node). Each cell's sinks copied a plain diode at
+   0.93 V onto sinks at 0.38 V, and one-finger copies of wider devices carry
+   more current a micron, so the sinks read about 15% short. The sink diode
+   is now cascoded at the sinks' drain voltage and every ratio is set by the
+   finger count at one finger width, which leaves 0.23 uA at tt and 0.59 uA
+   at ss_cold, and the startup row is met at every corner (``startup``).
+
+Integrator cells with equal source and sink
+   With the sinks exact, each integrator pair's CMFB had to cover the cells'
+   random sink mismatch in both directions from a control that only had
+   range on one side. The integrator cells now sink 0.95 of their sources
+   (fsink), so every CMFB works near the middle of its range. The feedforward
+   cells keep fsink = 1, because Rsum has no CM loop.
+
+Start-up ramp stopped at ibias
+   At ss_hot the supply ramp stopped near 1.9 V with "timestep too small" at
+   ibias under the startup bench's 20 ns step limit. A 2 ns limit runs
+   through at every corner.
+
+A 1/16 CM copy oscillated
+   A common-mode copy at 1/16 of the feedback device, which would save
+   93 uA, made all four node pairs and pcas oscillate by up to 0.4 V at 180
+   to 300 kHz during the start-up transient. The cause is not found, so the
+   copy stays at 1/4.
+
 Second circuit: quantizer, DAC and level shifters
 -------------------------------------------------
 
@@ -162,16 +190,59 @@ Loop-delay bench reads no turn at Y
    about 0.88 ns, with its gain 30% higher there (scratch run of the gm_ac
    deck's g1 section swept to 1 GHz). The cause is not found yet.
 
+DAC switch wells on vdd
+   The PMOS switches' wells on vdd put 0.9 to 1.2 V of reverse body bias on
+   them, which slowed the rising output to 425 ps at ss_hot. The wells now
+   sit on vrefp and the switches are 10u and 6u wide, so the 10 to 90% edge
+   reads 271 ps at ss_hot and about 204 ps elsewhere (``quantizer``).
+
+Loop-delay ramp hidden by kickback
+   The loop_delay bench found no turn of the ramp, because the idle watcher
+   quantizers' comparators kicked about 100 mV onto the preamplifier output,
+   one-off bursts at Y survived a mean over periods, and at ss_hot Y drifted
+   open loop far enough to saturate the preamplifier. The watchers are no
+   longer clocked, the turn is taken on the median period, and the total is
+   printed only while the ramp gain from Y to the preamplifier is 2 or more.
+   The bench now reads 1.06 Ts at tt against the 0.4 Ts budget.
+
 Second circuit: whole circuit
 -----------------------------
 
-Conversion slower after the common-mode repair
-   The whole circuit ran at 6.2 CPU-s a clock at tt before the filter's
-   common-mode repair and the quantizer's offset resizing, and at 12.1 CPU-s
-   a clock after them (``make rate``, 32 clocks), with about the same number
-   of time points a clock (252 and 267). The cost a point doubled, and the
-   cause is not found yet. In the last CI run the tt conversion also stopped
-   at clock 141 with "timestep too small" at the Q DAC's supply ammeter.
+Conversion cost blamed on the common-mode repair
+   The conversion read 6.2 CPU-s a clock before the common-mode repair and
+   12.1 after it, but the Newton iterations a clock (987) were the same in a
+   run at 18.1 CPU-s a clock on a busier machine. Back-to-back 8-clock runs
+   gave 8606 iterations on the old circuit and 9109 on the new one, so the
+   repair added about 6% of iterations and the rest was load. The rate
+   table now lists the iterations a clock, which load does not move.
+
+Timestep too small at clock 141
+   The tt conversion stopped at 1.13405 us, at the end of a falling clock
+   edge, on the Q DAC's supply ammeter. Between edges the DAC draws a few nA,
+   and a 0 V ammeter makes that current an unknown of its own that must
+   converge to abstol (1 pA), which the short steps after the edge never
+   reached. Two DAC nodes (between Xp1 and Xp2, and between Xp10 and Xp11)
+   were held only by leakage, because a PMOS passed a low level. The
+   conversion deck now runs with abstol 1 nA, and the DAC's mode devices sit
+   at the rail, so no inner node of its drivers floats.
+
+chgtol set the time step
+   Nearly every device charge is below 1e-14 C, so the charge tolerance, not
+   reltol, set the truncation error that places the time points. With
+   chgtol 1e-13 and trapezoidal integration the conversion takes 406 Newton
+   iterations a clock against 987, and its states stay within 3.46 mV of a
+   reltol 1e-5 run over 32 clocks (``make accuracy``). The old setting
+   (gear, default chgtol) had drifted to 178 mV on the repaired circuit,
+   because one decision at clock 30 fell the other way.
+
+Slow operating points at ss_cold
+   Each code of the trim search took 950 to 1050 CPU-s at ss_cold against
+   about 20 elsewhere, because every AC run found its operating point from
+   zero by dynamic gmin stepping, and at -40 C many nodes are held only by
+   leakage. The search now finds a first operating point with
+   rshunt = 1e12, and every deck after it starts from ``.nodeset`` lines of
+   the last one, with no shunt in any measured run. One code costs about
+   16 CPU-s at ss_cold (code 7 38 CPU-s with its seed).
 
 KLU finds no operating point for the whole circuit
    With hold asserted and KLU, ngspice reports singular matrices on

@@ -51,3 +51,20 @@ def loosest(differences, limit):
     if not good:
         raise MeasError(f"no tolerance keeps the states within {limit:g}")
     return max(good)
+
+
+def cheapest(candidates, limit):
+    """The name of the cheapest candidate whose worst difference is within the limit.
+
+    candidates maps a name to (worst difference, cost); the cost is any count that grows with
+    CPU time, such as Newton iterations, which the machine's load does not move.
+    """
+    if not candidates:
+        raise MeasError("no runs to choose from")
+    for name, (difference, cost) in candidates.items():
+        if not (np.isfinite(difference) and np.isfinite(cost) and cost > 0):
+            raise MeasError(f"{name}: difference {difference} at cost {cost} is unusable")
+    good = {name: cost for name, (difference, cost) in candidates.items() if difference <= limit}
+    if not good:
+        raise MeasError(f"no candidate keeps the states within {limit:g}")
+    return min(good, key=good.get)

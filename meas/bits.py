@@ -68,3 +68,15 @@ def read_capture(path, names=("time", "qi", "qq")):
     """Read the time and both flip-flop outputs from a named table."""
     columns = read_named(path, names)
     return tuple(columns[name] for name in names)
+
+
+def first_difference(reference, bits):
+    """Index of the first clock at which either path's bit differs, or None.
+
+    reference and bits are (I, Q) pairs of equal-length bit arrays.
+    """
+    pairs = [(np.asarray(a), np.asarray(b)) for a, b in zip(reference, bits)]
+    if len(pairs) != 2 or any(a.shape != b.shape or a.ndim != 1 for a, b in pairs):
+        raise MeasError("both runs need I and Q bits of equal length")
+    differ = np.nonzero((pairs[0][0] != pairs[0][1]) | (pairs[1][0] != pairs[1][1]))[0]
+    return int(differ[0]) if differ.size else None

@@ -1,4 +1,4 @@
-"""Turn of a ramp, from two fitted lines."""
+"""Turn of a ramp and its lag behind a square-wave DAC."""
 
 import numpy as np
 
@@ -7,11 +7,11 @@ from meas import MeasError
 MIN_POINTS = 10
 
 
-def corner_time(t, v, before, after):
-    """Time where the line fitted over `before` meets the line fitted over `after`.
+def turn_time(t, v, start, stop, peak):
+    """Time of the turn of a ramp inside (start, stop): its maximum if peak, else its minimum.
 
-    Each window is a (start, stop) pair in seconds. The two slopes must have
-    opposite signs, or the ramp does not turn between the windows.
+    The extreme sample is refined by a parabola through it and its two neighbours. An extreme at
+    either end of the window means that the ramp does not turn inside it, which fails.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -19,19 +19,24 @@ def corner_time(t, v, before, after):
         raise MeasError("time and value must be one-dimensional and of equal length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasError("a waveform holds a value that is not finite")
-    if not before[1] <= after[0]:
-        raise MeasError(f"the window before ({before[0]:g} to {before[1]:g} s) must end "
-                        f"before the window after starts ({after[0]:g} s)")
-    fits = []
-    for start, stop in (before, after):
-        inside = (t >= start) & (t <= stop)
-        if inside.sum() < MIN_POINTS:
-            raise MeasError(f"too few points between {start:g} and {stop:g} s")
-        fits.append(np.polyfit(t[inside], v[inside], 1))
-    (slope1, offset1), (slope2, offset2) = fits
-    if np.sign(slope1) == np.sign(slope2):
-        raise MeasError("the ramp does not turn between the windows")
-    return float((offset2 - offset1) / (slope1 - slope2))
+    if not start < stop:
+        raise MeasError(f"the window ({start:g} to {stop:g} s) is empty")
+    inside = np.nonzero((t >= start) & (t <= stop))[0]
+    if inside.size < MIN_POINTS:
+        raise MeasError(f"too few points between {start:g} and {stop:g} s")
+    level = v[inside] if peak else -v[inside]
+    k = int(np.argmax(level))
+    if k == 0 or k == inside.size - 1:
+        raise MeasError(f"the ramp does not turn between {start:g} and {stop:g} s")
+    j = inside[k]
+    (t0, t1, t2), (y0, y1, y2) = t[j - 1:j + 2], level[k - 1:k + 2]
+    curvature = (y2 - y1) / (t2 - t1) - (y1 - y0) / (t1 - t0)
+    if curvature >= 0:
+        return float(t1)
+    # vertex of the parabola through the three points
+    numerator = (t1 - t0) ** 2 * (y1 - y2) - (t1 - t2) ** 2 * (y1 - y0)
+    denominator = (t1 - t0) * (y1 - y2) - (t1 - t2) * (y1 - y0)
+    return float(t1 - 0.5 * numerator / denominator)
 
 
 def without_slow_part(t, v, period, step=10e-12):
@@ -54,6 +59,42 @@ def without_slow_part(t, v, period, step=10e-12):
     mean = np.convolve(level, window, mode="valid")
     half = width // 2
     return grid[half:half + mean.size], level[half:half + mean.size] - mean
+
+
+def synchronous_average(t, v, start, periods, span, step=10e-12):
+    """Median of v over `periods` windows of length `span` from start, each `span` after the last.
+
+    Returns the times within one window, from 0, and the median waveform on them. The median
+    rather than the mean keeps one disturbed window (a common-mode burst of the filter) from
+    moving the result, while noise that does not repeat with the window still falls.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasError("time and value must be one-dimensional, of equal length and longer than one point")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasError("a waveform holds a value that is not finite")
+    if periods < 1 or span <= 0:
+        raise MeasError("the average needs at least one window of positive length")
+    if start < t[0] or start + periods * span > t[-1]:
+        raise MeasError("the record does not cover the windows asked for")
+    grid = np.arange(0, span, step)
+    windows = [np.interp(start + k * span + grid, t, v) for k in range(periods)]
+    return grid, np.median(windows, axis=0)
+
+
+def swing_ratio(out, reference):
+    """Peak-to-peak swing of out over that of reference, for two waveforms on the same grid."""
+    out = np.asarray(out, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if out.shape != reference.shape or out.ndim != 1 or out.size < 2:
+        raise MeasError("the two waveforms must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(reference))):
+        raise MeasError("a waveform holds a value that is not finite")
+    swing = np.ptp(reference)
+    if swing == 0:
+        raise MeasError("the reference waveform does not move")
+    return float(np.ptp(out) / swing)
 
 
 def dac_midpoint(t, dac, edge, period):

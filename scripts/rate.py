@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 import modulator  # noqa: E402
-from circuit import PERIOD  # noqa: E402
+from circuit import PERIOD, option_text  # noqa: E402
 
 CLOCKS = 32
 CODE = 16
@@ -28,7 +28,8 @@ def main():
     before = spice.cpu_seconds()
     log = spice.run(deck, folder / "tran", "conversion", timeout_s=4 * 3600)
     transient = spice.cpu_seconds() - before
-    points = spice.values(log, ["Transient timepoints"])["Transient timepoints"]
+    counts = spice.values(log, ["Transient timepoints", "Transient iterations"])
+    points = counts["Transient timepoints"]
 
     # rate over every simulated clock period, the hold before the first edge included
     periods = modulator.stop_time(CLOCKS) / PERIOD
@@ -37,9 +38,11 @@ def main():
     spice.figure("op_cpu_s", operating)
     spice.figure("cpu_per_clock_s", per_clock)
     spice.figure("points_per_clock", points / periods)
+    spice.figure("iterations_per_clock", counts["Transient iterations"] / periods)
     spice.figure("conversion_estimate_min", estimate)
 
-    solver = "KLU" if modulator.KLU else "SPARSE"
+    solver = ", ".join(["KLU" if modulator.KLU else "SPARSE"] + [f"{name} {option_text(value)}"
+                                                               for name, value in modulator.SOLVER.items()])
     row = (f"| {corner['name']} | {modulator.RELTOL:g}, {solver} | {operating:.0f} | {per_clock:.2f} | "
            f"{points / periods:.0f} | {estimate:.1f} |")
     (folder / "rate.txt").write_text(row + "\n")

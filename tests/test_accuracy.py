@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.accuracy import loosest, worst_difference
+from meas.accuracy import cheapest, loosest, worst_difference
 
 
 def states(t, scale=1.0, shift=0.0):
@@ -68,3 +68,17 @@ def test_missing_or_garbled_input_fails():
         loosest({}, 0.01)
     with pytest.raises(MeasError):
         loosest({1e-3: float("nan")}, 0.01)
+
+
+def test_cheapest_passing_candidate_wins():
+    candidates = {"gear": (0.002, 987), "gear, chgtol": (0.006, 508), "trap, chgtol": (0.012, 406)}
+    assert cheapest(candidates, 0.01) == "gear, chgtol"
+    assert cheapest(candidates, 0.02) == "trap, chgtol"
+    assert cheapest(candidates, 0.003) == "gear"
+
+
+def test_no_passing_or_unusable_candidate_fails():
+    with pytest.raises(MeasError, match="within"):
+        cheapest({"gear": (0.02, 900)}, 0.01)
+    with pytest.raises(MeasError, match="unusable"):
+        cheapest({"gear": (0.002, 0)}, 0.01)

@@ -96,3 +96,21 @@ def test_garbled_or_missing_input_fails(tmp_path):
     garbled.write_text("time qi qq\n0 0 0\n1e-9 1.2 x\n")
     with pytest.raises(MeasError):
         bits.read_capture(garbled)
+
+
+def test_first_differing_clock_on_either_path():
+    i = np.array([1, 1, -1, 1, -1])
+    q = np.array([-1, 1, 1, -1, -1])
+    assert bits.first_difference((i, q), (i.copy(), q.copy())) is None
+    flipped = q.copy()
+    flipped[3] = 1
+    assert bits.first_difference((i, q), (i, flipped)) == 3
+    early = i.copy()
+    early[1] = -1
+    assert bits.first_difference((i, q), (early, flipped)) == 1
+
+
+def test_first_difference_needs_equal_lengths():
+    i = np.array([1, -1, 1])
+    with pytest.raises(MeasError):
+        bits.first_difference((i, i), (i[:2], i[:2]))

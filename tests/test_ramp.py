@@ -4,12 +4,13 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.ramp import corner_time, dac_midpoint, lag_at_half_rate, without_slow_part
+from meas.ramp import dac_midpoint, lag_at_half_rate, swing_ratio, synchronous_average, turn_time, without_slow_part
 
 TURN = 3.2e-9
 
 
 def triangle(up=0.05e9, down=-0.1e9, turn=TURN, step=20e-12, noise=0.0):
+    """A ramp turning at `turn`; the parabola refines a sharp corner to within half a step."""
     t = np.arange(0, 10e-9, step)
     v = np.where(t < turn, up * (t - turn), down * (t - turn)) + 0.01
     if noise:
@@ -19,46 +20,63 @@ def triangle(up=0.05e9, down=-0.1e9, turn=TURN, step=20e-12, noise=0.0):
 
 def test_turn_of_a_triangle():
     t, v = triangle()
-    assert corner_time(t, v, (0.5e-9, 2.5e-9), (4e-9, 8e-9)) == pytest.approx(TURN, abs=1e-13)
+    assert turn_time(t, v, 0.5e-9, 8e-9, peak=True) == pytest.approx(TURN, abs=10e-12)
 
 
-@pytest.mark.parametrize("up, down", [(0.05e9, -0.1e9), (-0.1e9, 0.05e9), (0.1e9, -0.05e9)])
-def test_turn_with_either_sign_and_unequal_slopes(up, down):
+@pytest.mark.parametrize("up, down", [(0.05e9, -0.1e9), (0.1e9, -0.05e9)])
+def test_turn_with_unequal_slopes(up, down):
     t, v = triangle(up=up, down=down)
-    assert corner_time(t, v, (0.5e-9, 2.5e-9), (4e-9, 8e-9)) == pytest.approx(TURN, abs=1e-13)
+    assert turn_time(t, v, 0.5e-9, 8e-9, peak=True) == pytest.approx(TURN, abs=10e-12)
+
+
+def test_turn_of_a_falling_ramp_is_its_minimum():
+    t, v = triangle()
+    assert turn_time(t, -v, 0.5e-9, 8e-9, peak=False) == pytest.approx(TURN, abs=10e-12)
+    with pytest.raises(MeasError, match="does not turn"):
+        turn_time(t, -v, 0.5e-9, 8e-9, peak=True)
+
+
+def test_turn_of_a_rounded_wave_between_samples():
+    # a sine at half the clock rate, sampled every 10 ps, peaking 3 ps after a sample
+    period = 8e-9
+    t = np.arange(0, 4 * period, 10e-12)
+    peak = 1.5 * period + 3e-12
+    v = np.cos(np.pi * (t - peak) / period)
+    assert turn_time(t, v, period, 2.5 * period, peak=True) == pytest.approx(peak, abs=0.5e-12)
 
 
 def test_turn_through_noise():
     t, v = triangle(noise=1e-4)
-    assert corner_time(t, v, (0.5e-9, 2.5e-9), (4e-9, 8e-9)) == pytest.approx(TURN, abs=20e-12)
+    assert turn_time(t, v, 0.5e-9, 8e-9, peak=True) == pytest.approx(TURN, abs=20e-12)
 
 
 def test_later_turn_reads_later():
     t, v = triangle(turn=2 * TURN)
-    assert corner_time(t, v, (0.5e-9, 5.5e-9), (7e-9, 9.5e-9)) == pytest.approx(2 * TURN, abs=1e-13)
+    assert turn_time(t, v, 0.5e-9, 9.5e-9, peak=True) == pytest.approx(2 * TURN, abs=10e-12)
 
 
 def test_no_turn_fails():
     t = np.arange(0, 10e-9, 20e-12)
     with pytest.raises(MeasError, match="does not turn"):
-        corner_time(t, 0.05e9 * t, (0.5e-9, 2.5e-9), (4e-9, 8e-9))
+        turn_time(t, 0.05e9 * t, 0.5e-9, 8e-9, peak=True)
 
 
-def test_swapped_windows_or_too_few_points_fail():
+def test_empty_window_or_too_few_points_fail():
     t, v = triangle()
     with pytest.raises(MeasError):
-        corner_time(t, v, (4e-9, 8e-9), (0.5e-9, 2.5e-9))
+        turn_time(t, v, 8e-9, 0.5e-9, peak=True)
     with pytest.raises(MeasError, match="too few"):
-        corner_time(t, v, (0.5e-9, 0.6e-9), (4e-9, 8e-9))
+        turn_time(t, v, 3.1e-9, 3.2e-9, peak=True)
 
 
 def test_garbled_input_fails():
     t, v = triangle()
     v[50] = np.nan
     with pytest.raises(MeasError):
-        corner_time(t, v, (0.5e-9, 2.5e-9), (4e-9, 8e-9))
+        turn_time(t, v, 0.5e-9, 8e-9, peak=True)
+    t, v = triangle()
     with pytest.raises(MeasError):
-        corner_time(t, v[:-3], (0.5e-9, 2.5e-9), (4e-9, 8e-9))
+        turn_time(t, v[:-3], 0.5e-9, 8e-9, peak=True)
 
 
 # half-rate lag, DAC midpoint and slow-part removal
@@ -119,3 +137,58 @@ def test_without_slow_part_on_a_short_record_fails():
     t = np.arange(0, PERIOD, 10e-12)
     with pytest.raises(MeasError):
         without_slow_part(t, np.zeros_like(t), PERIOD)
+
+
+# synchronous average
+
+def test_average_keeps_the_repeating_ramp_and_its_turn():
+    t, dac, y = square_and_integral(1.5e-9)
+    noisy = y + np.random.default_rng(3).normal(0, 0.02 * np.ptp(y), t.size)
+    start = 10 * PERIOD - PERIOD / 2
+    grid, mean = synchronous_average(t, noisy, start, 12, 2 * PERIOD)
+    assert grid[-1] < 2 * PERIOD
+    # the DAC rises at 10 Ts, so Y = -integral turns from rising to falling 1.5 ns later
+    assert turn_time(grid, mean, 0, 2 * PERIOD, peak=True) - PERIOD / 2 == pytest.approx(1.5e-9, abs=50e-12)
+
+
+def test_average_of_a_ramp_and_its_inverse_reads_opposite_turns():
+    t, dac, y = square_and_integral(3e-9)
+    start = 10 * PERIOD - PERIOD / 2
+    grid, mean = synchronous_average(t, -y, start, 4, 2 * PERIOD)
+    assert turn_time(grid, mean, 0, 2 * PERIOD, peak=False) - PERIOD / 2 == pytest.approx(3e-9, abs=20e-12)
+    assert turn_time(grid, mean, 0, 2 * PERIOD, peak=True) - PERIOD / 2 == pytest.approx(3e-9 + PERIOD, abs=20e-12)
+
+
+def test_average_ignores_one_disturbed_window():
+    t, dac, y = square_and_integral(2e-9)
+    start = 10 * PERIOD - PERIOD / 2
+    burst = (t > start + 2 * 2 * PERIOD + 5e-9) & (t < start + 2 * 2 * PERIOD + 7e-9)
+    disturbed = y + np.where(burst, 3 * np.ptp(y), 0.0)
+    grid, mean = synchronous_average(t, disturbed, start, 5, 2 * PERIOD)
+    assert turn_time(grid, mean, 0, 2 * PERIOD, peak=True) - PERIOD / 2 == pytest.approx(2e-9, abs=20e-12)
+
+
+def test_average_past_the_record_or_of_garbled_input_fails():
+    t, dac, y = square_and_integral(1e-9, periods=4)
+    with pytest.raises(MeasError, match="does not cover"):
+        synchronous_average(t, y, PERIOD, 4, 2 * PERIOD)
+    y[10] = np.inf
+    with pytest.raises(MeasError):
+        synchronous_average(t, y, 0, 1, 2 * PERIOD)
+
+
+# swing ratio
+
+def test_swing_ratio_reads_a_gain_and_its_inverse():
+    t = np.arange(0, 16e-9, 10e-12)
+    y = 0.01 * np.sin(2 * np.pi * t / 16e-9)
+    assert swing_ratio(6 * y + 0.3, y) == pytest.approx(6.0, rel=1e-9)
+    assert swing_ratio(y, 6 * y) == pytest.approx(1 / 6, rel=1e-9)
+
+
+def test_swing_ratio_of_unequal_or_flat_input_fails():
+    y = np.linspace(0, 1, 50)
+    with pytest.raises(MeasError):
+        swing_ratio(y[:-1], y)
+    with pytest.raises(MeasError, match="does not move"):
+        swing_ratio(y, np.zeros_like(y))

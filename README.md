@@ -33,11 +33,13 @@ figure is named: a bench is repeated by `make BENCH CORNER=tt` (which runs
 make target. Noise has not been estimated yet.
 
 The second circuit repairs the first one's common mode, bias and quantizer
-chain, but the whole modulator has not yet converted a full record on
-transistors: at about 12.1 CPU-seconds a clock at tt the 576-clock conversion
-needs about 117 CPU-minutes, over the bench's 45, and in the last CI run the
-tt conversion stopped at clock 141 on a time-step failure. The image and
-power rows therefore stay on `signoff/pending` with their measured parts.
+chain, and starts up at every corner. The whole modulator has not yet
+converted a full record on transistors. With trapezoidal integration and
+chgtol 1e-13 the conversion takes about 6.6 CPU-seconds a clock at tt (about
+64 CPU-minutes for 576 clocks, against a budget of 45). The total loop delay
+is 1.06 Ts against a budget of 0.4 Ts, and at that delay the behavioural
+model puts the image-bin noise near the 30 dB limit, so the loop delay is
+the next repair.
 The kick test, the technique that sets Durqan apart, works on transistors at
 tt, ss_hot and ff_hot.
 
@@ -47,7 +49,7 @@ tt, ss_hot and ff_hot.
 |---|---|---|---|
 | image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | not measured: the conversion is stopped at 45 minutes | 30 dB at tt | schematic, `modulator` bench |
 | total power in conversion | not measured over the record; the parts are in the rows below | 7 mW at tt | schematic, `modulator` bench |
-| conversion CPU time, 32 clocks at code 16, reltol 1e-4 | 12.1 CPU-s a clock at tt, 267 time points a clock (about 117 CPU-minutes for 576 clocks) | 45 CPU-minutes | schematic, `make rate CORNERS=tt` (doc/results/conversion_rate.txt) |
+| conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | see doc/results/conversion_rate.txt (tt: 6.59 CPU-s, 93 time points and 406 Newton iterations a clock in a run before this circuit's filter and quantizer changes) | 45 CPU-minutes for 576 clocks | schematic, `make rate` |
 | clocks converted in the bench's 45 minutes | tt 141 (stopped by a time-step failure), ss_hot 223, ff_hot 200 | 576 | schematic, `modulator` bench, last CI run |
 | trim code found, and the centre there | tt 16 (4.0683 MHz), ss_hot 6 (4.0781 MHz), ff_hot 27 (4.0720 MHz) | 4.092 MHz | schematic, `modulator` bench, last CI run |
 | untrimmed centre (code 16) | tt 4.0683 MHz (-0.58%), ss_hot 3.3016 MHz (-19.3%), ff_hot 4.9371 MHz (+20.7%) | reported | schematic, `modulator` bench, last CI run |
@@ -55,49 +57,57 @@ tt, ss_hot and ff_hot.
 | kicked rotation against the centre at the trim code | tt -0.36%, ss_hot -0.46%, ff_hot -0.27% | 2% (against the model, pending) | schematic, `kick` bench, last CI run |
 | kicked amplitude, start and end of the window | tt 0.227 and 0.226 V, ss_hot 0.316 and 0.316 V, ff_hot 0.223 and 0.224 V | about 0.2 V | schematic, `kick` bench, last CI run |
 | CPU time of the long benches | kick transient 282, 292 and 283 CPU-s at tt, ss_hot and ff_hot; loop_delay 480, 469 and 538 CPU-s at tt, ss_hot and ff_hot; one trim-search code at ss_cold 950 to 1050 CPU-s, against about 20 elsewhere | | schematic, `kick`, `loop_delay` and `modulator` benches, last CI run |
-| integrator states against a reltol 1e-5 run, 32 clocks | 5.8 mV at reltol 1e-4, 15.0 mV at 3e-4, 30.0 mV at 1e-3 | 10 mV | schematic, `make accuracy` (doc/results/accuracy.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks | 3.46 mV with trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4; 178 mV with gear at the default chgtol, where one decision at clock 30 differs | 10 mV | schematic of the circuit before its latest filter and quantizer changes, `make accuracy` (doc/results/accuracy.txt) |
 
 ### Loop filter
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
-| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.587% | 0.585% | 0.310% | 1.148% | 2% | schematic of gc_core, `gc_lin` |
-| gc local-loop phase margin | 67.2 deg | 67.7 deg | 66.9 deg | 67.0 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop` |
-| least local-loop phase margin, every variant at codes 0 and 31 | 63.7 deg | 64.1 deg | 62.8 deg | 64.7 deg | 45 deg | schematic, `loops` |
-| least CM-loop phase margin | 83.9 deg | 86.0 deg | 87.6 deg | 78.9 deg | 45 deg | schematic, `loops` |
-| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.38% | 1.25% | 1.08% | 0.48% | 2% | schematic, `gm_dc` |
-| worst gm error: gm1 and gm2 over +-0.45 V | 0.62% | 0.58% | 0.40% | 1.13% | 2% | schematic, `gm_dc` |
-| least if0 over the peak resistor current | 1.286 | 1.320 | 1.370 | 1.209 | 1.2 | schematic, `gm_dc` |
-| gc lag at 4.1 MHz (negative is lead) | -0.87 deg | -0.83 deg | -1.39 deg | -0.32 deg | 1.5 deg | schematic, `gm_ac` |
-| net stage damping, stage 1 and 2 | 4.97, 4.87 uS | 4.46, 4.36 uS | 4.23, 4.13 uS | 6.41, 6.30 uS | 1 uS | schematic, `gm_ac` |
+| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.53% | 0.51% | 0.29% | 0.99% | 2% | schematic of gc_core, `gc_lin` |
+| gc local-loop phase margin | 66.3 deg | 66.5 deg | 66.6 deg | 65.5 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop` |
+| least local-loop phase margin, every variant at codes 0 and 31 | 64.1 deg | 64.8 deg | 62.6 deg | 65.3 deg | 45 deg | schematic, `loops` |
+| least CM-loop phase margin | 77.5 deg | 82.5 deg | 81.3 deg | 73.7 deg | 45 deg | schematic, `loops` |
+| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.39% | 1.25% | 1.09% | 0.48% | 2% | schematic, `gm_dc` |
+| worst gm error: gm1 and gm2 over +-0.45 V | 0.61% | 0.57% | 0.39% | 1.13% | 2% | schematic, `gm_dc` |
+| least if0 over the peak resistor current | 1.286 | 1.331 | 1.370 | 1.209 | 1.2 | schematic, `gm_dc` |
+| gc lag at 4.1 MHz (negative is lead) | -0.30 deg | -0.11 deg | -1.01 deg | 0.48 deg | 1.5 deg | schematic, `gm_ac` |
+| net stage damping, stage 1 and 2 | 4.49, 4.35 uS | 3.88, 3.76 uS | 4.00, 3.84 uS | 5.60, 5.48 uS | 1 uS | schematic, `gm_ac` |
+| gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time | 0.805 ns | 1.054 ns | 0.561 ns | 1.068 ns | | schematic, `gm_ac` |
+| gd gain at 62.5 MHz against 4.1 MHz | 1.310 | 1.304 | 1.341 | 1.264 | | schematic, `gm_ac` |
+| start-up settling after the supply ramp | 1.737 us | 2.181 us | 1.728 us | 1.778 us | 10 us | schematic, `startup` |
 
 | figure | value at tt | limit | source and run |
 |---|---|---|---|
-| filter and bias supply current, hold asserted, code 16 | 1.873 mA | 1.64 mA (plan) | schematic, `filter_op` |
-| worst CM error of the free filter, DAC at full scale, clock stopped | 87 mV | 50 mV | schematic, `filter_op` |
+| filter and bias supply current, hold asserted, code 16 | 1.835 mA | 1.64 mA (plan) | schematic, `filter_op` |
+| worst CM error of the free filter, DAC at full scale, clock stopped | 99.3 mV | 50 mV | schematic, `filter_op` |
 | stage-1 node capacitance, conversion against calibration | 1.41 fF apart | 4 fF | schematic, `node_cap` |
-| node capacitance, stage 2 against stage 1 | 0.045 fF | 4 fF | schematic, `node_cap` |
+| node capacitance, stage 2 against stage 1 | 0.079 fF | 4 fF | schematic, `node_cap` |
 | trim switch resistance, rppd and rhigh arrays | 1.84% and 1.53% of an LSB | 3% | schematic, `trim_law` |
 | trim steps, both array types | 1.51 to 2.77%, monotonic | 1 to 3% | schematic, `trim_law` |
+| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.99%, 0.92%, 0.96% | 0.5%, 0.5%, 1% | schematic, `gm_match` |
 
 ### Quantizer chain
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
 | DAC select overlap | 0 ps | 0 ps | 0 ps | 0 ps | 0 | schematic, `quantizer` |
-| clock pin to DAC midpoint | 1.360 ns | 2.031 ns | 1.549 ns | 1.253 ns | 1.5 ns | schematic, `quantizer` |
-| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 2.38 ps | 1.53 ps | 5.64 ps | 4.79 ps | 20 ps | schematic, `quantizer` |
-| DAC 10 to 90% | 303.3 ps | 425.3 ps | 312.7 ps | 298.8 ps | 300 ps | schematic, `quantizer` |
+| clock pin to DAC midpoint | 1.257 ns | 1.900 ns | 1.457 ns | 1.142 ns | 1.5 ns | schematic, `quantizer` |
+| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 3.99 ps | 3.59 ps | 9.2 ps | 3.21 ps | 20 ps | schematic, `quantizer` |
+| DAC 10 to 90% | 203.0 ps | 271.0 ps | 205.5 ps | 203.8 ps | 300 ps | schematic, `quantizer` |
 | preamplifier gain | 6.44 | 6.18 | 7.61 | 5.43 | 4 | schematic, `quantizer` |
-| quantizer chains' vdd current at 125 MHz, both paths | 303.2 uA | 270.2 uA | 261.2 uA | 354.4 uA | 235 uA (plan) | schematic, `quantizer` |
+| quantizer chains' vdd current at 125 MHz, both paths | 299.6 uA | 267.4 uA | 259.8 uA | 347.5 uA | 235 uA (plan) | schematic, `quantizer` |
 | lsup rising edge | 197.8 ps | 349.6 ps | 277.9 ps | 157.6 ps | 500 ps | schematic, `ls_shifters` |
-| comparator offset at Y, 3 sigma of 30 samples | 9.21 mV | not run | not run | 12.53 mV | 10 mV | schematic, `quantizer_offset` |
+| comparator offset at Y, mean plus 3 sigma of 30 samples | 9.09 mV | 8.07 mV | 7.42 mV | 14.2 mV | 10 mV | schematic, `quantizer_offset` deck with seeds 1 to 30, one sample a run |
 
-The total loop delay is not measured yet. The `loop_delay` bench drives the
-filter from a forced square-wave DAC, but the response at Y is rounded and has
-no corner to fit; from its phase at half the clock rate the equivalent delay
-is about 0.98 Ts at tt (`loop_delay`), against the 0.4 Ts budget. The
-DAC-to-Y path is placed at the 3 uS that the study gives for 0.4 Ts.
+The `loop_delay` bench drives the filter from a forced square-wave DAC and
+times the turn of the ramp after each DAC edge. From the sampling edge to the
+turn at the preamplifier output it reads 1.063 Ts at tt, and 1.128 Ts at
+ff_hot in a run on the filter before its latest changes, against the 0.4 Ts
+budget. At ss_hot (same filter) Y drifts far enough to saturate
+the preamplifier, so only the Y figure (1.029 Ts) is printed, and ss_cold has
+not been measured. The DAC-to-Y path stays at the 3 uS that the study gives
+for 0.4 Ts. A scratch run of the study at 1.1 Ts gains only 1 to 3 dB of
+image-bin noise from 6 to 10 uS, so the delay itself must come down.
 
 ### Behavioural model
 
