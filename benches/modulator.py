@@ -56,11 +56,13 @@ def stop_time(clocks=CLOCKS):
     return FIRST_EDGE + (clocks + 1) * PERIOD
 
 
-def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False, solver=None):
+def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False, solver=None,
+                    nodeset=None, shunt=False):
     """The whole circuit converting the tone; writes its ammeter copy of the top into folder.
 
-    With operating_point, the deck stops after the operating point, so that its cost can be timed.
-    solver replaces SOLVER's options.
+    With operating_point, the deck stops after the operating point, writes it into op.raw and
+    so can be timed. solver replaces SOLVER's options. nodeset names a file of .nodeset lines to
+    start the operating point from, and shunt adds rshunt for a first, seeding operating point.
     """
     check_ports("durqan_analog", TOP_PORTS)
     folder.mkdir(parents=True, exist_ok=True)
@@ -69,11 +71,16 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     stop = stop_time(clocks)
     side = AMPLITUDE / 2
     release = FIRST_EDGE + CLOCK_TO_OUTPUT
+    options = dict(SOLVER if solver is None else solver)
+    if shunt:
+        options["rshunt"] = 1e12
     lines = [header(corner, "durqan conversion of a quadrature tone", levels=("filter", "quantizer"),
-                    reltol=reltol, klu=KLU, options=SOLVER if solver is None else solver),
-             "* the top with an ammeter in each instance's vdd, written by the bench into its run folder",
-             f".include {top}",
-             supplies(corner), code_sources(code, vddd)]
+                    reltol=reltol, klu=KLU, options=options)]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += ["* the top with an ammeter in each instance's vdd, written by the bench into its run folder",
+              f".include {top}",
+              supplies(corner), code_sources(code, vddd)]
     lines += [
         "* conversion mode, hold released one register delay after the first rising edge",
         pin("cal", 0), pin("kick", 0), hold_source(vddd, release),
@@ -108,7 +115,8 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     saved += list(ammeters.values())
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if operating_point:
-        return "\n".join(lines + control + ["op", "rusage all", "quit", ".endc", ".end", ""]), list(ammeters)
+        control += ["op", "set filetype=ascii", "write op.raw", "rusage all", "quit", ".endc", ".end", ""]
+        return "\n".join(lines + control), list(ammeters)
     control += ["save " + " ".join(saved), f"tran {STEP} {stop}", "rusage all"]
 
     # name the vectors that the tables hold
@@ -127,6 +135,20 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
         "quit", ".endc", ".end", "",
     ]
     return "\n".join(lines + control), list(ammeters)
+
+
+def seed(corner, code, folder):
+    """.nodeset lines for the conversion's operating point, from a run with rshunt.
+
+    With hold asserted the whole circuit has nodes held only by leakage, and its operating
+    point from zero fails every stepping method; from these lines it takes a few dozen
+    iterations. The shunt is in no measured run.
+    """
+    deck, _ = conversion_deck(corner, code, folder, operating_point=True, shunt=True)
+    spice.run(deck, folder, "seed")
+    nodeset = folder / "nodeset.inc"
+    nodeset.write_text(spice.nodesets(spice.operating_point(folder / "op.raw")))
+    return nodeset
 
 
 def power_figures(folder, instances, clocks=CLOCKS, record=RECORD):
@@ -174,7 +196,8 @@ def main():
 
     # whole circuit at that code
     run = folder / "conversion"
-    deck, instances = conversion_deck(corner, code, run)
+    nodeset = seed(corner, code, folder / "seed")
+    deck, instances = conversion_deck(corner, code, run, nodeset=nodeset)
     print(f"modulator: conversion at code {code}, reltol {RELTOL:g}", file=sys.stderr, flush=True)
     cpu_before = spice.cpu_seconds()
     try:

@@ -50,10 +50,12 @@ def main():
     periods = modulator.stop_time(CLOCKS) / PERIOD
 
     # run the reference and each candidate from the same start
+    nodeset = modulator.seed(corner, CODE, folder / "seed")
     runs = {}
     for number, (reltol, solver) in enumerate([(REFERENCE, {})] + CANDIDATES):
         run = folder / f"run_{number}"
-        deck, _ = modulator.conversion_deck(corner, CODE, run, clocks=CLOCKS, reltol=reltol, solver=solver)
+        deck, _ = modulator.conversion_deck(corner, CODE, run, clocks=CLOCKS, reltol=reltol, solver=solver,
+                                            nodeset=nodeset)
         before = spice.cpu_seconds()
         log = spice.run(deck, run, "conversion", timeout_s=4 * 3600)
         cpu = spice.cpu_seconds() - before

@@ -19,12 +19,14 @@ def main():
     folder = corner["dir"]
 
     # time the operating point alone, then the transient with its own operating point
-    deck, _ = modulator.conversion_deck(corner, CODE, folder / "op", clocks=CLOCKS, operating_point=True)
+    nodeset = modulator.seed(corner, CODE, folder / "seed")
+    deck, _ = modulator.conversion_deck(corner, CODE, folder / "op", clocks=CLOCKS, operating_point=True,
+                                        nodeset=nodeset)
     before = spice.cpu_seconds()
     spice.run(deck, folder / "op", "op", timeout_s=3600)
     operating = spice.cpu_seconds() - before
 
-    deck, _ = modulator.conversion_deck(corner, CODE, folder / "tran", clocks=CLOCKS)
+    deck, _ = modulator.conversion_deck(corner, CODE, folder / "tran", clocks=CLOCKS, nodeset=nodeset)
     before = spice.cpu_seconds()
     log = spice.run(deck, folder / "tran", "conversion", timeout_s=4 * 3600)
     transient = spice.cpu_seconds() - before
