@@ -264,6 +264,28 @@ Start-up judged against its own end
    lines against +-1% of an operating point at full supply, and a case with
    a node stuck at 0.3 V must fail (tests/test_startup.py).
 
+Loop delay of 1.06 Ts
+   The loop_delay bench reads 1.063 Ts at tt from the sampling edge to the
+   turn of the ramp at the preamplifier output, against the 0.4 Ts budget.
+   The same measurement on the ideal complex filter of the model's
+   parameters, driven open loop by a DAC delayed by 1.28 or 3.2 ns, returns
+   that delay within 40 ps (tests/test_ramp.py), so the reading is not an
+   artefact of stage 2 or of the DAC-to-Y path. The DAC midpoint comes
+   1.26 ns after the edge, so about 6.4 ns lie between the DAC output and Y.
+   gd accounts for about 0.8 ns of it at 62.5 MHz (gm_ac), and the rest is
+   not yet split between gm1, gm2 and the Y node. At 1.1 Ts the model gains
+   only 1 to 3 dB of image-bin noise from a DAC-to-Y path of 6 to 10 uS, so
+   the path stays at 3 uS and the delay itself must be cut.
+
+Whole-circuit operating point lost after the cell repairs
+   After the gm cells' sinks were made exact and the DAC restacked, the
+   conversion deck's operating point with hold asserted failed dynamic and
+   true gmin stepping, source stepping and the transient start at tt, and
+   the node voltages went to NaN. With rshunt 1e12 it converges by gmin
+   stepping, and from that run's ``.nodeset`` lines the true operating point
+   (no shunt) takes 34 iterations. The modulator, rate and accuracy decks now
+   seed their operating point this way, as the trim search does.
+
 First circuit: quantizer, DAC and level shifters
 ------------------------------------------------
 

@@ -192,3 +192,40 @@ def test_swing_ratio_of_unequal_or_flat_input_fails():
         swing_ratio(y[:-1], y)
     with pytest.raises(MeasError, match="does not move"):
         swing_ratio(y, np.zeros_like(y))
+
+
+def complex_filter_y(delay, period=8e-9, clocks=24, step=10e-12):
+    """Y of the ideal complex loop filter (model/ideal.params) driven open loop by a DAC that
+    flips every clock `delay` after the edge, as in the loop_delay bench."""
+    g1b, gd, g2, gb1, gc, gm1, gm2, c, rsum, gdy = 36e-6, 36e-6, 3.5e-6, 1.08e-6, 51e-6, 74e-6, 45e-6, 2e-12, 10e3, 3e-6
+    first = 10e-9
+    edges = [first] + [first + period / 2 + k * period for k in range(clocks)]
+    t = np.arange(0, edges[-1] + period, step)
+    dac = np.full(t.size, -0.9)
+    for k, edge in enumerate(edges[1:], 1):
+        dac[t >= edge + delay] = 0.9 if k % 2 else -0.9
+    state = np.zeros(4)
+    y = np.zeros(t.size)
+    for n in range(t.size):
+        v1i, v1q, v2i, v2q = state
+        if t[n] >= first:
+            state = state + step / c * np.array([-gd * dac[n] - g2 * v1i - gb1 * v2i - gc * v1q,
+                                                 -gd * dac[n] - g2 * v1q - gb1 * v2q + gc * v1i,
+                                                 g1b * v1i - g2 * v2i - gc * v2q,
+                                                 g1b * v1q - g2 * v2q + gc * v2i])
+        y[n] = rsum * (gm1 * state[0] + gm2 * state[2] - gdy * dac[n])
+    return t, dac, y, edges
+
+
+@pytest.mark.parametrize("delay", [1.28e-9, 3.2e-9])
+def test_turn_at_y_of_the_ideal_filter_reads_the_dac_delay(delay):
+    period = 8e-9
+    t, dac, y, edges = complex_filter_y(delay)
+    fitted = edges[12:-1]
+    periods = (len(fitted) - 1) // 2
+    ty, yy = without_slow_part(t, y, period)
+    for edge in fitted[:2]:
+        rising = np.interp(edge + 0.9 * period, t, dac) > np.interp(edge, t, dac)
+        grid, wave = synchronous_average(ty, yy, edge - period / 2, periods, 2 * period)
+        turn = turn_time(grid, wave, 0, 2 * period, peak=rising) - period / 2
+        assert turn == pytest.approx(delay, abs=40e-12)
