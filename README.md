@@ -33,30 +33,43 @@ figure is named: a bench is repeated by `make BENCH CORNER=tt` (which runs
 make target. Noise has not been estimated yet.
 
 The second circuit repairs the first one's common mode, bias and quantizer
-chain, and starts up at every corner. The whole modulator has not yet
-converted a full record on transistors. With trapezoidal integration and
-chgtol 1e-13 the conversion takes about 6.6 CPU-seconds a clock at tt (about
-64 CPU-minutes for 576 clocks, against a budget of 45). The total loop delay
-is 1.06 Ts against a budget of 0.4 Ts, and at that delay the behavioural
-model puts the image-bin noise near the 30 dB limit, so the loop delay is
-the next repair.
+chain, and starts up at every corner. The whole modulator now converts full
+records on transistors at every corner and draws 6.945 mW at tt, within the
+7 mW row. Its image rejection reads 25.6 dB at tt against 30 dB, because the
+total loop delay is 1.06 Ts against a budget of 0.4 Ts. The behavioural
+model at that delay gives the same picture (about 25 to 28 dB), so the loop
+delay is the next repair. The conversion takes about 63 CPU-minutes at tt,
+against a budget of 45.
 The kick test, the technique that sets Durqan apart, works on transistors at
 tt, ss_hot and ff_hot.
 
 ### Whole circuit
 
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 25.59 dB | 23.19 dB | 22.88 dB | 24.21 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, last CI run |
+| SNDR of the same record (reported) | 31.6 dB | 40.6 dB | 35.6 dB | 31.1 dB | | schematic, `modulator`, last CI run |
+| tone level read in the record | -4.97 dBFS | -6.20 dBFS | -6.18 dBFS | -5.31 dBFS | -6 dBFS applied | schematic, `modulator`, last CI run |
+| total power in conversion, every supply and reference | 6.945 mW | 6.963 mW | 7.121 mW | 6.757 mW | 7 mW at tt | schematic, `modulator`, last CI run |
+| largest state, stage 1 and stage 2, over the record | 0.347, 0.315 V | 0.499, 0.588 V | 0.400, 0.387 V | 0.411, 0.402 V | 0.45 V linear range | schematic, `modulator`, last CI run |
+| trim code found, and the centre there | 16 (4.0681 MHz) | 6 (4.0734 MHz) | 7 (4.1172 MHz) | 27 (4.0729 MHz) | 4.092 MHz | schematic, `modulator`, last CI run |
+| untrimmed centre (code 16) | 4.0681 MHz | 3.3013 MHz | 3.4162 MHz | 4.9378 MHz | reported | schematic, `modulator`, last CI run |
+| conversion CPU time, 576 clocks | 3805 s | 3486 s | 3966 s | 3744 s | 45 CPU-minutes | schematic, `modulator`, last CI run (8 runs on 8 cores) |
+| kicked rotation at the trim code, whole 2048-clock window | not measured (operating point failed) | 4.0528 MHz | 4.0950 MHz | 4.0605 MHz | | schematic, `kick`, last CI run |
+| kicked rotation against the centre at the trim code | | -0.50% | -0.54% | -0.30% | 2% (against the model, pending) | schematic, `kick`, last CI run |
+| kicked amplitude, start and end of the window | | 0.348, 0.350 V | 0.259, 0.259 V | 0.238, 0.238 V | about 0.2 V | schematic, `kick`, last CI run |
+| start-up settling after the supply ramp | 1.737 us | 2.181 us | 1.728 us | 1.778 us | 10 us | schematic, `startup`, last CI run |
+| total loop delay, sampling edge to the ramp's turn at the preamplifier | 1.063 Ts | not printed (preamplifier saturated) | not measured (time-out) | not printed | 0.4 Ts | schematic, `loop_delay`, last CI run |
+
+The power at tt splits into the filter 5.89 mW, the quantizers 0.549 mW,
+the input level shifters 0.219 mW, the bias 0.143 mW and the DACs' drivers
+0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW from vddd (the
+modulator bench's ammeters, last CI run). The logic is not built yet, so its
+power is not in the total.
+
 | figure | value | limit | source and run |
 |---|---|---|---|
-| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | not measured: the conversion is stopped at 45 minutes | 30 dB at tt | schematic, `modulator` bench |
-| total power in conversion | not measured over the record; the parts are in the rows below | 7 mW at tt | schematic, `modulator` bench |
-| conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | see doc/results/conversion_rate.txt (tt: 6.59 CPU-s, 93 time points and 406 Newton iterations a clock in a run before this circuit's filter and quantizer changes) | 45 CPU-minutes for 576 clocks | schematic, `make rate` |
-| clocks converted in the bench's 45 minutes | tt 141 (stopped by a time-step failure), ss_hot 223, ff_hot 200 | 576 | schematic, `modulator` bench, last CI run |
-| trim code found, and the centre there | tt 16 (4.0683 MHz), ss_hot 6 (4.0781 MHz), ff_hot 27 (4.0720 MHz) | 4.092 MHz | schematic, `modulator` bench, last CI run |
-| untrimmed centre (code 16) | tt 4.0683 MHz (-0.58%), ss_hot 3.3016 MHz (-19.3%), ff_hot 4.9371 MHz (+20.7%) | reported | schematic, `modulator` bench, last CI run |
-| kicked rotation at the trim code, whole 2048-clock window | tt 4.0539 MHz, ss_hot 4.0595 MHz, ff_hot 4.0610 MHz | | schematic, `kick` bench, last CI run |
-| kicked rotation against the centre at the trim code | tt -0.36%, ss_hot -0.46%, ff_hot -0.27% | 2% (against the model, pending) | schematic, `kick` bench, last CI run |
-| kicked amplitude, start and end of the window | tt 0.227 and 0.226 V, ss_hot 0.316 and 0.316 V, ff_hot 0.223 and 0.224 V | about 0.2 V | schematic, `kick` bench, last CI run |
-| CPU time of the long benches | kick transient 282, 292 and 283 CPU-s at tt, ss_hot and ff_hot; loop_delay 480, 469 and 538 CPU-s at tt, ss_hot and ff_hot; one trim-search code at ss_cold 950 to 1050 CPU-s, against about 20 elsewhere | | schematic, `kick`, `loop_delay` and `modulator` benches, last CI run |
+| conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | 6.04, 4.99, 6.84 and 6.94 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (58.3, 48.2, 66.1 and 67.0 CPU-minutes for 576 clocks), about 95 time points a clock, on a machine loaded by a CI run | 45 CPU-minutes for 576 clocks | schematic, `make rate` (doc/results/conversion_rate.txt) |
 | integrator states against a reltol 1e-5 run, 32 clocks | 3.46 mV with trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4; 178 mV with gear at the default chgtol, where one decision at clock 30 differs | 10 mV | schematic of the circuit before its latest filter and quantizer changes, `make accuracy` (doc/results/accuracy.txt) |
 
 ### Loop filter
@@ -74,17 +87,16 @@ tt, ss_hot and ff_hot.
 | net stage damping, stage 1 and 2 | 4.49, 4.35 uS | 3.88, 3.76 uS | 4.00, 3.84 uS | 5.60, 5.48 uS | 1 uS | schematic, `gm_ac` |
 | gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time | 0.805 ns | 1.054 ns | 0.561 ns | 1.068 ns | | schematic, `gm_ac` |
 | gd gain at 62.5 MHz against 4.1 MHz | 1.310 | 1.304 | 1.341 | 1.264 | | schematic, `gm_ac` |
-| start-up settling after the supply ramp | 1.737 us | 2.181 us | 1.728 us | 1.778 us | 10 us | schematic, `startup` |
 
 | figure | value at tt | limit | source and run |
 |---|---|---|---|
-| filter and bias supply current, hold asserted, code 16 | 1.835 mA | 1.64 mA (plan) | schematic, `filter_op` |
-| worst CM error of the free filter, DAC at full scale, clock stopped | 99.3 mV | 50 mV | schematic, `filter_op` |
+| filter and bias supply current, hold asserted, code 16 | 1.835 mA (1.893 mA at ff_hot) | 1.64 mA (plan) | schematic, `filter_op` |
+| worst CM error of the free filter, DAC at full scale, clock stopped | 99.3 mV (142.2 mV at ss_cold) | 50 mV | schematic, `filter_op` |
 | stage-1 node capacitance, conversion against calibration | 1.41 fF apart | 4 fF | schematic, `node_cap` |
 | node capacitance, stage 2 against stage 1 | 0.079 fF | 4 fF | schematic, `node_cap` |
 | trim switch resistance, rppd and rhigh arrays | 1.84% and 1.53% of an LSB | 3% | schematic, `trim_law` |
 | trim steps, both array types | 1.51 to 2.77%, monotonic | 1 to 3% | schematic, `trim_law` |
-| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.99%, 0.92%, 0.96% | 0.5%, 0.5%, 1% | schematic, `gm_match` |
+| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.857%, 0.946%, 0.992% | 0.5%, 0.5%, 1% | schematic, `gm_match` |
 
 ### Quantizer chain
 
@@ -149,14 +161,19 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, each row with its reason. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the pending list. Its last full run, in a fresh clone of this
-tree with an empty HOME on an 8-core machine, took 3628 s of wall time and
-ended `SIGNOFF OPEN` with 4 of the 18 specification rows met (gc_linearity,
-gc_loop_margin, gm_loop_stability and cmfb_stability at every corner); its
-total CPU time was not recorded. The conversions at four corners (45 minutes
-each) and the kick benches (up to 60 minutes each) set that time. On a
-2-core machine the same run would need more than the 120 minutes CI allows,
-so the conversion must get faster before CI can run there.
+`signoff/`, and prints the pending list. Its last full run, in a fresh clone
+of commit 4cf12a0 with an empty HOME on an 8-core machine, took 4263 s of
+wall time and ended `SIGNOFF FAIL` for one reason only: the power row was
+met at tt (6.945 mW) while it still stood on the pending list, and signoff
+refuses a pending row under which nothing fails. The row has since been
+removed from `signoff/pending`, and every other failure of that run is on
+the list, so the same run now ends `SIGNOFF OPEN`; CI has not been run again
+since that change. That run met 6 of the 19 specification items: startup,
+power, gc_linearity, gc_loop_margin, gm_loop_stability and cmfb_stability.
+The conversions at four corners (about 63 CPU-minutes each, within their 75
+minutes) set its time. On a 2-core machine the same run would need more than
+the 120 minutes CI allows, so the conversion must get faster before CI can
+run there.
 
 ## Documents
 
