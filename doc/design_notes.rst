@@ -286,6 +286,22 @@ Whole-circuit operating point lost after the cell repairs
    (no shunt) takes 34 iterations. The modulator, rate and accuracy decks now
    seed their operating point this way, as the trim search does.
 
+Image rejection of the first full records
+   The first 576-clock records on transistors (last CI run) read 25.59 dB
+   of image rejection at tt, 23.19 at ss_hot, 22.88 at ss_cold and 24.21 at
+   ff_hot, against 30 dB at tt. This matches the model at the measured
+   1.06 to 1.1 Ts of loop delay (24.7 dB on average without the DAC-to-Y
+   path), and at ss_hot the states peak at 0.50 and 0.59 V, past the
+   filter's linear range, as the model's do at that delay. The cause is the
+   loop delay, not the spectrum or the record. The tone reads -4.97 dBFS at
+   tt against -6 dBFS applied, which is not explained yet.
+
+Kick deck's operating point at tt
+   In the same run the kick deck's operating point at tt failed every
+   stepping method, as the conversion deck's had, while ss_hot, ss_cold and
+   ff_hot converged. The kick deck does not yet start from seeded
+   ``.nodeset`` lines.
+
 First circuit: quantizer, DAC and level shifters
 ------------------------------------------------
 

@@ -31,7 +31,7 @@ Where the run does not exist yet, the row says so and the item stands in
        behavioural model first. The tone's phase, amplitude and start are
        fixed and never tuned.
      - ``make study`` (doc/study.rst, 100 records a delay); the modulator
-       bench at every corner does not finish yet (pending)
+       bench at every corner (last CI run: 25.59 dB at tt, not met, pending)
    * - DR2
      - The loop-delay budget counted only the digital path. The block budgets
        together allowed about 0.74 Ts, which costs about 5 dB of SQNR.
@@ -82,8 +82,8 @@ Where the run does not exist yet, the row says so and the item stands in
      - major
      - The tt run is timed and recorded; long benches set ``minutes``; the
        start-up bench runs without the clock.
-     - measured at tt: about 34 CPU-seconds a clock, so the conversion does
-       not finish inside its bench (open, pending)
+     - modulator bench, last CI run: 3805 CPU-s at tt, within the bench's
+       75 minutes but over the 45 CPU-minutes of P5 (open, pending)
    * - DR9
      - Reversing g2 in calibration would step the stage-1 capacitance by
        about 14 fF through rhigh's body capacitance.
@@ -211,8 +211,8 @@ now carries and the run that shows it.
      - major
      - The bench starts with a half period and hold asserted; a resistive
        DAC-to-Y path of 3 uS (the study's value for 0.4 Ts) is placed.
-     - loop_delay bench: the ramp has no corner to fit at Y yet, about
-       0.98 Ts from the phase at half the clock rate (open, pending)
+     - loop_delay bench: 1.063 Ts at tt from the sampling edge to the turn
+       at the preamplifier, against 0.4 Ts (open, pending)
    * - R7
      - The output latches came out of the operating point balanced and fell
        on numerical noise, and the DAC's plus and minus selects could bridge
@@ -229,15 +229,15 @@ now carries and the run that shows it.
      - reltol 1e-4 from a recorded accuracy study; fewer devices (no array
        inverters, passive dummies, single wide devices).
      - make accuracy (doc/results/accuracy.txt) and make rate
-       (doc/results/conversion_rate.txt): 12.1 CPU-s a clock at tt,
-       against 4.7 (open, pending)
+       (doc/results/conversion_rate.txt): 6.04 CPU-s a clock at tt with
+       trap and chgtol 1e-13, against 4.7 (open, pending)
    * - R9
      - The 2048-clock kicked transient did not finish in 60 minutes.
      - major
      - The kick bench stops the clock and limits the step to 2 ns.
-     - kick bench: the whole window runs at tt, ss_hot and ff_hot, where the
-       rotation is within 0.46% of the stage resonance; at ss_cold the trim
-       search does not finish in time (pending)
+     - kick bench, last CI run: the whole window runs at ss_hot, ss_cold
+       and ff_hot, where the rotation is within 0.54% of the stage
+       resonance; at tt the kick deck's operating point failed (pending)
    * - R10
      - The startup bench judged each node against its own end value; three
        benches fed the quantizer from ideal bias sources; loops.sp rebuilt the
@@ -291,9 +291,8 @@ Review of the revised plan
      - major
      - gd's output pole above about 150 MHz or lead-compensated; the DAC-to-Y
        path is resistive.
-     - not met: the loop_delay bench finds no turn at Y (about 0.98 Ts from
-       the phase at half the clock rate), while gd alone lags about 0.88 ns
-       at 62.5 MHz with 30% gain peaking (pending)
+     - not met: the loop_delay bench reads 1.063 Ts at tt, and gd alone
+       lags 0.805 ns at 62.5 MHz with a gain of 1.31 there (gm_ac, pending)
    * - P4
      - g2 and gb1 (rhigh) biased from an rppd replica fall to 0.86 of their
        peak current at ff_hot.
