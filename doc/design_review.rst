@@ -159,11 +159,11 @@ now carries and the run that shows it.
        bench finds its operating point with hold asserted; no bench uses
        .ic. A common-mode loop that closed through the transconductors
        (trim-array capacitance and a slow sink copy) was found and fixed.
-     - loops bench (CM margins 78.9 to 87.6 deg at every corner);
+     - loops bench (CM margins 73.7 to 82.5 deg at every corner);
        filter_op bench (the free filter with the DAC at full scale
-       converges at tt and ss_cold, CM error 87 mV at tt, open against 50
-       mV); startup bench (the Y pair's common mode ends 30 to
-       108 mV off vcm at every corner, pending)
+       converges, CM error 99.3 mV at tt and 142.2 mV at ss_cold, open
+       against 50 mV); startup bench (met at every corner, 1.73 to
+       2.18 us, last CI run)
    * - R2
      - The core drew 8.2 mW: gc_core carried code-0 current, the sustaining
        cells and their stage-2 copies drew 145 uA, the other transconductors
@@ -172,9 +172,9 @@ now carries and the run that shows it.
      - if0 follows a trim replica, stage-2 dummies are cap_cmim, disabled
        sustaining cells draw nothing, and the quantizer chains were
        redrawn.
-     - filter_op bench: filter and bias 1.873 mA at tt (budget 1.64 mA,
-       open); quantizer bench: chain 303 uA (budget 235 uA, open); the
-       power row waits for a finished conversion (pending)
+     - modulator bench: 6.945 mW at tt over the record (met, last CI run);
+       filter_op bench: filter and bias 1.835 mA at tt (budget 1.64 mA,
+       open); quantizer bench: chain 299.6 uA (budget 235 uA, open)
    * - R3
      - gm1 and gm2 clipped at code 4 (77% error) and gd compressed its
        full-scale current by 7.3%, because if0 was fixed while the resistor
