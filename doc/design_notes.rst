@@ -114,6 +114,17 @@ Start-up ramp stopped at ibias
    ibias under the startup bench's 20 ns step limit. A 2 ns limit runs
    through at every corner.
 
+Hold sweep lost its solution
+   The filter_op bench's sweep of the railed node pair with hold asserted
+   lost its solution near 2.6 V in 50 mV steps once the sinks were exact.
+   It now takes 20 mV steps.
+
+Faster gd followers cost linearity
+   Running gd's input followers at 3 uA cut its lag at 62.5 MHz from
+   0.805 to 0.494 ns at tt, but put gd's gm error over +-0.9 V at 2.02% at
+   ss_hot and 1.63% at ss_cold, against 1.5%. The change was undone, and gd's
+   delay stays open.
+
 A 1/16 CM copy oscillated
    A common-mode copy at 1/16 of the feedback device, which would save
    93 uA, made all four node pairs and pcas oscillate by up to 0.4 V at 180

@@ -9,6 +9,17 @@ import numpy as np
 class MeasError(ValueError):
     """An input that a measurement cannot use."""
 
+
+def waveform(t, v):
+    """t and v as float arrays, one-dimensional, of equal length, two points or more, all finite."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasError("time and value must be one-dimensional, of equal length, two points at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasError("a waveform holds a value that is not finite")
+    return t, v
+
 def _text(path, first_line=False):
     """An ASCII file's text, or its first line; a missing or unreadable file is a MeasError."""
     try:

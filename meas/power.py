@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas import MeasError
+from meas import MeasError, waveform
 
 # every source that feeds the IP in a conversion
 SOURCES = ("vdd", "vddd", "vcm", "vrefp", "vrefn", "vclk")
@@ -10,12 +10,7 @@ SOURCES = ("vdd", "vddd", "vcm", "vrefp", "vrefn", "vclk")
 
 def average(t, y, start, stop):
     """Time average of y over [start, stop], trapezoidal on the simulator's own steps."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MeasError("time and value must be one-dimensional, of equal length, two points at least")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasError("a waveform holds a value that is not finite")
+    t, y = waveform(t, y)
     if np.any(np.diff(t) < 0):
         raise MeasError("time goes backwards")
     if not start < stop:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas import MeasError
+from meas import MeasError, waveform
 
 MIN_POINTS = 10
 
@@ -13,12 +13,7 @@ def turn_time(t, v, start, stop, peak):
     The extreme sample is refined by a parabola through it and its two neighbours. An extreme at
     either end of the window means that the ramp does not turn inside it, which fails.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasError("time and value must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasError("a waveform holds a value that is not finite")
+    t, v = waveform(t, v)
     if not start < stop:
         raise MeasError(f"the window ({start:g} to {stop:g} s) is empty")
     inside = np.nonzero((t >= start) & (t <= stop))[0]
@@ -46,10 +41,7 @@ def without_slow_part(t, v, period, step=10e-12):
     window, while a 4 MHz rotation of the states or a settling tail passes almost unchanged and is
     taken out. Points without a full window either side are dropped.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasError("time and value must be one-dimensional, of equal length and longer than one point")
+    t, v = waveform(t, v)
     grid = np.arange(t[0], t[-1], step)
     level = np.interp(grid, t, v)
     width = int(round(2 * period / step))
@@ -68,12 +60,7 @@ def synchronous_average(t, v, start, periods, span, step=10e-12):
     rather than the mean keeps one disturbed window (a common-mode burst of the filter) from
     moving the result, while noise that does not repeat with the window still falls.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasError("time and value must be one-dimensional, of equal length and longer than one point")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasError("a waveform holds a value that is not finite")
+    t, v = waveform(t, v)
     if periods < 1 or span <= 0:
         raise MeasError("the average needs at least one window of positive length")
     if start < t[0] or start + periods * span > t[-1]:

@@ -60,6 +60,7 @@ tt, ss_hot and ff_hot.
 | kicked amplitude, start and end of the window | | 0.348, 0.350 V | 0.259, 0.259 V | 0.238, 0.238 V | about 0.2 V | schematic, `kick`, last CI run |
 | start-up settling after the supply ramp | 1.737 us | 2.181 us | 1.728 us | 1.778 us | 10 us | schematic, `startup`, last CI run |
 | total loop delay, sampling edge to the ramp's turn at the preamplifier | 1.063 Ts | not printed (preamplifier saturated) | not measured (time-out) | not printed | 0.4 Ts | schematic, `loop_delay`, last CI run |
+| CPU time of the other long benches | kick transient not run (operating point failed); loop_delay 902 CPU-s; startup ramp 125 CPU-s | kick 486, loop_delay 687, startup 128 CPU-s | kick 3273 CPU-s; loop_delay over its 30 minutes; startup 167 CPU-s | kick 501, loop_delay 725, startup 135 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, last CI run |
 
 The power at tt splits into the filter 5.89 mW, the quantizers 0.549 mW,
 the input level shifters 0.219 mW, the bias 0.143 mW and the DACs' drivers
