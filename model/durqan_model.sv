@@ -30,6 +30,7 @@ module durqan_model (
   real gm2[2];
   real gdy[2];
   real loop_delay[2];
+  real gd_delay[2];
   real y_pole[2];
   real offset[2];
   real g2[2][2];
@@ -65,6 +66,7 @@ module durqan_model (
       gm2[p] = 45e-6;
       gdy[p] = 0.0;
       loop_delay[p] = 3.2e-9;
+      gd_delay[p] = 0.0;
       y_pole[p] = 0.0;
       offset[p] = 0.0;
       for (int s = 0; s < 2; s++) begin
@@ -119,7 +121,7 @@ module durqan_model (
 
     // one value a path
     if (name inside {"g1", "gd", "g1b", "gb1", "cb1", "gm1", "gm2", "gdy", "loop_delay",
-                     "y_pole", "offset"}) begin
+                     "gd_delay", "y_pole", "offset"}) begin
       if (suffix.len() > 1) return 0;
       for (int p = path_first; p <= path_last; p++)
         case (name)
@@ -132,6 +134,7 @@ module durqan_model (
           "gm2": gm2[p] = value;
           "gdy": gdy[p] = value;
           "loop_delay": loop_delay[p] = value;
+          "gd_delay": gd_delay[p] = value;
           "y_pole": y_pole[p] = value;
           default: offset[p] = value;
         endcase
@@ -203,7 +206,9 @@ module durqan_model (
   endfunction
 
   // state derivative of x = {v1i, v1q, v2i, v2q, yi, yq}
-  function automatic void slope(input real x[6], input real dac[2], output real dx[6]);
+  // gd sees the DAC gd_delay later than the DAC-to-Y path does.
+  function automatic void slope(input real x[6], input real dac[2], input real dac_gd[2],
+                                output real dx[6]);
     real vin[2];
     vin[I] = vin_i + vin_noise[I];
     vin[Q] = vin_q + vin_noise[Q];
@@ -213,9 +218,9 @@ module durqan_model (
     dx[3] = (g1b[Q] * x[1] - g2[1][Q] * x[3] + gc[1][Q] * x[2]) / c[1][Q];
 
     // stage 1, with gb1's transcapacitance from V2
-    dx[0] = (g1[I] * vin[I] - gd[I] * dac[I] - g2[0][I] * x[0] - gb1[I] * x[2]
+    dx[0] = (g1[I] * vin[I] - gd[I] * dac_gd[I] - g2[0][I] * x[0] - gb1[I] * x[2]
              - cb1[I] * dx[2] - gc[0][I] * x[1]) / c[0][I];
-    dx[1] = (g1[Q] * vin[Q] - gd[Q] * dac[Q] - g2[0][Q] * x[1] - gb1[Q] * x[3]
+    dx[1] = (g1[Q] * vin[Q] - gd[Q] * dac_gd[Q] - g2[0][Q] * x[1] - gb1[Q] * x[3]
              - cb1[Q] * dx[3] + gc[0][Q] * x[0]) / c[0][Q];
 
     // summing node and its pole
@@ -226,7 +231,7 @@ module durqan_model (
     end
   endfunction
 
-  function automatic void rk4(input real dt, input real dac[2]);
+  function automatic void rk4(input real dt, input real dac[2], input real dac_gd[2]);
     real x[6];
     real k1[6];
     real k2[6];
@@ -235,13 +240,13 @@ module durqan_model (
     real probe[6];
 
     x = '{v[0][I], v[0][Q], v[1][I], v[1][Q], y[I], y[Q]};
-    slope(x, dac, k1);
+    slope(x, dac, dac_gd, k1);
     for (int k = 0; k < 6; k++) probe[k] = x[k] + 0.5 * dt * k1[k];
-    slope(probe, dac, k2);
+    slope(probe, dac, dac_gd, k2);
     for (int k = 0; k < 6; k++) probe[k] = x[k] + 0.5 * dt * k2[k];
-    slope(probe, dac, k3);
+    slope(probe, dac, dac_gd, k3);
     for (int k = 0; k < 6; k++) probe[k] = x[k] + dt * k3[k];
-    slope(probe, dac, k4);
+    slope(probe, dac, dac_gd, k4);
     for (int k = 0; k < 6; k++) x[k] += dt / 6.0 * (k1[k] + 2.0 * k2[k] + 2.0 * k3[k] + k4[k]);
     v[0][I] = x[0];
     v[0][Q] = x[1];
@@ -257,12 +262,20 @@ module durqan_model (
     return rsum * (gm1[p] * v[0][p] + gm2[p] * v[1][p] - gdy[p] * dac_at(p, 1.0 / fs));
   endfunction
 
-  // DAC level of a path at a time tau after the last sampling edge
-  function automatic real dac_at(int p, real tau);
+  // DAC level of a path at a time tau after the last sampling edge, seen through a delay
+  function automatic real dac_after(int p, real tau, real delay);
     int age;
-    age = $rtoi($ceil((loop_delay[p] - tau) * fs));
+    age = $rtoi($ceil((delay - tau) * fs));
     if (age < 0) age = 0;
     return dac_history[p][age];
+  endfunction
+
+  function automatic real dac_at(int p, real tau);
+    return dac_after(p, tau, loop_delay[p]);
+  endfunction
+
+  function automatic real dac_gd_at(int p, real tau);
+    return dac_after(p, tau, loop_delay[p] + gd_delay[p]);
   endfunction
 
   // load parameters and clear states
@@ -280,6 +293,8 @@ module durqan_model (
     for (int p = 0; p < 2; p++) begin
       if (loop_delay[p] < 0.0 || loop_delay[p] * fs > DEPTH - 2)
         $fatal(1, "durqan_model: loop_delay %g s is outside 0 to %0d clocks", loop_delay[p], DEPTH - 2);
+      if (gd_delay[p] < 0.0 || (loop_delay[p] + gd_delay[p]) * fs > DEPTH - 2)
+        $fatal(1, "durqan_model: gd_delay %g s puts gd outside 0 to %0d clocks", gd_delay[p], DEPTH - 2);
       y[p] = 0.0;
       vin_noise[p] = 0.0;
       for (int s = 0; s < 2; s++) v[s][p] = 0.0;
@@ -315,33 +330,44 @@ module durqan_model (
     real step;
     real start;
     real stop;
-    real edges[4];
+    real edges[6];
     real dac[2];
+    real dac_gd[2];
 
     step = 1.0 / (fs * steps);
     start = phase * step;
     stop = start + step;
     edges[0] = start;
-    edges[3] = stop;
+    edges[5] = stop;
     for (int p = 0; p < 2; p++) begin
-      real switch_time;
-      switch_time = loop_delay[p] - $floor(loop_delay[p] * fs) / fs;
-      edges[1 + p] = switch_time > start && switch_time < stop ? switch_time : start;
-    end
-    if (edges[1] > edges[2]) begin
-      real swap;
-      swap = edges[1];
-      edges[1] = edges[2];
-      edges[2] = swap;
+      real delays[2];
+      delays[0] = loop_delay[p];
+      delays[1] = loop_delay[p] + gd_delay[p];
+      for (int d = 0; d < 2; d++) begin
+        real switch_time;
+        switch_time = delays[d] - $floor(delays[d] * fs) / fs;
+        edges[1 + 2 * p + d] = switch_time > start && switch_time < stop ? switch_time : start;
+      end
     end
 
-    for (int k = 0; k < 3; k++) begin
+    // sort the switch times
+    for (int k = 2; k < 5; k++)
+      for (int j = k; j > 1 && edges[j - 1] > edges[j]; j--) begin
+        real swap;
+        swap = edges[j];
+        edges[j] = edges[j - 1];
+        edges[j - 1] = swap;
+      end
+
+    for (int k = 0; k < 5; k++) begin
       real middle;
       if (edges[k + 1] <= edges[k]) continue;
       middle = 0.5 * (edges[k] + edges[k + 1]);
-      dac[I] = dac_at(I, middle);
-      dac[Q] = dac_at(Q, middle);
-      rk4(edges[k + 1] - edges[k], dac);
+      for (int p = 0; p < 2; p++) begin
+        dac[p] = dac_at(p, middle);
+        dac_gd[p] = dac_gd_at(p, middle);
+      end
+      rk4(edges[k + 1] - edges[k], dac, dac_gd);
     end
     phase++;
   end

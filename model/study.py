@@ -17,13 +17,25 @@ from meas import spectrum  # noqa: E402
 FS = 125e6
 TONE = 4.150e6
 TONE_ON_BIN = 17 * FS / 512
-DELAYS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+DELAYS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 LEVELS = [-20.0, -12.0, -6.0, -3.0, -2.0, -1.0]
 BUDGET = 0.4
 IMAGE_FLOOR = 33.0
 SQNR_COST = 1.0
 SETTLE = 1024
-COMPENSATION = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6]
+COMPENSATION = [k * 1e-6 for k in range(13)]
+
+# The DAC-to-Y path skips gd, the stage-1 node and gm1, so it lags the sampling edge only by the
+# quantizer's clock-to-DAC delay and the preamplifier, 1.18 + 0.84 ns at tt (loop_delay bench,
+# schematic). The rest of a total delay is gd's. The split matters only once the total exceeds
+# one clock, when the path still shows the newest decision at the next edge.
+DIRECT_DELAY = 2.0e-9
+
+# The path is sized for the worst image over this range of total delay, which holds the
+# transistor loop's delays over the corners.
+SIZING_DELAYS = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+LEVEL_DELAY = 0.8
+STATE_LIMIT = 0.45
 SQNR_NOISE = "10e-9"
 STUDY_STEPS = 32
 
@@ -117,26 +129,38 @@ class Study:
         self.points = {}
 
     def params(self, delay, gdy, noise=None, steps=STUDY_STEPS):
-        changes = {"loop_delay": f"{delay / FS:.6g}", "gdy": f"{gdy:.6g}", "steps": steps}
+        total = delay / FS
+        direct = min(total, DIRECT_DELAY)
+        changes = {"loop_delay": f"{direct:.6g}", "gd_delay": f"{total - direct:.6g}",
+                   "gdy": f"{gdy:.6g}", "steps": steps}
         if noise is not None:
             changes["noise"] = noise
         return self.runner.params(**changes)
 
-    def point(self, delay, gdy):
+    def images(self, delay, gdy):
+        """Bench records only: image statistics and state peaks."""
         key = (round(delay, 6), gdy)
         if key not in self.points:
-            images, bench1, bench2 = bench_runs(self.runner, self.params(delay, gdy), self.seeds)
-            sqnr, peak1, peak2, per_seed = long_runs(
-                self.runner, self.params(delay, gdy, SQNR_NOISE), self.long_seeds, self.record)
-            row = {"delay": delay, "gdy": gdy, "sqnr": sqnr, "sqnr_seeds": per_seed,
-                   "peak1": max(peak1, bench1), "peak2": max(peak2, bench2)}
+            images, peak1, peak2 = bench_runs(self.runner, self.params(delay, gdy), self.seeds)
+            row = {"delay": delay, "gdy": gdy, "peak1": peak1, "peak2": peak2}
             row.update(image_statistics(images))
             self.points[key] = row
             print(f"study: {delay:.1f} Ts, gdy {gdy * 1e6:.0f} uS: image {row['power_mean']:.1f} dB "
                   f"(dB mean {row['db_mean']:.1f}, sd {row['db_std']:.1f}, min {row['min']:.1f}), "
-                  f"SQNR {sqnr:.1f} dB, |V1| {row['peak1']:.3f} V, |V2| {row['peak2']:.3f} V",
-                  flush=True)
+                  f"|V1| {peak1:.3f} V, |V2| {peak2:.3f} V", flush=True)
         return self.points[key]
+
+    def point(self, delay, gdy):
+        """Bench records and long records: image statistics, SQNR and state peaks."""
+        row = self.images(delay, gdy)
+        if "sqnr" not in row:
+            sqnr, peak1, peak2, per_seed = long_runs(
+                self.runner, self.params(delay, gdy, SQNR_NOISE), self.long_seeds, self.record)
+            row.update({"sqnr": sqnr, "sqnr_seeds": per_seed,
+                        "peak1": max(peak1, row["peak1"]), "peak2": max(peak2, row["peak2"])})
+            print(f"study: {delay:.1f} Ts, gdy {gdy * 1e6:.0f} uS: SQNR {sqnr:.1f} dB, "
+                  f"|V1| {row['peak1']:.3f} V, |V2| {row['peak2']:.3f} V", flush=True)
+        return row
 
 
 def passes(row, reference):
@@ -185,21 +209,22 @@ def main():
     plain = [study.point(delay, 0.0) for delay in DELAYS]
     reference = plain[0]["sqnr"]
 
-    # size the DAC-to-Y path at the budget
-    sizing = [study.point(BUDGET, gdy) for gdy in COMPENSATION]
-    useful = [r for r in sizing if reference - r["sqnr"] < SQNR_COST]
-    chosen = max(useful or sizing, key=lambda r: r["power_mean"])["gdy"]
+    # size the DAC-to-Y path for the worst image over the delay range
+    sizing = {gdy: [study.images(delay, gdy) for delay in SIZING_DELAYS] for gdy in COMPENSATION}
+    in_range = [gdy for gdy, rows in sizing.items()
+                if max(max(r["peak1"], r["peak2"]) for r in rows) <= STATE_LIMIT]
+    chosen = max(in_range or COMPENSATION, key=lambda gdy: min(r["power_mean"] for r in sizing[gdy]))
 
     # sweep the loop delay with the chosen path
     compensated = [study.point(delay, chosen) for delay in DELAYS]
 
-    # sweep the input level at the budget
+    # sweep the input level inside the range
     levels = []
     for level in LEVELS:
-        sndr, peak1, peak2, _ = long_runs(runner, study.params(BUDGET, chosen),
+        sndr, peak1, peak2, _ = long_runs(runner, study.params(LEVEL_DELAY, chosen),
                                           args.long_seeds, args.record, level)
         levels.append({"level": level, "sndr": sndr, "peak1": peak1, "peak2": peak2})
-        print(f"study: {level:.0f} dBFS at {BUDGET} Ts, gdy {chosen * 1e6:.0f} uS: "
+        print(f"study: {level:.0f} dBFS at {LEVEL_DELAY} Ts, gdy {chosen * 1e6:.0f} uS: "
               f"SNDR {sndr:.1f} dB, |V1| {peak1:.3f} V, |V2| {peak2:.3f} V", flush=True)
 
     results = {
@@ -239,7 +264,18 @@ def reflow(text, width=78):
 
 
 def study_rows(results):
-    return results["plain"] + results["sizing"] + results["compensated"]
+    return results["plain"] + results["compensated"]
+
+
+def sizing_rows(sizing, chosen):
+    rows = []
+    for gdy, cells in sizing.items():
+        worst = min(r["power_mean"] for r in cells)
+        peak = max(max(r["peak1"], r["peak2"]) for r in cells)
+        mark = " (chosen)" if gdy == chosen else ""
+        rows.append([f"{gdy * 1e6:.0f}{mark}"] + [f"{r['power_mean']:.1f}" for r in cells]
+                    + [f"{worst:.1f}", f"{peak:.3f}"])
+    return rows
 
 
 def describe_range(span):
@@ -264,7 +300,9 @@ def write_doc(args, results):
     plain_span = passing_range(plain, reference, DELAYS[0])
     largest = plain_span[1] if plain_span else None
     compensated_span = passing_range(compensated, reference, BUDGET)
-    everything = plain + results["sizing"] + compensated + levels
+    grid = [r for rows in results["sizing"].values() for r in rows]
+    everything = plain + grid + compensated + levels
+    chosen_worst = min(r["power_mean"] for r in results["sizing"][chosen])
     worst1 = max(r["peak1"] for r in everything)
     worst2 = max(r["peak2"] for r in everything)
     best = max(levels, key=lambda r: r["sndr"])
@@ -291,19 +329,12 @@ def write_doc(args, results):
                 f"{at_budget['power_mean']:.1f} dB and the SQNR loss is "
                 f"{reference - at_budget['sqnr']:.1f} dB, so the budget alone does not meet "
                 "the criteria and the DAC-to-Y compensation path is needed.")
-    path = (f"With a path of {chosen * 1e6:.0f} uS the loop at {BUDGET} Ts reaches "
+    path = (f"A path of {chosen * 1e6:.0f} uS keeps the image-bin noise at "
+            f"{chosen_worst:.1f} dB or more below the tone over the whole range from "
+            f"{SIZING_DELAYS[0]} to {SIZING_DELAYS[-1]} Ts. At {BUDGET} Ts it reaches "
             f"{with_path['power_mean']:.1f} dB of image-bin noise and "
             f"{with_path['sqnr']:.1f} dB of SQNR, and {describe_range(compensated_span)}.")
 
-    shorter = [r for r in compensated
-               if compensated_span and r["delay"] < compensated_span[0] - 1e-9]
-    if shorter:
-        figures = ", ".join(f"{r['power_mean']:.1f} and {reference - r['sqnr']:.1f} dB at "
-                            f"{r['delay']:.1f} Ts" for r in shorter if not passes(r, reference))
-        path += (" Shorter delays with the same path fall short (image-bin noise and SQNR loss "
-                 f"of {figures}), so the path must "
-                 "be sized from the loop delay measured on transistors, and the spread of that "
-                 "delay over the corners must stay within the range.")
 
     text = f"""Loop delay study
 ================
@@ -315,7 +346,8 @@ DAC into the quantizer input (Y) that compensates a long delay. Every figure
 here is from the model (``model/durqan_model.sv``) with the architecture's
 ideal parameters (``model/ideal.params``) and matched I and Q paths. The loop
 delay is modelled as a pure delay of the DAC edge after the sampling edge,
-with no pole at Y. ``make study`` made every figure on this page in
+with no pole at Y, split between the DAC-to-Y path and gd as the sizing
+section describes. ``make study`` made every figure on this page in
 {results['runs']} model runs and rewrites the page when it is run again.
 
 Method
@@ -361,13 +393,19 @@ Sizing the compensation path
 ----------------------------
 
 The path adds a current of -gdy Vdac to the feedforward currents at Y, so
-that Y = Rsum (gm1 V1 + gm2 V2 - gdy Vdac) with Rsum = 10 kohm. The sweep
-runs at {BUDGET} Ts. The study keeps the value with the highest mean image-bin
-noise ratio among those that lose less than {SQNR_COST:.0f} dB of SQNR.
+that Y = Rsum (gm1 V1 + gm2 V2 - gdy Vdac) with Rsum = 10 kohm. Only its
+ratio to gm1 (74 uS) matters to the one-bit quantizer. The path lags the
+sampling edge by {DIRECT_DELAY * 1e9:.1f} ns (the quantizer's clock-to-DAC delay and
+the preamplifier at tt), and gd takes the rest of the total delay. The best
+value moves with the delay, so the path is sized for the worst image-bin
+noise over total delays from {SIZING_DELAYS[0]} to {SIZING_DELAYS[-1]} Ts, which holds the
+transistor loop over the corners. Each cell below is the tone-to-image ratio
+of the mean image power in dB over the {args.seeds} bench records. The study keeps the
+value with the highest worst case among those whose states stay within
+{STATE_LIMIT} V.
 
-{table(["gdy (uS)"] + DELAY_HEADER[2:],
-       [[f"{r['gdy'] * 1e6:.0f}"] + row[2:] for r, row in
-        zip(results["sizing"], delay_rows(results["sizing"], reference))])}
+{table(["gdy (uS)"] + [f"{d:.1f} Ts" for d in SIZING_DELAYS] + ["worst", "peak state (V)"],
+       sizing_rows(results["sizing"], chosen))}
 
 Loop delay with a {chosen * 1e6:.0f} uS path
 {"-" * len(f"Loop delay with a {chosen * 1e6:.0f} uS path")}
@@ -377,7 +415,7 @@ Loop delay with a {chosen * 1e6:.0f} uS path
 Input level
 -----------
 
-These long records run at {BUDGET} Ts with the {chosen * 1e6:.0f} uS path and
+These long records run at {LEVEL_DELAY} Ts with the {chosen * 1e6:.0f} uS path and
 150 nV/rtHz of input noise, so the figure is SNDR.
 
 {table(["level (dBFS)", "SNDR (dB)", "peak V1 (V)", "peak V2 (V)"],
@@ -396,10 +434,11 @@ Over every run of this study the states peak at {worst1:.3f} V (V1) and
 transconductors hold their linearity.
 
 The model has ideal transconductors, so these figures bound what the
-transistor loop can reach. The transistor delay is the 63% point of the DAC
-step at Y and contains poles as well as delay. When block simulations give the
-delays and poles at each corner, you can set them in the parameter file
-(``loop_delay``, ``y_pole`` and ``gdy``) and run the study again.
+transistor loop can reach. The transistor delay is read at the turn of the
+ramp at the preamplifier output (``loop_delay`` bench), and gd's share of it
+is partly a slewing ramp rather than a pure delay. When block simulations give
+the delays and poles at each corner, you can set them in the parameter file
+(``loop_delay``, ``gd_delay``, ``y_pole`` and ``gdy``) and run the study again.
 """
     args.doc.parent.mkdir(parents=True, exist_ok=True)
     args.doc.write_text(reflow(text))

@@ -174,13 +174,40 @@ def test_node_and_lead_keys_move_the_output(tmp_path, key, value):
 
 
 @pytest.mark.parametrize("line", ["gx = 1", "g2_3i = 1e-6", "g1 1e-6", "g1_1i = 1e-6",
-                                  "g2_i = 1e-6", "fs_i = 1e6", "steps = 8"])
+                                  "g2_i = 1e-6", "fs_i = 1e6", "steps = 8", "gd_delay = -1e-9",
+                                  "gd_delay = 45e-9"])
 def test_bad_parameter_file_fails(tmp_path, line):
     path = params(tmp_path)
     path.write_text(path.read_text() + line + "\n")
     result, _ = run(tmp_path, path)
     assert result.returncode != 0
     assert "durqan_model" in result.stdout + result.stderr
+
+
+def test_gd_delay_adds_to_the_loop_delay_without_the_path(tmp_path):
+    split = ok(run(tmp_path, params(tmp_path, "split.params", noise=0, loop_delay=1.6e-9,
+                                    gd_delay=2.4e-9), name="split.txt"))
+    whole = ok(run(tmp_path, params(tmp_path, "whole.params", noise=0, loop_delay=4.0e-9),
+                   name="whole.txt"))
+    first, second = table(split), table(whole)
+    print("largest state difference", np.max(np.abs(first[:, 2:] - second[:, 2:])))
+    assert np.array_equal(first[:, :2], second[:, :2])
+    assert np.max(np.abs(first[:, 2:] - second[:, 2:])) < 1e-6
+
+
+def test_gd_delay_leaves_the_path_on_the_loop_delay(tmp_path):
+    # With gd and the path on one delay the split run is the whole run. With gd 1.2 Ts late and
+    # the path 0.2 Ts late, the path shows the newest decision at the next edge and not the one
+    # before, so the records part.
+    common = {"noise": 0, "gdy": 5e-6}
+    same = ok(run(tmp_path, params(tmp_path, "same.params", loop_delay=9.6e-9, gd_delay=0,
+                                   **common), name="same.txt"))
+    whole = ok(run(tmp_path, params(tmp_path, "whole.params", loop_delay=9.6e-9, **common),
+                   name="whole.txt"))
+    split = ok(run(tmp_path, params(tmp_path, "split.params", loop_delay=1.6e-9,
+                                    gd_delay=8.0e-9, **common), name="split.txt"))
+    assert same.read_text() == whole.read_text()
+    assert not np.array_equal(table(split)[:, :2], table(whole)[:, :2])
 
 
 def test_missing_parameter_file_fails(tmp_path):
