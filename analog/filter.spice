@@ -15,7 +15,9 @@ Xm1in inin vcm cal calb g1in vdd vss tgmux
 * I stage 1: g1, -gd, -g2, -gb1
 Xg1i g1ip g1in s1ip s1in r1ip r1in r1ip r1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=17.7u if0=17u
 Xr1i r1ip r1in m1ia m1ib c4b c3b c2b c1b c0b vss rdeg rn0=42.6k
-Xgdi dip din s1in s1ip rdip rdin rdip rdin ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=21.8u if0=21u
+* gd's followers run at 6 uA with short copies, so that yp and yn slew within about a
+* nanosecond after a DAC step. The wider followers keep rp and rn up for the sinks at ss_cold.
+Xgdi dip din s1in s1ip rdip rdin rdip rdin ntrk pbias ncas pcas vdd vss gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 Xrdi rdip rdin mdia mdib c4b c3b c2b c1b c0b vss rdeg rn0=42.6k
 Xg2ai s1ip s1in s1in s1ip r2aip r2ain r2aip r2ain nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.7u if0=2.2u
 Xr2ai r2aip r2ain m2aia m2aib c4b c3b c2b c1b c0b vss rdeg_hi rn0=438.3k
@@ -38,12 +40,14 @@ Xdmi s2ip s2in vss dummy2
 Xcm2i s2ip s2in vcm cm2i cm2i hold pbias vdd vss cmfb
 
 * I feedforward into Rsum
-Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-Xrf1i rf1ip rf1in mf1ia mf1ib c4b c3b c2b c1b c0b vss rdeg rn0=20.7k
-Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-Xrf2i rf2ip rf2in mf2ia mf2ib c4b c3b c2b c1b c0b vss rdeg rn0=34.1k
-XRsip yip vcm vss rppd w=1u l=19.19u b=0 m=1 $ Rsum, 5 kohm
-XRsin yin vcm vss rppd w=1u l=19.19u b=0 m=1 $ as XRsip
+* gm1, gm2 and the DAC-to-Y path run at 0.94 of their plan values against a 1/0.94 larger
+* Rsum, which keeps Y and saves about 25 uA, because only their ratio sets Y's sign.
+Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+Xrf1i rf1ip rf1in mf1ia mf1ib c4b c3b c2b c1b c0b vss rdeg rn0=22.0k
+Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+Xrf2i rf2ip rf2in mf2ia mf2ib c4b c3b c2b c1b c0b vss rdeg rn0=36.3k
+XRsip yip vcm vss rppd w=1u l=20.43u b=0 m=1 $ Rsum, 5.32 kohm
+XRsin yin vcm vss rppd w=1u l=20.43u b=0 m=1 $ as XRsip
 
 * Q path, input muting
 Xm1qp inqp vcm cal calb g1qp vdd vss tgmux
@@ -52,7 +56,7 @@ Xm1qn inqn vcm cal calb g1qn vdd vss tgmux
 * Q stage 1: g1, -gd, -g2, -gb1
 Xg1q g1qp g1qn s1qp s1qn r1qp r1qn r1qp r1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=17.7u if0=17u
 Xr1q r1qp r1qn m1qa m1qb c4b c3b c2b c1b c0b vss rdeg rn0=42.6k
-Xgdq dqp dqn s1qn s1qp rdqp rdqn rdqp rdqn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=21.8u if0=21u
+Xgdq dqp dqn s1qn s1qp rdqp rdqn rdqp rdqn ntrk pbias ncas pcas vdd vss gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 Xrdq rdqp rdqn mdqa mdqb c4b c3b c2b c1b c0b vss rdeg rn0=42.6k
 Xg2aq s1qp s1qn s1qn s1qp r2aqp r2aqn r2aqp r2aqn nbias pbias ncas pcas vdd vss gm i1=0.4u isrc=2.7u if0=2.2u
 Xr2aq r2aqp r2aqn m2aqa m2aqb c4b c3b c2b c1b c0b vss rdeg_hi rn0=438.3k
@@ -75,12 +79,12 @@ Xdmq s2qp s2qn vss dummy2
 Xcm2q s2qp s2qn vcm cm2q cm2q hold pbias vdd vss cmfb
 
 * Q feedforward into Rsum
-Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-Xrf1q rf1qp rf1qn mf1qa mf1qb c4b c3b c2b c1b c0b vss rdeg rn0=20.7k
-Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-Xrf2q rf2qp rf2qn mf2qa mf2qb c4b c3b c2b c1b c0b vss rdeg rn0=34.1k
-XRsqp yqp vcm vss rppd w=1u l=19.19u b=0 m=1 $ Rsum, 5 kohm
-XRsqn yqn vcm vss rppd w=1u l=19.19u b=0 m=1 $ as XRsqp
+Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+Xrf1q rf1qp rf1qn mf1qa mf1qb c4b c3b c2b c1b c0b vss rdeg rn0=22.0k
+Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+Xrf2q rf2qp rf2qn mf2qa mf2qb c4b c3b c2b c1b c0b vss rdeg rn0=36.3k
+XRsqp yqp vcm vss rppd w=1u l=20.43u b=0 m=1 $ Rsum, 5.32 kohm
+XRsqn yqn vcm vss rppd w=1u l=20.43u b=0 m=1 $ as XRsqp
 
 * cross-coupling, one gc pair a stage
 Xgc1 s1ip s1in s1qp s1qn c4b c3b c2b c1b c0b ntrk pbias ncas pcas x1p x1n x1p x1n vdd vss gc_core

@@ -1,6 +1,6 @@
 * transconductor
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
-+ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u
++ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
 
 * nsrc is ntrk for rppd cells and nbias for rhigh cells; nbias carries 2.5 uA per um at L=2u, ntrk about 2.9 at code 16 at tt
 .param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wc={max(0.5u,if0*0.5)}
@@ -14,6 +14,11 @@
 * input followers
 XM1p yp inp rp vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ wide and short, near weak inversion, so rp follows with low impedance
 XM1n yn inn rn vss sg13_hv_nmos w={w1} l={l1} ng=1 ad={w1*0.34u} as={w1*0.34u} pd={2*w1+0.68u} ps={2*w1+0.68u} $ as XM1p
+
+* Cancel the followers' gate-drain charge with the opposite input, so that a large input step
+* does not kick yp and yn the wrong way. Size wx at w1/2 where it matters (gd), minimum elsewhere.
+XMXp yp inn yp vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u} $ stays off, its two overlaps match the follower's gate-drain overlap at w1/2
+XMXn yn inp yn vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u} $ as XMXp
 
 * follower current
 XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ i1 from pbias, 1.25 uA per um

@@ -118,8 +118,7 @@ def centre(corner, folder, code):
     nodeset = Path(folder) / "nodeset.inc"
     run = Path(folder) / f"code_{code}"
     if not nodeset.exists():
-        spice.run(deck(corner, [code], operating_point=True, shunt=True), run / "start", "start")
-        nodeset.write_text(spice.nodesets(spice.operating_point(run / "start" / "op.raw")))
+        spice.seed(deck(corner, [code], operating_point=True, shunt=True), run / "start", nodeset)
     spice.run(deck(corner, [code], nodeset), run, "centre")
     nodeset.write_text(spice.nodesets(spice.operating_point(run / "op.raw")))
     stages = stage_resonances(run, code)

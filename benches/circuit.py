@@ -61,6 +61,12 @@ def header(corner, title, levels=("filter", "quantizer", "durqan_analog"), relto
     return "\n".join(lines + [""])
 
 
+def operating_point_control():
+    """Control lines that stop a deck after its operating point, written into op.raw."""
+    return [".control", "set num_threads=1", "op", "set filetype=ascii", "write op.raw", "rusage all",
+            "quit", ".endc", ".end", ""]
+
+
 def option_text(value):
     return f"{value:g}" if isinstance(value, (int, float)) else str(value)
 

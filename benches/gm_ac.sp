@@ -35,7 +35,7 @@ Rgdp xgdp gd_ip 300
 Rgdn xgdn gd_in 300
 Vogdp gd_op vcm dc 0 ac 0
 Vogdn gd_on vcm dc 0 ac 0 180
-Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_rp gd_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_rp gd_rn nt pb nc pc vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 
 * g1b, inputs driven through 1 kohm, outputs held by the ammeters
@@ -75,7 +75,7 @@ Rgcp xgcp gc_ip 1k
 Rgcn xgcn gc_in 1k
 Vogcp gc_op vcm dc 0 ac 0
 Vogcn gc_on vcm dc 0 ac 0 180
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 
@@ -86,8 +86,8 @@ Rgm1p xgm1p gm1_ip 1k
 Rgm1n xgm1n gm1_in 1k
 Vogm1p gm1_op vcm dc 0 ac 0
 Vogm1n gm1_on vcm dc 0 ac 0 180
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 
 * gm2, inputs driven through 1 kohm, outputs held by the ammeters
 Egm2p xgm2p vcm vid 0 0.5
@@ -96,8 +96,8 @@ Rgm2p xgm2p gm2_ip 1k
 Rgm2n xgm2n gm2_in 1k
 Vogm2p gm2_op vcm dc 0 ac 0
 Vogm2n gm2_on vcm dc 0 ac 0 180
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
 
 .control
 set num_threads=1

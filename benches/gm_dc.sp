@@ -25,7 +25,7 @@ Rgdp xgdp gd_ip 1k
 Rgdn xgdn gd_in 1k
 Vogdp gd_op vcm dc 0
 Vogdn gd_on vcm dc 0
-Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_rp gd_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_rp gd_rn nt pb nc pc vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 
 * g2, inputs driven through 1 kohm, outputs held by the ammeters
@@ -55,8 +55,8 @@ Rgm1p xgm1p gm1_ip 1k
 Rgm1n xgm1n gm1_in 1k
 Vogm1p gm1_op vcm dc 0
 Vogm1n gm1_on vcm dc 0
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 
 * gm2, inputs driven through 1 kohm, outputs held by the ammeters
 Egm2p xgm2p vcm vid 0 0.5
@@ -65,8 +65,8 @@ Rgm2p xgm2p gm2_ip 1k
 Rgm2n xgm2n gm2_in 1k
 Vogm2p gm2_op vcm dc 0
 Vogm2n gm2_on vcm dc 0
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
 
 * rppd cells at their peak input, feedback drains through ammeters
 Vpk pk 0 1
@@ -78,7 +78,7 @@ Vffg1p fg1_fp fg1_rp 0
 Vffg1n fg1_fn fg1_rn 0
 Efgdp fgd_ip vcm pk 0 0.45
 Efgdn fgd_in vcm pk 0 -0.45
-Xfgd fgd_ip fgd_in vcm vcm fgd_rp fgd_rn fgd_fp fgd_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xfgd fgd_ip fgd_in vcm vcm fgd_rp fgd_rn fgd_fp fgd_fn nt pb nc pc vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRfgd fgd_rp fgd_rn fgd_ma fgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Vffgdp fgd_fp fgd_rp 0
 Vffgdn fgd_fn fgd_rn 0
@@ -90,20 +90,20 @@ Vffg1bp fg1b_fp fg1b_rp 0
 Vffg1bn fg1b_fn fg1b_rn 0
 Efgcp fgc_ip vcm pk 0 0.225
 Efgcn fgc_in vcm pk 0 -0.225
-Xfgc fgc_ip fgc_in vcm vcm fgc_rp fgc_rn fgc_fp fgc_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xfgc fgc_ip fgc_in vcm vcm fgc_rp fgc_rn fgc_fp fgc_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRfgc fgc_rp fgc_rn fgc_ma fgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 Vffgcp fgc_fp fgc_rp 0
 Vffgcn fgc_fn fgc_rn 0
 Efgm1p fgm1_ip vcm pk 0 0.225
 Efgm1n fgm1_in vcm pk 0 -0.225
-Xfgm1 fgm1_ip fgm1_in vcm vcm fgm1_rp fgm1_rn fgm1_fp fgm1_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRfgm1 fgm1_rp fgm1_rn fgm1_ma fgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xfgm1 fgm1_ip fgm1_in vcm vcm fgm1_rp fgm1_rn fgm1_fp fgm1_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRfgm1 fgm1_rp fgm1_rn fgm1_ma fgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 Vffgm1p fgm1_fp fgm1_rp 0
 Vffgm1n fgm1_fn fgm1_rn 0
 Efgm2p fgm2_ip vcm pk 0 0.225
 Efgm2n fgm2_in vcm pk 0 -0.225
-Xfgm2 fgm2_ip fgm2_in vcm vcm fgm2_rp fgm2_rn fgm2_fp fgm2_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-XRfgm2 fgm2_rp fgm2_rn fgm2_ma fgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
+Xfgm2 fgm2_ip fgm2_in vcm vcm fgm2_rp fgm2_rn fgm2_fp fgm2_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+XRfgm2 fgm2_rp fgm2_rn fgm2_ma fgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
 Vffgm2p fgm2_fp fgm2_rp 0
 Vffgm2n fgm2_fn fgm2_rn 0
 

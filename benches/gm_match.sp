@@ -21,7 +21,7 @@ Egcp gc_ip vcm vid 0 0.5
 Egcn gc_in vcm vid 0 -0.5
 Vogcp gc_op vcm 0
 Vogcn gc_on vcm 0
-Xgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_rp gc_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRgc gc_rp gc_rn gc_ma gc_mb 0 vdd vdd vdd vdd 0 rdeg rn0=30.0k
 XCgc gc_ma gc_mb cap_cmim w=7u l=7u
 
@@ -30,8 +30,8 @@ Egm1p gm1_ip vcm vid 0 0.5
 Egm1n gm1_in vcm vid 0 -0.5
 Vogm1p gm1_op vcm 0
 Vogm1n gm1_on vcm 0
-Xgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRgm1 gm1_rp gm1_rn gm1_ma gm1_mb 0 vdd vdd vdd vdd 0 rdeg rn0=20.7k
+Xgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRgm1 gm1_rp gm1_rn gm1_ma gm1_mb 0 vdd vdd vdd vdd 0 rdeg rn0=22.0k
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from circuit import (EDGE, PERIOD, TOP_PORTS, VCM, check_ports, code_sources, header,  # noqa: E402
-                     hold_source, pin, supplies)
+                     hold_source, operating_point_control, pin, supplies)
 import centre  # noqa: E402
 import modulator  # noqa: E402
 
@@ -24,15 +24,30 @@ STEP = 2e-9
 # stop ngspice a minute before signoff's limit (minutes = 60 in signoff/durqan.toml)
 BUDGET_S = 59 * 60
 
+# At -40 C the pivots of nodes held only by leakage fall below the default pivtol (1e-13), and
+# factoring took 2776 of the 3369 CPU-s of the ss_cold transient. With pivtol 1e-18 it takes 70
+# of 407 CPU-s.
+PIVTOL = 1e-18
 
-def kick_deck(corner, code):
-    """The IP with its clock stopped, in calibration mode, kicked by the I DAC for two clocks."""
+
+def kick_deck(corner, code, operating_point=False, nodeset=None, shunt=False):
+    """The IP with its clock stopped, in calibration mode, kicked by the I DAC for two clocks.
+
+    As in the conversion deck, operating_point stops after the operating point (op.raw), nodeset
+    names a file of .nodeset lines to start from, and shunt adds rshunt for a seeding run.
+    """
     check_ports("durqan_analog", TOP_PORTS)
     vddd = corner["vddd"]
     release = RELEASE_CLOCKS * PERIOD
     kick_at = (RELEASE_CLOCKS + SETTLE_CLOCKS) * PERIOD
     stop = kick_at + (KICK_CLOCKS + WAIT_CLOCKS + WINDOW_CLOCKS) * PERIOD
-    lines = [header(corner, "durqan kick test", klu=modulator.KLU), supplies(corner), code_sources(code, vddd)]
+    options = {"pivtol": PIVTOL}
+    if shunt:
+        options["rshunt"] = 1e12
+    lines = [header(corner, "durqan kick test", klu=modulator.KLU, options=options)]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += [supplies(corner), code_sources(code, vddd)]
     lines += [
         "* calibration mode, hold released after the operating point, kick of two clocks",
         pin("cal", vddd), hold_source(vddd, release),
@@ -48,6 +63,10 @@ def kick_deck(corner, code):
         "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk hold cal kick",
         "+ code4 code3 code2 code1 code0 qi qq durqan_analog",
         "",
+    ]
+    if operating_point:
+        return "\n".join(lines + operating_point_control())
+    lines += [
         ".control",
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(xdut.xfilt.s1ip) v(xdut.xfilt.s1in) v(xdut.xfilt.s1qp) v(xdut.xfilt.s1qn)",
@@ -70,7 +89,10 @@ def window_start():
 
 def kick(corner, folder, code, timeout_s=3600):
     """Rotation of the stage-1 nodes over the 2048-clock window after the kick."""
-    spice.run(kick_deck(corner, code), folder, "kick", timeout_s=timeout_s, progress=True)
+    started = time.time()
+    nodeset = spice.seed(kick_deck(corner, code, operating_point=True, shunt=True), Path(folder) / "seed")
+    timeout_s -= time.time() - started
+    spice.run(kick_deck(corner, code, nodeset=nodeset), folder, "kick", timeout_s=timeout_s, progress=True)
     table = read_named(Path(folder) / "kick.txt", ["time", "vi", "vq"])
     return rotation.measure(table["time"], table["vi"], table["vq"], start=window_start())
 

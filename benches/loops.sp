@@ -42,7 +42,7 @@ Rgdipx gd_xp gd_ip 0.001
 Rgdinx gd_xn gd_in 0.001
 Rgdop gd_op vcm 1k
 Rgdon gd_on vcm 1k
-Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_fp gd_rn nt_gd pb_gd nc_gd pc_gd vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xxgd gd_ip gd_in gd_op gd_on gd_rp gd_rn gd_fp gd_rn nt_gd pb_gd nc_gd pc_gd vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRxgd gd_rp gd_rn xgd_ma xgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Vz_gd gd_rp gd_fp dc 0 ac 0
 Iz_gd 0 gd_rp dc 0 ac 0
@@ -98,7 +98,7 @@ Rgcipx gc_xp gc_ip 0.001
 Rgcinx gc_xn gc_in 0.001
 Rgcop gc_op vcm 1k
 Rgcon gc_on vcm 1k
-Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xxgc gc_ip gc_in gc_op gc_on gc_rp gc_rn gc_fp gc_rn nt_gc pb_gc nc_gc pc_gc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRxgc gc_rp gc_rn xgc_ma xgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCxgc xgc_ma xgc_mb cap_cmim w=7u l=7u
 Vz_gc gc_rp gc_fp dc 0 ac 0
@@ -113,8 +113,8 @@ Rgm1ipx gm1_xp gm1_ip 0.001
 Rgm1inx gm1_xn gm1_in 0.001
 Rgm1op gm1_op vcm 1k
 Rgm1on gm1_on vcm 1k
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 Vz_gm1 gm1_rp gm1_fp dc 0 ac 0
 Iz_gm1 0 gm1_rp dc 0 ac 0
 
@@ -127,8 +127,8 @@ Rgm2ipx gm2_xp gm2_ip 0.001
 Rgm2inx gm2_xn gm2_in 0.001
 Rgm2op gm2_op vcm 1k
 Rgm2on gm2_on vcm 1k
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
 Vz_gm2 gm2_rp gm2_fp dc 0 ac 0
 Iz_gm2 0 gm2_rp dc 0 ac 0
 
@@ -143,10 +143,10 @@ Rnaq1 naq1 vcm 1k
 Rnaq2 naq2 vcm 1k
 Rnay1 nay1 vcm 5k
 Rnay2 nay2 vcm 5k
-Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xnagc vcm vcm nap nan nac1 nac2 nac1 nac2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRnagc nac1 nac2 nagc_ma nagc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagc nagc_ma nagc_mb cap_cmim w=7u l=7u
-Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xnagcq nap nan naq1 naq2 nak1 nak2 nak1 nak2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRnagcq nak1 nak2 nagcq_ma nagcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnagcq nagcq_ma nagcq_mb cap_cmim w=7u l=7u
 Xnag2 nap nan nan nap nae1 nae2 nae1 nae2 nb_na pb_na nc_na pc_na vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
@@ -155,7 +155,7 @@ Xmna1 vcm vcm 0 vdd nai1 vdd 0 tgmux
 Xmna2 vcm vcm 0 vdd nai2 vdd 0 tgmux
 Xnag1 nai1 nai2 nap nan naa1 naa2 naa1 naa2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=17.7u if0=17u
 XRnag1 naa1 naa2 nag1_ma nag1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
-Xnagd vcm vcm nan nap nad1 nad2 nad1 nad2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xnagd vcm vcm nan nap nad1 nad2 nad1 nad2 nt_na pb_na nc_na pc_na vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRnagd nad1 nad2 nagd_ma nagd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmna3 vcm vcm 0 vdd nab1 vdd 0 tgmux
 Xmna4 vcm vcm 0 vdd nab2 vdd 0 tgmux
@@ -165,8 +165,8 @@ Xnag1b nap nan nao1 nao2 nah1 nah2 nah1 nah2 nt_na pb_na nc_na pc_na vdd 0 gm i1
 XRnag1b nah1 nah2 nag1b_ma nag1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmna5 vcm vcm 0 vdd nao1 vdd 0 tgmux
 Xmna6 vcm vcm 0 vdd nao2 vdd 0 tgmux
-Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 Xsna nap nan 0 vdd nb_na pb_na vdd 0 sustain
 XCtna nap nan cap_cmim w=2.55u l=2.55u
 Xcmna nap nan vcm nactl nacmg 0 pb_na vdd 0 cmfb
@@ -184,10 +184,10 @@ Rnkq1 nkq1 vcm 1k
 Rnkq2 nkq2 vcm 1k
 Rnky1 nky1 vcm 5k
 Rnky2 nky2 vcm 5k
-Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xnkgc vcm vcm nkp nkn nkc1 nkc2 nkc1 nkc2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRnkgc nkc1 nkc2 nkgc_ma nkgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgc nkgc_ma nkgc_mb cap_cmim w=7u l=7u
-Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xnkgcq nkp nkn nkq1 nkq2 nkk1 nkk2 nkk1 nkk2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRnkgcq nkk1 nkk2 nkgcq_ma nkgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCnkgcq nkgcq_ma nkgcq_mb cap_cmim w=7u l=7u
 Xnkg2 nkp nkn nkn nkp nke1 nke2 nke1 nke2 nb_nk pb_nk nc_nk pc_nk vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
@@ -196,7 +196,7 @@ Xmnk1 vcm vcm vdd 0 nki1 vdd 0 tgmux
 Xmnk2 vcm vcm vdd 0 nki2 vdd 0 tgmux
 Xnkg1 nki1 nki2 nkp nkn nka1 nka2 nka1 nka2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=17.7u if0=17u
 XRnkg1 nka1 nka2 nkg1_ma nkg1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
-Xnkgd vcm vcm nkn nkp nkd1 nkd2 nkd1 nkd2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=21.8u if0=21u
+Xnkgd vcm vcm nkn nkp nkd1 nkd2 nkd1 nkd2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=6u isrc=26.8u if0=21u w1=40u wx=20u lf=0.45u
 XRnkgd nkd1 nkd2 nkgd_ma nkgd_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnk3 vcm vcm vdd 0 nkb1 vdd 0 tgmux
 Xmnk4 vcm vcm vdd 0 nkb2 vdd 0 tgmux
@@ -206,8 +206,8 @@ Xnkg1b nkp nkn nko1 nko2 nkh1 nkh2 nkh1 nkh2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1
 XRnkg1b nkh1 nkh2 nkg1b_ma nkg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnk5 vcm vcm vdd 0 nko1 vdd 0 tgmux
 Xmnk6 vcm vcm vdd 0 nko2 vdd 0 tgmux
-Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=21.9u if0=21.5u fsink=1
-XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=20.7k
+Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
+XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
 Xsnk nkp nkn vdd 0 nb_nk pb_nk vdd 0 sustain
 XCtnk nkp nkn cap_cmim w=2.55u l=2.55u
 Xcmnk nkp nkn vcm nkctl nkcmg 0 pb_nk vdd 0 cmfb
@@ -225,10 +225,10 @@ Rncq1 ncq1 vcm 1k
 Rncq2 ncq2 vcm 1k
 Rncy1 ncy1 vcm 5k
 Rncy2 ncy2 vcm 5k
-Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xncgc vcm vcm ncp ncn ncc1 ncc2 ncc1 ncc2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRncgc ncc1 ncc2 ncgc_ma ncgc_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgc ncgc_ma ncgc_mb cap_cmim w=7u l=7u
-Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=16u if0=20u
+Xncgcq ncp ncn ncq1 ncq2 nck1 nck2 nck1 nck2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=15.8u if0=20u
 XRncgcq nck1 nck2 ncgcq_ma ncgcq_mb c4b c3b c2b c1b c0b 0 rdeg rn0=30.0k
 XCncgcq ncgcq_ma ncgcq_mb cap_cmim w=7u l=7u
 Xncg2 ncp ncn ncn ncp nce1 nce2 nce1 nce2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.4u isrc=2.7u if0=2.2u
@@ -241,8 +241,8 @@ Xmnc3 ncp vcm 0 vdd ncb1 vdd 0 tgmux
 Xmnc4 ncn vcm 0 vdd ncb2 vdd 0 tgmux
 Xncgb ncb1 ncb2 ncq1 ncq2 ncf1 ncf2 ncf1 ncf2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
 XRncgb ncf1 ncf2 ncgb_ma ncgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
-Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=14.1u if0=13.3u fsink=1
-XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=34.1k
+Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
+XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
 Xdnc ncp ncn 0 dummy2
 Xcmnc ncp ncn vcm ncctl nccmg 0 pb_nc vdd 0 cmfb
 Vz_nc nccmg ncctl dc 0 ac 0

@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from circuit import (CLOCK_TO_OUTPUT, EDGE, PERIOD, STATES, TOP_PORTS, VCM, ammeter_top,  # noqa: E402
-                     check_ports, code_sources, header, hold_source, pin, state_nodes, supplies)
+                     check_ports, code_sources, header, hold_source, operating_point_control, pin,
+                     state_nodes, supplies)
 import centre  # noqa: E402
 
 from meas import bits, power, read_named, spectrum  # noqa: E402
@@ -113,10 +114,9 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     saved = ["v(qif)", "v(qqf)"] + [f"v({node})" for node in nodes]
     saved += [f"v({node}) i({source})" for _, node, source in SOURCES]
     saved += list(ammeters.values())
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if operating_point:
-        control += ["op", "set filetype=ascii", "write op.raw", "rusage all", "quit", ".endc", ".end", ""]
-        return "\n".join(lines + control), list(ammeters)
+        return "\n".join(lines + operating_point_control()), list(ammeters)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     control += ["save " + " ".join(saved), f"tran {STEP} {stop}", "rusage all"]
 
     # name the vectors that the tables hold
@@ -138,17 +138,9 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
 
 
 def seed(corner, code, folder):
-    """.nodeset lines for the conversion's operating point, from a run with rshunt.
-
-    With hold asserted the whole circuit has nodes held only by leakage, and its operating
-    point from zero fails every stepping method; from these lines it takes a few dozen
-    iterations. The shunt is in no measured run.
-    """
+    """.nodeset lines for the conversion's operating point, from a run with rshunt."""
     deck, _ = conversion_deck(corner, code, folder, operating_point=True, shunt=True)
-    spice.run(deck, folder, "seed")
-    nodeset = folder / "nodeset.inc"
-    nodeset.write_text(spice.nodesets(spice.operating_point(folder / "op.raw")))
-    return nodeset
+    return spice.seed(deck, folder)
 
 
 def power_figures(folder, instances, clocks=CLOCKS, record=RECORD):

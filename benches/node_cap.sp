@@ -51,6 +51,11 @@ V1q xfilt.s1qp xfilt.s1qn dc 0 ac 0
 V2i xfilt.s2ip xfilt.s2in dc 0 ac 0
 V2q xfilt.s2qp xfilt.s2qn dc 0 ac 0
 
+* At -40 C the pivots of nodes held only by leakage fall below the default pivtol (1e-13), and
+* factoring then dominates: each of the four operating points took 165 CPU-s at ss_cold, 134 of
+* them in factoring. With pivtol 1e-18 the same 1515 iterations take 15 CPU-s, and every figure
+* is unchanged to the last printed digit.
+.option pivtol=1e-18
 
 .control
 set num_threads=1

@@ -157,6 +157,21 @@ def nodesets(voltages):
     return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in voltages.items()) + "\n"
 
 
+def seed(deck_text, folder, nodeset=None):
+    """Run a deck that stops at its operating point (op.raw) and write it as .nodeset lines.
+
+    With hold asserted the whole circuit has nodes held only by leakage, and its operating point
+    from zero can fail every stepping method. The seeding deck therefore carries rshunt, and the
+    measured decks start from its lines without it. Returns the path of the lines, nodeset.inc in
+    folder unless nodeset names another file.
+    """
+    folder = Path(folder)
+    run(deck_text, folder, "seed")
+    path = Path(nodeset) if nodeset else folder / "nodeset.inc"
+    path.write_text(nodesets(operating_point(folder / "op.raw")))
+    return path
+
+
 def cpu_seconds():
     return _children_cpu()
 

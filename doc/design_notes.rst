@@ -216,6 +216,29 @@ Loop-delay ramp hidden by kickback
    printed only while the ramp gain from Y to the preamplifier is 2 or more.
    The bench now reads 1.06 Ts at tt against the 0.4 Ts budget.
 
+Latch enable ramp slowed the writes
+   The weak series NOR that sets the latch enable's delay drove the write
+   foot and the follower head directly, so the enable ramped over about
+   500 ps at tt and 700 ps at ss_hot, and the latch output rose 300 to
+   440 ps after it. The NOR now drives a light node and two inverters
+   square the edge (90 to 135 ps). Clock pin to DAC midpoint fell from
+   1.258 to 1.185 ns at tt and from 1.900 to 1.778 ns at ss_hot
+   (``quantizer``), still over 1.5 ns there, for 5.8 uA more at tt.
+   PMOS writes through a shared head shorted q to qb while both
+   comparator outputs sat low in reset. Separate PMOS stacks gained 40 to
+   65 ps for 15 uA, and their gating by the losing comparator output moved
+   the DAC edge 24.7 ps with abs(Y) at ff_hot. Wider followers, wider DAC
+   switches (48.6 ps of overlap at ss_hot) and a wider latch core gained
+   17 ps or less, and a smaller comparator output PMOS cut the enable
+   margin to 52 ps. None of these was kept.
+
+Comparator kickback above vdd
+   At every clock edge at tt the comparator kicks its preamplifier's
+   outputs to between about 1.9 and 4.3 V, above vdd, and they recover
+   through the 32 kohm loads, with the downward kick inside the decision
+   (``quantizer``, scratch waveforms). The loop_delay bench does not see it,
+   because its watcher quantizers are not clocked. It is not repaired yet.
+
 Second circuit: whole circuit
 -----------------------------
 
@@ -283,10 +306,37 @@ Loop delay of 1.06 Ts
    that delay within 40 ps (tests/test_ramp.py), so the reading is not an
    artefact of stage 2 or of the DAC-to-Y path. The DAC midpoint comes
    1.26 ns after the edge, so about 6.4 ns lie between the DAC output and Y.
-   gd accounts for about 0.8 ns of it at 62.5 MHz (gm_ac), and the rest is
-   not yet split between gm1, gm2 and the Y node. At 1.1 Ts the model gains
-   only 1 to 3 dB of image-bin noise from a DAC-to-Y path of 6 to 10 uS, so
-   the path stays at 3 uS and the delay itself must be cut.
+   gd accounts for about 0.8 ns of it at 62.5 MHz (gm_ac), but its
+   small-signal lag is not the cause (see the next note).
+
+gd slews after each DAC step
+   gd alone at tt, driven by a 0.9 V differential square wave through
+   300 ohm with its outputs held at vcm (scratch run), first kicks about
+   19 uA the wrong way and then ramps at about 5 uA/ns, so its output
+   crosses zero 2.3 ns after the input and is still 20% short 6 ns after
+   it. Each follower's drain is pulled up only by the 1.5 uA follower
+   current against about 115 fF of feedback, output and CM copy gates,
+   and the input step reaches that node through the follower's
+   gate-drain capacitance the wrong way. The small-signal lag of gm_ac
+   does not show either effect.
+
+DAC-to-Y path at half its value
+   The path was sized as a 0.091 divider into 30.3 kohm, 3 uS, but each
+   side of Y sees only half of the differential DAC step, so it gave
+   1.51 uS in the convention of the gm cells (a DC run with Y held at
+   vcm). It is now one 55.5 kohm rppd from each DAC output to the
+   opposite Y node, 9.0 uS by the same run, with no divider.
+
+DAC-to-Y path sized one decision late
+   The model delayed the DAC-to-Y path by the whole loop delay, so past
+   one clock it showed the decision before the newest one, while on
+   transistors the path lags only by the quantizer and the preamplifier
+   (about 2 ns at tt). At 1.1 Ts the model therefore gained only 1 to
+   3 dB from 6 to 10 uS. The model now carries gd's share of the delay
+   apart (gd_delay), and the study sizes the path for the worst image
+   over 0.4 to 1.2 Ts of total delay. It chose 9 uS, which keeps the
+   image-bin noise 31.5 dB or more below the tone over that range on
+   average, against 26.0 dB for 3 uS (doc/study.rst, ``make study``).
 
 Whole-circuit operating point lost after the cell repairs
    After the gm cells' sinks were made exact and the DAC restacked, the
@@ -304,14 +354,35 @@ Image rejection of the first full records
    1.06 to 1.1 Ts of loop delay (24.7 dB on average without the DAC-to-Y
    path), and at ss_hot the states peak at 0.50 and 0.59 V, past the
    filter's linear range, as the model's do at that delay. The cause is the
-   loop delay, not the spectrum or the record. The tone reads -4.97 dBFS at
-   tt against -6 dBFS applied, which is not explained yet.
+   loop delay, not the spectrum or the record.
+
+Tone read 1 dB high
+   The same tt record reads the -6 dBFS tone at -4.97 dBFS. The ideal
+   model reads -6.04 dBFS, and -4.94 with gd at 0.874 of its value, so the
+   measurement is right. In that record gd's slewing left it 31.1 uA of
+   in-band current per DAC step against 35.4 uA settled (0.879, stage-1
+   current balance on the record's states and bits), and the loop raised
+   the tone in the bit stream by the same 1.1 dB. The DAC's own full scale
+   (0.893 V) and gd against g1 at 4.1 MHz (39.66 against 39.46 uS, gm_ac)
+   account for less than 0.1 dB. gd's faster followers are the fix.
 
 Kick deck's operating point at tt
    In the same run the kick deck's operating point at tt failed every
-   stepping method, as the conversion deck's had, while ss_hot, ss_cold and
-   ff_hot converged. The kick deck does not yet start from seeded
-   ``.nodeset`` lines.
+   stepping method, as the conversion deck's had, because hold holds some
+   nodes only by leakage. The kick deck now starts from the ``.nodeset``
+   lines of a run with rshunt 1e12, through the same seeding code as the
+   conversion and the trim search, and its tt operating point takes about
+   40 iterations (``kick``).
+
+Slow factoring at ss_cold
+   node_cap ran past its 10 minutes at ss_cold, and the kick transient
+   took 3273 CPU-s there, 2776 of them in matrix factoring. Each of
+   node_cap's four AC analyses solves its operating point afresh, at
+   165 CPU-s each, 134 of them factoring. At -40 C the pivots of nodes
+   held only by leakage most likely fall under ngspice's default pivot
+   threshold (1e-13), so the factoring is redone. With pivtol 1e-18
+   node_cap takes 76 CPU-s at ss_cold and the kick transient 410, with
+   figures unchanged to the last printed digit on the same netlist at tt.
 
 First circuit: quantizer, DAC and level shifters
 ------------------------------------------------

@@ -27,3 +27,36 @@ def test_operating_point_of_a_sweep_is_refused(tmp_path):
     (tmp_path / "sweep.raw").write_text(text)
     with pytest.raises(spice.BenchError, match="one point"):
         spice.operating_point(tmp_path / "sweep.raw")
+
+
+def fake_run(deck_text, folder, name, **options):
+    """Stand-in for ngspice: keep the deck and write the case's operating point as op.raw."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck_text)
+    (folder / "op.raw").write_text((CASES / "op_point_raw.txt").read_text())
+    return ""
+
+
+def test_seed_writes_the_operating_point_as_nodesets(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run)
+    path = spice.seed("seed deck\n.end\n", tmp_path / "seed")
+    print(path.read_text())
+    assert path == tmp_path / "seed" / "nodeset.inc"
+    assert path.read_text() == ".nodeset v(a)=1\n.nodeset v(xfilt.s1ip)=1.65135\n.nodeset v(b)=0.880701\n"
+    assert (tmp_path / "seed" / "seed.sp").read_text() == "seed deck\n.end\n"
+
+
+def test_seed_writes_where_it_is_told(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run)
+    target = tmp_path / "centre" / "nodeset.inc"
+    target.parent.mkdir()
+    assert spice.seed("deck\n", tmp_path / "start", target) == target
+    assert target.read_text().startswith(".nodeset v(a)=1\n")
+    assert not (tmp_path / "start" / "nodeset.inc").exists()
+
+
+def test_seed_without_an_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck_text, folder, name, **options: "")
+    (tmp_path / "seed").mkdir()
+    with pytest.raises(FileNotFoundError):
+        spice.seed("deck\n", tmp_path / "seed")
