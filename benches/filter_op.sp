@@ -45,6 +45,11 @@ Cy2 yin 0 50f
 Cy3 yqp 0 50f
 Cy4 yqn 0 50f
 
+* At -40 C the pivots of nodes held only by leakage fall below the default pivtol (1e-13), and
+* factoring then dominates, as in node_cap: the ss_cold run passed its 20 minutes. With pivtol
+* 1e-18 it takes under 4 minutes, and the tt figures are unchanged to the last printed digit.
+.option pivtol=1e-18
+
 .include $ROOT/analog/filter.spice
 Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b
 + cal calb hold holdb nb pb nc pc nt vdd 0 filter

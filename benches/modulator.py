@@ -42,8 +42,8 @@ SOLVER = {"method": "trap", "chgtol": 1e-13, "abstol": 1e-9}
 # gmin stepping.
 KLU = False
 
-# stop ngspice a minute before signoff's limit (minutes = 75 in signoff/durqan.toml)
-BUDGET_S = 74 * 60
+# stop ngspice a minute before signoff's limit (minutes = 95 in signoff/durqan.toml)
+BUDGET_S = 94 * 60
 
 # supply and reference sources: name, node, source
 SOURCES = [("vdd", "vdd", "vdd"), ("vddd", "vddd", "vddd"), ("vcm", "vcms", "vcm"),

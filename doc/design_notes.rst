@@ -318,14 +318,31 @@ gd slews after each DAC step
    current against about 115 fF of feedback, output and CM copy gates,
    and the input step reaches that node through the follower's
    gate-drain capacitance the wrong way. The small-signal lag of gm_ac
-   does not show either effect.
+   does not show either effect. gd's followers now run at 6 uA and are
+   40 um wide, its copies are 0.45 um long, and an off NMOS on each drain,
+   gated by the opposite input, cancels the follower's gate-drain charge.
+   gd then settles to 90% in 1.4 ns at tt, 1.7 at ss_hot and 1.1 at
+   ss_cold with no wrong-way kick (scratch step deck), its delay at
+   62.5 MHz falls from 0.805 to 0.181 ns (``gm_ac``), and the total loop
+   delay from 1.063 to 0.661 Ts at tt (``loop_delay``). At 10 uA with the
+   old 10 um follower, rp fell to 0.33 V at ss_cold, onto the edge of the
+   sinks' saturation, and gd's gm error reached 4.9% (``gm_dc``), so the
+   follower was widened. The wide follower alone kicked 22 to 27 uA the
+   wrong way, which the neutralizers remove. A larger i1 with isrc kept
+   at i1 + if0 took if0 away at code 31, because the sink follows the code
+   and i1 does not, so isrc is now (1.21 iR31 + i1) / 0.88. A neutralizer
+   with m=0 makes the matrix singular, so every other cell carries a
+   0.3 um pair. gm1, gm2 and the DAC-to-Y path now run at 0.94 of their
+   values into an Rsum of 5.32 kohm, which keeps Y and pays for gd's
+   extra current (``filter_op`` 1.835 to 1.832 mA at tt).
 
 DAC-to-Y path at half its value
    The path was sized as a 0.091 divider into 30.3 kohm, 3 uS, but each
    side of Y sees only half of the differential DAC step, so it gave
    1.51 uS in the convention of the gm cells (a DC run with Y held at
-   vcm). It is now one 55.5 kohm rppd from each DAC output to the
-   opposite Y node, 9.0 uS by the same run, with no divider.
+   vcm). It is now one rppd from each DAC output to the opposite Y node,
+   with no divider: 55.5 kohm for 9.0 uS by the same run, and 59 kohm
+   (8.5 uS) since gm1, gm2 and the path run at 0.94 of their values.
 
 DAC-to-Y path sized one decision late
    The model delayed the DAC-to-Y path by the whole loop delay, so past
@@ -374,6 +391,17 @@ Kick deck's operating point at tt
    conversion and the trim search, and its tt operating point takes about
    40 iterations (``kick``).
 
+Kicked oscillation runs away at ss_hot
+   Once gd delivered its full current, the two-clock kick reached the
+   0.27 V that the plan asks for, and at ss_hot the kicked oscillation
+   then grew to about 0.97 V, where gc and every cell on the node
+   compress, so it rotated at 3.254 MHz against a centre of 4.071 MHz
+   (``kick``, code 6). The same circuit with the kick bench's earlier,
+   unseeded start reads the same, so the bench is not the cause. At tt and
+   ff_hot the amplitude holds at 0.26 V. Before gd's repair the ss_hot
+   amplitude was already 0.348 V, so the sustaining cell's soft clamp was
+   near its limit there. It is not repaired yet.
+
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient
    took 3273 CPU-s there, 2776 of them in matrix factoring. Each of
@@ -383,6 +411,10 @@ Slow factoring at ss_cold
    threshold (1e-13), so the factoring is redone. With pivtol 1e-18
    node_cap takes 76 CPU-s at ss_cold and the kick transient 410, with
    figures unchanged to the last printed digit on the same netlist at tt.
+   filter_op ran past its 20 minutes at ss_cold for the same reason, and
+   with pivtol 1e-18 it finishes in under 4 minutes with its tt figures
+   unchanged. In the conversion deck pivtol changes neither the time points
+   nor the CPU time a clock (5.98 and 6.10 s at ss_cold, ``make rate``).
 
 First circuit: quantizer, DAC and level shifters
 ------------------------------------------------

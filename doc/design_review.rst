@@ -161,9 +161,9 @@ now carries and the run that shows it.
        (trim-array capacitance and a slow sink copy) was found and fixed.
      - loops bench (CM margins 73.7 to 82.5 deg at every corner);
        filter_op bench (the free filter with the DAC at full scale
-       converges, CM error 99.3 mV at tt and 142.2 mV at ss_cold, open
+       converges, CM error 98.8 mV at tt and 162.6 mV at ss_cold, open
        against 50 mV); startup bench (met at every corner, 1.73 to
-       2.18 us, last CI run)
+       2.18 us); runs before landing
    * - R2
      - The core drew 8.2 mW: gc_core carried code-0 current, the sustaining
        cells and their stage-2 copies drew 145 uA, the other transconductors
@@ -202,17 +202,22 @@ now carries and the run that shows it.
      - The comparator pair and the preamplifier were resized and their
        offset is judged from 30 fixed-seed samples; the transconductors'
        output copies are not resized yet.
-     - quantizer_offset bench: 9.21 mV at 3 sigma at tt (met), 12.5 mV at
-       ff_hot (open); gm matching not covered yet (pending)
+     - quantizer_offset bench: 9.23 mV at 3 sigma at tt (met), 12.64 mV at
+       ff_hot (open); gm_match bench: g1 0.857%, gc 0.844% and gm1 0.701%
+       one sigma at tt, the first two open against 0.5% (pending)
    * - R6
      - The loop-delay bench started its DAC square wave from rest, so the gc
        resonator grew a 4.1 MHz rotation and the ramp fits failed. The
        DAC-to-Y path that the study asks for was not built.
      - major
-     - The bench starts with a half period and hold asserted; a resistive
-       DAC-to-Y path of 3 uS (the study's value for 0.4 Ts) is placed.
-     - loop_delay bench: 1.063 Ts at tt from the sampling edge to the turn
-       at the preamplifier, against 0.4 Ts (open, pending)
+     - The bench starts with a half period and hold asserted. A resistive
+       DAC-to-Y path is placed, sized in the model for the worst image over
+       0.4 to 1.2 Ts of total delay (9 uS, built at 8.5 uS with gm1 and gm2
+       at 0.94); the first build gave 1.5 uS instead of 3 uS. gd's followers
+       no longer slew after a DAC step.
+     - loop_delay bench: 0.661 Ts at tt from the sampling edge to the turn
+       at the preamplifier (1.063 Ts before gd's repair), against 0.4 Ts
+       (open, pending); ``make study`` sizing table (doc/study.rst)
    * - R7
      - The output latches came out of the operating point balanced and fell
        on numerical noise, and the DAC's plus and minus selects could bridge
@@ -235,9 +240,10 @@ now carries and the run that shows it.
      - The 2048-clock kicked transient did not finish in 60 minutes.
      - major
      - The kick bench stops the clock and limits the step to 2 ns.
-     - kick bench, last CI run: the whole window runs at ss_hot, ss_cold
-       and ff_hot, where the rotation is within 0.54% of the stage
-       resonance; at tt the kick deck's operating point failed (pending)
+     - kick bench, runs before landing: tt 0.385%, ss_cold 0.668% and
+       ff_hot 0.376% from the centre, with seeded operating points at
+       every corner; at ss_hot the kicked oscillation grows to about 1 V
+       and reads 20% slow (open, pending)
    * - R10
      - The startup bench judged each node against its own end value; three
        benches fed the quantizer from ideal bias sources; loops.sp rebuilt the
@@ -291,8 +297,10 @@ Review of the revised plan
      - major
      - gd's output pole above about 150 MHz or lead-compensated; the DAC-to-Y
        path is resistive.
-     - not met: the loop_delay bench reads 1.063 Ts at tt, and gd alone
-       lags 0.805 ns at 62.5 MHz with a gain of 1.31 there (gm_ac, pending)
+     - gm_ac bench: gd's delay at 62.5 MHz 0.181 ns at tt and 0.084 ns at
+       ss_cold (0.805 and 0.561 ns before its followers were repaired);
+       gd settles to 90% of a DAC step in 1.1 to 1.7 ns (scratch step deck);
+       loop_delay bench 0.661 Ts at tt against 0.4 Ts (open, pending)
    * - P4
      - g2 and gb1 (rhigh) biased from an rppd replica fall to 0.86 of their
        peak current at ff_hot.

@@ -33,40 +33,44 @@ figure is named: a bench is repeated by `make BENCH CORNER=tt` (which runs
 make target. Noise has not been estimated yet.
 
 The second circuit repairs the first one's common mode, bias and quantizer
-chain, and starts up at every corner. The whole modulator now converts full
-records on transistors at every corner and draws 6.945 mW at tt, within the
-7 mW row. Its image rejection reads 25.6 dB at tt against 30 dB, because the
-total loop delay is 1.06 Ts against a budget of 0.4 Ts. The behavioural
-model at that delay gives the same picture (about 25 to 28 dB), so the loop
-delay is the next repair. The conversion takes about 63 CPU-minutes at tt,
-against a budget of 45.
-The kick test, the technique that sets Durqan apart, works on transistors at
-tt, ss_hot and ff_hot.
+chain, and starts up at every corner. gd no longer slews after a DAC step, and
+the DAC-to-Y path is sized in the model for the whole range of loop delay, so
+the total loop delay fell from 1.06 to 0.66 Ts at tt. The model puts the
+image-bin noise of one record about 32 dB below the tone on average at that
+delay. The whole-circuit records in the first table below are still those of
+the circuit before that repair (image rejection 25.6 dB at tt against 30 dB,
+6.945 mW). The conversions made before landing, on the repaired circuit, ran
+into the bench's old 74-minute deadline at 94% of the record, so the CI run of
+this landing, with 95 minutes, is the first to print its records. The kick
+test, the technique that sets Durqan apart, works on transistors at tt,
+ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
 
 ### Whole circuit
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
-| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 25.59 dB | 23.19 dB | 22.88 dB | 24.21 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, last CI run |
-| SNDR of the same record (reported) | 31.6 dB | 40.6 dB | 35.6 dB | 31.1 dB | | schematic, `modulator`, last CI run |
-| tone level read in the record | -4.97 dBFS | -6.20 dBFS | -6.18 dBFS | -5.31 dBFS | -6 dBFS applied | schematic, `modulator`, last CI run |
-| total power in conversion, every supply and reference | 6.945 mW | 6.963 mW | 7.121 mW | 6.757 mW | 7 mW at tt | schematic, `modulator`, last CI run |
-| largest state, stage 1 and stage 2, over the record | 0.347, 0.315 V | 0.499, 0.588 V | 0.400, 0.387 V | 0.411, 0.402 V | 0.45 V linear range | schematic, `modulator`, last CI run |
-| trim code found, and the centre there | 16 (4.0681 MHz) | 6 (4.0734 MHz) | 7 (4.1172 MHz) | 27 (4.0729 MHz) | 4.092 MHz | schematic, `modulator`, last CI run |
-| untrimmed centre (code 16) | 4.0681 MHz | 3.3013 MHz | 3.4162 MHz | 4.9378 MHz | reported | schematic, `modulator`, last CI run |
-| conversion CPU time, 576 clocks | 3805 s | 3486 s | 3966 s | 3744 s | 45 CPU-minutes | schematic, `modulator`, last CI run (8 runs on 8 cores) |
-| kicked rotation at the trim code, whole 2048-clock window | not measured (operating point failed) | 4.0528 MHz | 4.0950 MHz | 4.0605 MHz | | schematic, `kick`, last CI run |
-| kicked rotation against the centre at the trim code | | -0.50% | -0.54% | -0.30% | 2% (against the model, pending) | schematic, `kick`, last CI run |
-| kicked amplitude, start and end of the window | | 0.348, 0.350 V | 0.259, 0.259 V | 0.238, 0.238 V | about 0.2 V | schematic, `kick`, last CI run |
-| start-up settling after the supply ramp | 1.737 us | 2.181 us | 1.728 us | 1.778 us | 10 us | schematic, `startup`, last CI run |
-| total loop delay, sampling edge to the ramp's turn at the preamplifier | 1.063 Ts | not printed (preamplifier saturated) | not measured (time-out) | not printed | 0.4 Ts | schematic, `loop_delay`, last CI run |
-| CPU time of the other long benches | kick transient not run (operating point failed); loop_delay 902 CPU-s; startup ramp 125 CPU-s | kick 486, loop_delay 687, startup 128 CPU-s | kick 3273 CPU-s; loop_delay over its 30 minutes; startup 167 CPU-s | kick 501, loop_delay 725, startup 135 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, last CI run |
+| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 25.59 dB | 23.19 dB | 22.88 dB | 24.21 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| SNDR of the same record (reported) | 31.6 dB | 40.6 dB | 35.6 dB | 31.1 dB | | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| tone level read in the record | -4.97 dBFS | -6.20 dBFS | -6.18 dBFS | -5.31 dBFS | -6 dBFS applied | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| total power in conversion, every supply and reference | 6.945 mW | 6.963 mW | 7.121 mW | 6.757 mW | 7 mW at tt | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| largest state, stage 1 and stage 2, over the record | 0.347, 0.315 V | 0.499, 0.588 V | 0.400, 0.387 V | 0.411, 0.402 V | 0.45 V linear range | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| trim code found, and the centre there | 16 (4.0657 MHz) | 6 (4.0711 MHz) | 7 (4.1148 MHz) | 27 (4.0704 MHz) | 4.092 MHz | schematic, `modulator` trim search, runs before landing |
+| untrimmed centre (code 16) | 4.0657 MHz | 3.2994 MHz | 3.4141 MHz | 4.9349 MHz | reported | schematic, `modulator` trim search, runs before landing |
+| conversion CPU time, 576 clocks | 3805 s | 3486 s | 3966 s | 3744 s | 45 CPU-minutes | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path (8 runs on 8 cores) |
+| kicked rotation at the trim code, whole 2048-clock window | 4.0500 MHz | 3.2540 MHz | 4.0882 MHz | 4.0551 MHz | | schematic, `kick`, runs before landing (ss_cold on the filter before its last bias trims) |
+| kicked rotation against the centre at the trim code | -0.39% | -20.07% | -0.67% | -0.38% | 2% (against the model, pending) | schematic, `kick`, runs before landing |
+| kicked amplitude, start and end of the window | 0.266, 0.266 V | 0.913, 0.972 V | 0.350, 0.367 V | 0.262, 0.263 V | about 0.2 V | schematic, `kick`, runs before landing |
+| start-up settling after the supply ramp | 1.738 us | 2.182 us | 1.727 us | 1.780 us | 10 us | schematic, `startup`, runs before landing |
+| total loop delay, sampling edge to the ramp's turn at the preamplifier | 0.661 Ts | not printed (preamplifier saturated; 0.672 Ts at Y) | not rerun | not rerun | 0.4 Ts | schematic, `loop_delay`, runs before landing |
+| CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s (last CI run); startup ramp 125 CPU-s (last CI run) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (last CI run) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
 
-The power at tt splits into the filter 5.89 mW, the quantizers 0.549 mW,
-the input level shifters 0.219 mW, the bias 0.143 mW and the DACs' drivers
-0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW from vddd (the
-modulator bench's ammeters, last CI run). The logic is not built yet, so its
-power is not in the total.
+The power at tt, in the last CI run, split into the filter 5.89 mW, the
+quantizers 0.549 mW, the input level shifters 0.219 mW, the bias 0.143 mW and
+the DACs' drivers 0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW
+from vddd (the modulator bench's ammeters). Since then the filter draws 2.7 uA
+less at rest (`filter_op`), the quantizer chains 5.8 uA more, and the
+DAC-to-Y path no longer burns a divider between the references. The logic is
+not landed yet, so its power is not in the total.
 
 | figure | value | limit | source and run |
 |---|---|---|---|
@@ -77,57 +81,58 @@ power is not in the total.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
-| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.53% | 0.51% | 0.29% | 0.99% | 2% | schematic of gc_core, `gc_lin` |
-| gc local-loop phase margin | 66.3 deg | 66.5 deg | 66.6 deg | 65.5 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop` |
-| least local-loop phase margin, every variant at codes 0 and 31 | 64.1 deg | 64.8 deg | 62.6 deg | 65.3 deg | 45 deg | schematic, `loops` |
-| least CM-loop phase margin | 77.5 deg | 82.5 deg | 81.3 deg | 73.7 deg | 45 deg | schematic, `loops` |
-| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.39% | 1.25% | 1.09% | 0.48% | 2% | schematic, `gm_dc` |
-| worst gm error: gm1 and gm2 over +-0.45 V | 0.61% | 0.57% | 0.39% | 1.13% | 2% | schematic, `gm_dc` |
-| least if0 over the peak resistor current | 1.286 | 1.331 | 1.370 | 1.209 | 1.2 | schematic, `gm_dc` |
+| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.57% | 0.55% | 0.31% | 1.09% | 2% | schematic of gc_core, `gc_lin`, runs before landing |
+| gc local-loop phase margin | 66.3 deg | 66.5 deg | 66.6 deg | 65.5 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop`, runs before landing |
+| least local-loop phase margin, every variant at codes 0 and 31 | 64.1 deg | 65.1 deg | 62.6 deg | 65.2 deg | 45 deg | schematic, `loops`, runs before landing |
+| least CM-loop phase margin | 77.5 deg | 82.3 deg | 81.3 deg | 73.5 deg | 45 deg | schematic, `loops`; tt and ss_cold from the run before gd's repair |
+| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.78% | 1.94% | 1.67% | 0.57% | 2% | schematic, `gm_dc`, runs before landing |
+| worst gm error: gm1 and gm2 over +-0.45 V | 0.62% | 0.57% | 0.39% | 1.13% | 2% | schematic, `gm_dc`; tt from the run before landing, the other corners from the run before gd's repair |
+| least if0 over the peak resistor current | 1.278 | 1.331 | 1.370 | 1.204 | 1.2 | schematic, `gm_dc`; ss_hot and ss_cold from the run before gd's repair |
 | gc lag at 4.1 MHz (negative is lead) | -0.30 deg | -0.11 deg | -1.01 deg | 0.48 deg | 1.5 deg | schematic, `gm_ac` |
 | net stage damping, stage 1 and 2 | 4.49, 4.35 uS | 3.88, 3.76 uS | 4.00, 3.84 uS | 5.60, 5.48 uS | 1 uS | schematic, `gm_ac` |
-| gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time | 0.805 ns | 1.054 ns | 0.561 ns | 1.068 ns | | schematic, `gm_ac` |
-| gd gain at 62.5 MHz against 4.1 MHz | 1.310 | 1.304 | 1.341 | 1.264 | | schematic, `gm_ac` |
+| gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time | 0.181 ns | | 0.084 ns | | | schematic, `gm_ac`, runs before landing (0.805 and 0.561 ns before gd's repair) |
+| gd settling to 90% after a full-scale DAC step | 1.4 ns | 1.7 ns | 1.1 ns | | | schematic, scratch step deck of gd alone (about 9 ns before its repair) |
 
 | figure | value at tt | limit | source and run |
 |---|---|---|---|
-| filter and bias supply current, hold asserted, code 16 | 1.835 mA (1.893 mA at ff_hot) | 1.64 mA (plan) | schematic, `filter_op` |
-| worst CM error of the free filter, DAC at full scale, clock stopped | 99.3 mV (142.2 mV at ss_cold) | 50 mV | schematic, `filter_op` |
-| stage-1 node capacitance, conversion against calibration | 1.41 fF apart | 4 fF | schematic, `node_cap` |
-| node capacitance, stage 2 against stage 1 | 0.079 fF | 4 fF | schematic, `node_cap` |
+| filter and bias supply current, hold asserted, code 16 | 1.832 mA (1.892 mA at ff_hot) | 1.64 mA (plan) | schematic, `filter_op`, runs before landing |
+| worst CM error of the free filter, DAC at full scale, clock stopped | 98.8 mV (162.6 mV at ss_cold) | 50 mV | schematic, `filter_op`, runs before landing |
+| stage-1 node capacitance, conversion against calibration | 1.41 fF apart (1.35 to 1.43 fF at every corner) | 4 fF | schematic, `node_cap`, runs before landing |
+| node capacitance, stage 2 against stage 1 | 0.039 fF (up to 1.55 fF at ss_hot) | 4 fF | schematic, `node_cap`, runs before landing |
 | trim switch resistance, rppd and rhigh arrays | 1.84% and 1.53% of an LSB | 3% | schematic, `trim_law` |
 | trim steps, both array types | 1.51 to 2.77%, monotonic | 1 to 3% | schematic, `trim_law` |
-| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.857%, 0.946%, 0.992% | 0.5%, 0.5%, 1% | schematic, `gm_match` |
+| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.857%, 0.844%, 0.701% | 0.5%, 0.5%, 1% | schematic, `gm_match`, run before landing |
 
 ### Quantizer chain
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
 | DAC select overlap | 0 ps | 0 ps | 0 ps | 0 ps | 0 | schematic, `quantizer` |
-| clock pin to DAC midpoint | 1.257 ns | 1.900 ns | 1.457 ns | 1.142 ns | 1.5 ns | schematic, `quantizer` |
-| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 3.99 ps | 3.59 ps | 9.2 ps | 3.21 ps | 20 ps | schematic, `quantizer` |
-| DAC 10 to 90% | 203.0 ps | 271.0 ps | 205.5 ps | 203.8 ps | 300 ps | schematic, `quantizer` |
+| clock pin to DAC midpoint | 1.185 ns | 1.778 ns | 1.374 ns | 1.074 ns | 1.5 ns | schematic, `quantizer`, runs before landing |
+| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 4.35 ps | 1.51 ps | 4.61 ps | 8.05 ps | 20 ps | schematic, `quantizer`, runs before landing |
+| DAC 10 to 90% | 177.3 ps | 287.8 ps | 217.4 ps | 169.6 ps | 300 ps | schematic, `quantizer`, runs before landing |
 | preamplifier gain | 6.44 | 6.18 | 7.61 | 5.43 | 4 | schematic, `quantizer` |
-| quantizer chains' vdd current at 125 MHz, both paths | 299.6 uA | 267.4 uA | 259.8 uA | 347.5 uA | 235 uA (plan) | schematic, `quantizer` |
+| quantizer chains' vdd current at 125 MHz, both paths | 305.4 uA | 272.4 uA | 264.8 uA | 354.2 uA | 235 uA (plan) | schematic, `quantizer`, runs before landing |
 | lsup rising edge | 197.8 ps | 349.6 ps | 277.9 ps | 157.6 ps | 500 ps | schematic, `ls_shifters` |
-| comparator offset at Y, mean plus 3 sigma of 30 samples | 9.09 mV | 8.07 mV | 7.42 mV | 14.2 mV | 10 mV | schematic, `quantizer_offset` deck with seeds 1 to 30, one sample a run |
+| comparator offset at Y, mean plus 3 sigma of 30 samples | 9.23 mV | 8.07 mV | 7.42 mV | 12.64 mV | 10 mV | schematic, `quantizer_offset` with signoff's 30 samples at tt and ff_hot (runs before landing); ss_hot and ss_cold from a scratch runner with seeds 1 to 30 on the earlier latch |
 
 The `loop_delay` bench drives the filter from a forced square-wave DAC and
 times the turn of the ramp after each DAC edge. From the sampling edge to the
-turn at the preamplifier output it reads 1.063 Ts at tt, and 1.128 Ts at
-ff_hot in a run on the filter before its latest changes, against the 0.4 Ts
-budget. At ss_hot (same filter) Y drifts far enough to saturate
-the preamplifier, so only the Y figure (1.029 Ts) is printed, and ss_cold has
-not been measured. The DAC-to-Y path stays at the 3 uS that the study gives
-for 0.4 Ts. A scratch run of the study at 1.1 Ts gains only 1 to 3 dB of
-image-bin noise from 6 to 10 uS, so the delay itself must come down.
+turn at the preamplifier output it reads 0.661 Ts at tt (run before landing),
+against the 0.4 Ts budget, down from 1.063 Ts once gd's followers stopped
+slewing after each DAC step. At ss_hot Y drifts far enough open loop to
+saturate the preamplifier, so only the Y figure (0.672 Ts) is printed, and
+ss_cold and ff_hot have not been rerun. The DAC-to-Y path is sized in the
+model for the worst image over 0.4 to 1.2 Ts of total delay, which covers the
+corners, and is built at 8.5 uS beside gm1 and gm2 at 0.94 of their values.
 
 ### Behavioural model
 
 | figure | value | source and run |
 |---|---|---|
 | SQNR at -6 dBFS, ideal loop, 0.1 and 0.4 Ts of delay | 57.7 and 55.6 dB | model, `make study` |
-| image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB); 33.6 dB with a 3 uS DAC-to-Y path | model, `make study` |
+| image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB) | model, `make study` |
+| the same with the 9 uS DAC-to-Y path, worst over 0.4 to 1.2 Ts of total delay | 31.5 dB mean (32.5 dB at 0.8 Ts, 14% of records under 30 dB) | model, `make study` |
 
 ## Using it
 
@@ -162,19 +167,17 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, each row with its reason. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the pending list. Its last full run, in a fresh clone
-of commit 4cf12a0 with an empty HOME on an 8-core machine, took 4263 s of
-wall time and ended `SIGNOFF FAIL` for one reason only: the power row was
-met at tt (6.945 mW) while it still stood on the pending list, and signoff
-refuses a pending row under which nothing fails. The row has since been
-removed from `signoff/pending`, and every other failure of that run is on
-the list, so the same run now ends `SIGNOFF OPEN`; CI has not been run again
-since that change. That run met 6 of the 19 specification items: startup,
-power, gc_linearity, gc_loop_margin, gm_loop_stability and cmfb_stability.
-The conversions at four corners (about 63 CPU-minutes each, within their 75
-minutes) set its time. On a 2-core machine the same run would need more than
-the 120 minutes CI allows, so the conversion must get faster before CI can
-run there.
+`signoff/`, and prints the pending list. Its last full run on this
+project's own machine, in a fresh clone of commit 4cf12a0 with an empty HOME
+on 8 cores, took 4263 s of wall time and ended `SIGNOFF FAIL` for one reason
+only: the power row was met at tt while it still stood on the pending list,
+and signoff refuses a pending row under which nothing fails. That row was
+then removed. Since gd's repair, a conversion takes about 70 to 78
+CPU-minutes a corner on a loaded machine (runs before landing), so the
+modulator bench has 95 minutes, and a CI run takes about 85 minutes on 8
+cores, with the four conversions setting its time. On a 2-core machine the
+same run would need far more than the 120 minutes CI allows, so the
+conversion must get faster before CI can run there.
 
 ## Documents
 
