@@ -37,11 +37,9 @@ chain, and starts up at every corner. gd no longer slews after a DAC step, and
 the DAC-to-Y path is sized in the model for the whole range of loop delay, so
 the total loop delay fell from 1.06 to 0.66 Ts at tt. The model puts the
 image-bin noise of one record about 32 dB below the tone on average at that
-delay. The whole-circuit records in the first table below are still those of
-the circuit before that repair (image rejection 25.6 dB at tt against 30 dB,
-6.945 mW). The conversions made before landing, on the repaired circuit, ran
-into the bench's old 74-minute deadline at 94% of the record, so the CI run of
-this landing, with 95 minutes, is the first to print its records. The kick
+delay. In the CI run of this landing the records meet image rejection at every
+corner (30.07 dB at tt), but the whole circuit draws 7.154 mW at tt, over the
+7 mW row. The kick
 test, the technique that sets Durqan apart, works on transistors at tt,
 ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
 
@@ -49,14 +47,14 @@ ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|---|
-| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 25.59 dB | 23.19 dB | 22.88 dB | 24.21 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
-| SNDR of the same record (reported) | 31.6 dB | 40.6 dB | 35.6 dB | 31.1 dB | | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
-| tone level read in the record | -4.97 dBFS | -6.20 dBFS | -6.18 dBFS | -5.31 dBFS | -6 dBFS applied | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
-| total power in conversion, every supply and reference | 6.945 mW | 6.963 mW | 7.121 mW | 6.757 mW | 7 mW at tt | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
-| largest state, stage 1 and stage 2, over the record | 0.347, 0.315 V | 0.499, 0.588 V | 0.400, 0.387 V | 0.411, 0.402 V | 0.45 V linear range | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path |
+| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 30.07 dB | 33.15 dB | 47.21 dB | 27.79 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, CI run of 38165a4 |
+| SNDR of the same record (reported) | 51.9 dB | 53.4 dB | 52.8 dB | 43.3 dB |  | schematic, `modulator`, CI run of 38165a4 |
+| tone level read in the record | -6.04 dBFS | -6.08 dBFS | -6.11 dBFS | -6.08 dBFS | -6 dBFS applied | schematic, `modulator`, CI run of 38165a4 |
+| total power in conversion, every supply and reference | 7.154 mW | 7.188 mW | 7.327 mW | 7.007 mW | 7 mW at tt | schematic, `modulator`, CI run of 38165a4 |
+| largest state, stage 1 and stage 2, over the record | 0.217, 0.229 V | 0.197, 0.181 V | 0.177, 0.199 V | 0.232, 0.260 V | 0.45 V linear range | schematic, `modulator`, CI run of 38165a4 |
 | trim code found, and the centre there | 16 (4.0657 MHz) | 6 (4.0711 MHz) | 7 (4.1148 MHz) | 27 (4.0704 MHz) | 4.092 MHz | schematic, `modulator` trim search, runs before landing |
 | untrimmed centre (code 16) | 4.0657 MHz | 3.2994 MHz | 3.4141 MHz | 4.9349 MHz | reported | schematic, `modulator` trim search, runs before landing |
-| conversion CPU time, 576 clocks | 3805 s | 3486 s | 3966 s | 3744 s | 45 CPU-minutes | schematic, `modulator`, last CI run, on the circuit before gd's repair and the 8.5 uS DAC-to-Y path (8 runs on 8 cores) |
+| conversion CPU time, 576 clocks | 4807 s | 4710 s | 4864 s | 4816 s | 45 CPU-minutes | schematic, `modulator`, CI run of 38165a4 |
 | kicked rotation at the trim code, whole 2048-clock window | 4.0500 MHz | 3.2540 MHz | 4.0882 MHz | 4.0551 MHz | | schematic, `kick`, runs before landing (ss_cold on the filter before its last bias trims) |
 | kicked rotation against the centre at the trim code | -0.39% | -20.07% | -0.67% | -0.38% | 2% (against the model, pending) | schematic, `kick`, runs before landing |
 | kicked amplitude, start and end of the window | 0.266, 0.266 V | 0.913, 0.972 V | 0.350, 0.367 V | 0.262, 0.263 V | about 0.2 V | schematic, `kick`, runs before landing |
@@ -64,7 +62,7 @@ ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
 | total loop delay, sampling edge to the ramp's turn at the preamplifier | 0.661 Ts | not printed (preamplifier saturated; 0.672 Ts at Y) | not rerun | not rerun | 0.4 Ts | schematic, `loop_delay`, runs before landing |
 | CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s (last CI run); startup ramp 125 CPU-s (last CI run) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (last CI run) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
 
-The power at tt, in the last CI run, split into the filter 5.89 mW, the
+The power at tt, in the CI run of 4cf12a0, split into the filter 5.89 mW, the
 quantizers 0.549 mW, the input level shifters 0.219 mW, the bias 0.143 mW and
 the DACs' drivers 0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW
 from vddd (the modulator bench's ammeters). Since then the filter draws 2.7 uA
