@@ -402,6 +402,13 @@ Kicked oscillation runs away at ss_hot
    amplitude was already 0.348 V, so the sustaining cell's soft clamp was
    near its limit there. It is not repaired yet.
 
+Conversion stopped at the bench's own deadline
+   The conversions made before landing stopped at 94% of the record,
+   because benches/modulator.py stops ngspice at its own budget (74
+   minutes) and only signoff's minutes had been raised to 95. Both now
+   allow 95 and 94 minutes, and the CI run of 38165a4 finished every
+   corner in 4710 to 4864 CPU-s.
+
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient
    took 3273 CPU-s there, 2776 of them in matrix factoring. Each of

@@ -60,7 +60,7 @@ ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
 | kicked amplitude, start and end of the window | 0.266, 0.266 V | 0.913, 0.972 V | 0.350, 0.367 V | 0.262, 0.263 V | about 0.2 V | schematic, `kick`, runs before landing |
 | start-up settling after the supply ramp | 1.738 us | 2.182 us | 1.727 us | 1.780 us | 10 us | schematic, `startup`, runs before landing |
 | total loop delay, sampling edge to the ramp's turn at the preamplifier | 0.661 Ts | not printed (preamplifier saturated; 0.672 Ts at Y) | not rerun | not rerun | 0.4 Ts | schematic, `loop_delay`, runs before landing |
-| CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s (last CI run); startup ramp 125 CPU-s (last CI run) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (last CI run) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
+| CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s and startup ramp 125 CPU-s (CI run of 4cf12a0) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (CI run of 4cf12a0) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
 
 The power at tt, in the CI run of 4cf12a0, split into the filter 5.89 mW, the
 quantizers 0.549 mW, the input level shifters 0.219 mW, the bias 0.143 mW and
@@ -170,10 +170,10 @@ project's own machine, in a fresh clone of commit 4cf12a0 with an empty HOME
 on 8 cores, took 4263 s of wall time and ended `SIGNOFF FAIL` for one reason
 only: the power row was met at tt while it still stood on the pending list,
 and signoff refuses a pending row under which nothing fails. That row was
-then removed. Since gd's repair, a conversion takes about 70 to 78
-CPU-minutes a corner on a loaded machine (runs before landing), so the
-modulator bench has 95 minutes, and a CI run takes about 85 minutes on 8
-cores, with the four conversions setting its time. On a 2-core machine the
+then removed. The CI run of 38165a4 (fresh clone, empty HOME, 8 cores)
+took 5141 s of wall time, with conversions of 4710 to 4864 CPU-s, and ended
+`SIGNOFF FAIL` on the power row alone (7.154 mW at tt), which now stands on
+the pending list. On a 2-core machine the
 same run would need far more than the 120 minutes CI allows, so the
 conversion must get faster before CI can run there.
 
