@@ -365,7 +365,7 @@ Whole-circuit operating point lost after the cell repairs
    seed their operating point this way, as the trim search does.
 
 Image rejection of the first full records
-   The first 576-clock records on transistors (last CI run) read 25.59 dB
+   The first 576-clock records on transistors (CI run of 4cf12a0) read 25.59 dB
    of image rejection at tt, 23.19 at ss_hot, 22.88 at ss_cold and 24.21 at
    ff_hot, against 30 dB at tt. This matches the model at the measured
    1.06 to 1.1 Ts of loop delay (24.7 dB on average without the DAC-to-Y

@@ -31,7 +31,7 @@ Where the run does not exist yet, the row says so and the item stands in
        behavioural model first. The tone's phase, amplitude and start are
        fixed and never tuned.
      - ``make study`` (doc/study.rst, 100 records a delay); the modulator
-       bench at every corner (last CI run: 25.59 dB at tt, not met, pending)
+       bench at every corner (CI run of 38165a4: 30.07 dB at tt and 27.79 to 47.21 dB at the other corners, met; 25.59 dB in the CI run of 4cf12a0)
    * - DR2
      - The loop-delay budget counted only the digital path. The block budgets
        together allowed about 0.74 Ts, which costs about 5 dB of SQNR.
@@ -82,7 +82,7 @@ Where the run does not exist yet, the row says so and the item stands in
      - major
      - The tt run is timed and recorded; long benches set ``minutes``; the
        start-up bench runs without the clock.
-     - modulator bench, last CI run: 3805 CPU-s at tt, within the bench's
+     - modulator bench, CI run of 4cf12a0: 3805 CPU-s at tt, within the bench's
        75 minutes but over the 45 CPU-minutes of P5 (open, pending)
    * - DR9
      - Reversing g2 in calibration would step the stage-1 capacitance by
@@ -172,7 +172,7 @@ now carries and the run that shows it.
      - if0 follows a trim replica, stage-2 dummies are cap_cmim, disabled
        sustaining cells draw nothing, and the quantizer chains were
        redrawn.
-     - modulator bench: 6.945 mW at tt over the record (met, last CI run);
+     - modulator bench: 7.154 mW at tt in the CI run of 38165a4 (missed, pending; 6.945 mW in the CI run of 4cf12a0);
        filter_op bench: filter and bias 1.835 mA at tt (budget 1.64 mA,
        open); quantizer bench: chain 299.6 uA (budget 235 uA, open)
    * - R3
