@@ -19,10 +19,35 @@ I DAC, and its rotation rate is timed against the clock.
             +------------------------------------------------------+
 ```
 
-The analog core runs from vdd (3.0 to 3.6 V, sg13_hv MOS) and the logic from
-vddd (1.08 to 1.32 V). Every block is a hand-written SPICE subcircuit in
-`analog/`, one block a file. The levels above the leaves are `filter`,
-`quantizer` and the transistor top `durqan_analog`.
+## Pins
+
+Every figure in this README was simulated at the levels below, which are the
+ones the benches apply. Drive the references from sources of about 10 ohm.
+They set the full scale, because the DAC switches each side between vrefp and
+vrefn, so 1.8 V peak-to-peak differential at a path's input is 0 dBFS. ibias
+sets every mirror of the bias block.
+
+| pin | level | as driven in the whole-circuit benches |
+|---|---|---|
+| vdd | 3.0 to 3.6 V (3.3 V at tt, 3.0 V at ss_hot and ss_cold, 3.6 V at ff_hot) | ideal source |
+| vddd | 1.08 to 1.32 V (1.2, 1.08 and 1.32 V at the same corners) | ideal source |
+| vss | 0 V | |
+| vcm | 1.65 V | 10 ohm |
+| vrefp | 2.1 V (vcm + 0.45 V) | 10 ohm |
+| vrefn | 1.2 V (vcm - 0.45 V) | 10 ohm |
+| ibias | 10 uA into the pin | ideal current source from vdd |
+| inip, inin, inqp, inqn | centred on vcm, 0 dBFS is 1.8 V peak-to-peak differential a path | 1 kohm a pin |
+| clk | 125 MHz, vddd levels | 50 ohm, 100 ps edges |
+| hold | vddd levels, high holds the latches at 0 and the integrator nodes at vcm | 100 ohm |
+| cal | vddd levels, high for calibration | 100 ohm |
+| kick | vddd levels, high kicks the I DAC in calibration | 100 ohm |
+| code[4:0] | vddd levels, the shared trim code (16 untrimmed) | 100 ohm |
+| qi, qq | vddd levels | one kit flip-flop (sg13g2_dfrbp_1) each in the conversion, open in the kick bench |
+
+The analog core runs from vdd on sg13_hv MOS and the logic from vddd. Every
+block is a hand-written SPICE subcircuit in `analog/`, one block a file. The
+levels above the leaves are `filter`, `quantizer` and the transistor top
+`durqan_analog`.
 
 ## Results
 
@@ -41,7 +66,9 @@ delay. In the CI run of this landing the records meet image rejection at every
 corner (30.07 dB at tt), but the whole circuit draws 7.154 mW at tt, over the
 7 mW row. The kick
 test, the technique that sets Durqan apart, works on transistors at tt,
-ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V.
+ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V
+and rotates 20% slow, so a calibration there would miss the 2% centre-frequency
+row.
 
 ### Whole circuit
 
