@@ -21,11 +21,11 @@ I DAC, and its rotation rate is timed against the clock.
 
 ## Pins
 
-Every figure in this README was simulated at the levels below, which are the
-ones the benches apply. Drive the references from sources of about 10 ohm.
-They set the full scale, because the DAC switches each side between vrefp and
-vrefn, so 1.8 V peak-to-peak differential at a path's input is 0 dBFS. ibias
-sets every mirror of the bias block.
+Every circuit figure in this README was simulated at the levels below, which
+are the ones the benches apply. Drive the references from sources of about 10
+ohm. They set the full scale, because the DAC switches each side between vrefp
+and vrefn, so 1.8 V peak-to-peak differential at a path's input is 0 dBFS.
+ibias sets every mirror of the bias block.
 
 | pin | level | as driven in the whole-circuit benches |
 |---|---|---|
@@ -36,7 +36,7 @@ sets every mirror of the bias block.
 | vrefp | 2.1 V (vcm + 0.45 V) | 10 ohm |
 | vrefn | 1.2 V (vcm - 0.45 V) | 10 ohm |
 | ibias | 10 uA into the pin | ideal current source from vdd |
-| inip, inin, inqp, inqn | centred on vcm, 0 dBFS is 1.8 V peak-to-peak differential a path | 1 kohm a pin |
+| inip, inin, inqp, inqn | centred on vcm | 1 kohm a pin |
 | clk | 125 MHz, vddd levels | 50 ohm, 100 ps edges |
 | hold | vddd levels, high holds the latches at 0 and the integrator nodes at vcm | 100 ohm |
 | cal | vddd levels, high for calibration | 100 ohm |
@@ -62,13 +62,12 @@ chain, and starts up at every corner. gd no longer slews after a DAC step, and
 the DAC-to-Y path is sized in the model for the whole range of loop delay, so
 the total loop delay fell from 1.06 to 0.66 Ts at tt. The model puts the
 image-bin noise of one record about 32 dB below the tone on average at that
-delay. In the CI run of this landing the records meet image rejection at every
-corner (30.07 dB at tt), but the whole circuit draws 7.154 mW at tt, over the
-7 mW row. The kick
-test, the technique that sets Durqan apart, works on transistors at tt,
-ss_cold and ff_hot; at ss_hot the kicked oscillation runs away to about 1 V
-and rotates 20% slow, so a calibration there would miss the 2% centre-frequency
-row.
+delay. In the CI runs of 38165a4 and 5554d67 the records meet image rejection
+at every corner (30.07 dB at tt), but the whole circuit draws 7.154 mW at tt,
+over the 7 mW row. The kick test, the technique that sets Durqan apart, works
+on transistors at tt, ss_cold and ff_hot; at ss_hot the kicked oscillation
+runs away to about 1 V and rotates 20% slow, so a calibration there would miss
+the 2% centre-frequency row.
 
 ### Whole circuit
 
@@ -192,17 +191,19 @@ every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, each row with its reason. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the pending list. Its last full run on this
-project's own machine, in a fresh clone of commit 4cf12a0 with an empty HOME
-on 8 cores, took 4263 s of wall time and ended `SIGNOFF FAIL` for one reason
-only: the power row was met at tt while it still stood on the pending list,
-and signoff refuses a pending row under which nothing fails. That row was
-then removed. The CI run of 38165a4 (fresh clone, empty HOME, 8 cores)
-took 5141 s of wall time, with conversions of 4710 to 4864 CPU-s, and ended
-`SIGNOFF FAIL` on the power row alone (7.154 mW at tt), which now stands on
-the pending list. On a 2-core machine the
-same run would need far more than the 120 minutes CI allows, so the
-conversion must get faster before CI can run there.
+`signoff/`, and prints the pending list. Its full run on this project's own
+machine, in a fresh clone of commit 4cf12a0 with an empty HOME on 8 cores,
+took 4263 s of wall time and ended `SIGNOFF FAIL` for one reason only: the
+power row was met at tt while it still stood on the pending list, and signoff
+refuses a pending row under which nothing fails. That row was then removed.
+The CI run of 38165a4 (fresh clone, empty HOME, 8 cores) took 5141 s of wall
+time, with conversions of 4710 to 4864 CPU-s, and ended `SIGNOFF FAIL` on the
+power row alone (7.154 mW at tt), which now stands on the pending list. The CI
+run of 5554d67 (fresh clone, empty HOME, 8 cores) took 5417 s, with
+conversions of 4803 to 5084 CPU-s, read the same image rejection at every
+corner and 7.154 mW at tt, and ended `SIGNOFF OPEN`, so CI passed. On a 2-core
+machine the same run would need far more than the 120 minutes CI allows, so
+the conversion must get faster before CI can run there.
 
 ## Documents
 
