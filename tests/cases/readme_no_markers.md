@@ -1,0 +1,5 @@
+# Amplifier
+
+| old | table |
+|---|---|
+| 1 | 2 |
