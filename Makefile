@@ -6,8 +6,9 @@ CORNER ?= tt
 CORNERS ?= tt ss_hot ss_cold ff_hot
 RESULTS := doc/results
 RUNS := build/signoff
+VALUES ?= $(RUNS)/durqan/spec/values.csv
 
-.PHONY: all test conversion signoff clean
+.PHONY: all test conversion signoff readme clean
 
 all: model
 
@@ -28,6 +29,11 @@ conversion: modulator
 # every check at every corner (long)
 signoff:
 	signoff run $(CONFIG)
+
+# README results tables from one run's values: make readme RUN_LABEL="CI run of 9c3ab4b" [VALUES=...]
+readme:
+	$(if $(strip $(RUN_LABEL)),,$(error make readme: set RUN_LABEL to the run that made $(VALUES)))
+	$(PYTHON) scripts/readme_tables.py $(VALUES) "$(RUN_LABEL)" README.md
 
 clean:
 	rm -rf build
