@@ -41,7 +41,7 @@ SECTIONS = [
     ]),
 ]
 
-# Rows whose about text is too long for a table cell. The netlist column gives the source, so no label names it.
+# Rows whose about text is too long for a table cell. No label names the source, which is the netlist column.
 LABELS = {
     "image_typical": "image rejection of a -6 dBFS tone at 4.150 MHz, one 512-clock record, calibrated code",
     "image_corners": "the same at every corner",
@@ -158,7 +158,7 @@ def significant(value, digits=4):
 
 
 def with_unit(text, unit):
-    if not unit:
+    if not unit or unit == "count":
         return text
     return text + unit if unit == "%" else f"{text} {unit}"
 
@@ -189,9 +189,19 @@ def limit_cell(spec):
     return text + " (stretch)" if spec.get("stretch") else text
 
 
+def row_label(spec):
+    if spec["name"] in LABELS:
+        return LABELS[spec["name"]]
+
+    # drop the about text's own word for the source, which can lag the netlist column
+    text = spec.get("about", spec["name"])
+    text = text.removeprefix("schematic: ")
+    return text.removesuffix(", schematic")
+
+
 def row_cells(spec, figures):
     """Label, a cell a corner, limit and netlist of one [[spec]] row."""
-    cells = [LABELS.get(spec["name"], spec.get("about", spec["name"]))]
+    cells = [row_label(spec)]
     cells += [corner_cell([figure for figure in figures if figure[0] == corner]) for corner in CORNERS]
     cells.append(limit_cell(spec))
     netlists = []
@@ -211,10 +221,11 @@ def tables(specs, values, label, sections=SECTIONS, report=print):
     lines = [
         BEGIN + label + BEGIN_END,
         "",
-        f"The tables below hold the figures of the {label}, as signoff wrote them to its `spec/values.csv`.",
-        "A blank cell is a corner at which that run printed no figure. A limit marked stretch gates nothing,",
-        "and the netlist column says whether a figure is from the schematic or the extracted layout. Every",
-        "row that these tables leave out is in the run's `spec/table.md`.",
+        f"The tables below hold the figures of the {label}, as signoff wrote them",
+        "to its `spec/values.csv`. A blank cell is a corner at which that run printed",
+        "no figure. A limit marked stretch gates nothing, and the netlist column says",
+        "whether a figure is from the schematic or the extracted layout. Every row that",
+        "these tables leave out is in the run's `spec/table.md`.",
     ]
     for heading, names in sections:
         missing = [name for name in names if name not in specs]

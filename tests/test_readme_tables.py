@@ -13,7 +13,7 @@ from scripts.readme_tables import (BEGIN, CONFIG, END, LABELS, SECTIONS, TableEr
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL_CONFIG = CASES / "readme_config.toml"
-SMALL_SECTIONS = [("Amplifier", ["gain", "current", "settle", "offset", "phase"])]
+SMALL_SECTIONS = [("Amplifier", ["gain", "current", "settle", "offset", "phase", "capture"])]
 
 
 def small_cells(name):
@@ -60,6 +60,11 @@ def test_sample_row_shows_its_where_text_beside_its_values():
 
 def test_spec_row_missing_from_values_is_blank():
     assert small_cells("phase") == ["phase margin with 1 pF load", "", "", "", "", "min 45 deg", ""]
+
+
+def test_about_text_loses_its_source_word_and_a_count_its_unit():
+    assert small_cells("capture") == ["bits captured by the output flip-flop", "4", "", "", "",
+                                      "min 4 (stretch)", "schematic"]
 
 
 def test_table_line_escapes_the_column_bar():
