@@ -78,6 +78,8 @@ LABELS = {
     "free_filter_cm_error": "worst CM error of the free filter, DACs at full scale, clock stopped, code 16",
     "stage1_mode_cap_difference": "stage-1 node capacitance, conversion against calibration",
     "trim_rppd_step_range": "smallest rppd trim step against the resistance",
+    "trim_rppd_monotonic": "rppd array monotonic over the codes (1 when it is)",
+    "trim_rhigh_monotonic": "rhigh array monotonic over the codes (1 when it is)",
     "g1_gm_match": "one-sigma gm mismatch of g1 and gd over the mean, code 16",
     "gc_gm_match": "one-sigma gm mismatch of gc over the mean, code 16",
     "gm1_gm_match": "one-sigma gm mismatch of gm1 over the mean, code 16",

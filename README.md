@@ -69,25 +69,6 @@ on transistors at tt, ss_cold and ff_hot; at ss_hot the kicked oscillation
 runs away to about 1 V and rotates 20% slow, so a calibration there would miss
 the 2% centre-frequency row.
 
-### Whole circuit
-
-| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
-|---|---|---|---|---|---|---|
-| image rejection, -6 dBFS tone at 4.150 MHz, one 512-clock record | 30.07 dB | 33.15 dB | 47.21 dB | 27.79 dB | 30 dB at tt, 25 dB at every corner | schematic, `modulator`, CI run of 38165a4 |
-| SNDR of the same record (reported) | 51.9 dB | 53.4 dB | 52.8 dB | 43.3 dB |  | schematic, `modulator`, CI run of 38165a4 |
-| tone level read in the record | -6.04 dBFS | -6.08 dBFS | -6.11 dBFS | -6.08 dBFS | -6 dBFS applied | schematic, `modulator`, CI run of 38165a4 |
-| total power in conversion, every supply and reference | 7.154 mW | 7.188 mW | 7.327 mW | 7.007 mW | 7 mW at tt | schematic, `modulator`, CI run of 38165a4 |
-| largest state, stage 1 and stage 2, over the record | 0.217, 0.229 V | 0.197, 0.181 V | 0.177, 0.199 V | 0.232, 0.260 V | 0.45 V linear range | schematic, `modulator`, CI run of 38165a4 |
-| trim code found, and the centre there | 16 (4.0657 MHz) | 6 (4.0711 MHz) | 7 (4.1148 MHz) | 27 (4.0704 MHz) | 4.092 MHz | schematic, `modulator` trim search, runs before landing |
-| untrimmed centre (code 16) | 4.0657 MHz | 3.2994 MHz | 3.4141 MHz | 4.9349 MHz | reported | schematic, `modulator` trim search, runs before landing |
-| conversion CPU time, 576 clocks | 4807 s | 4710 s | 4864 s | 4816 s | 45 CPU-minutes | schematic, `modulator`, CI run of 38165a4 |
-| kicked rotation at the trim code, whole 2048-clock window | 4.0500 MHz | 3.2540 MHz | 4.0882 MHz | 4.0551 MHz | | schematic, `kick`, runs before landing (ss_cold on the filter before its last bias trims) |
-| kicked rotation against the centre at the trim code | -0.39% | -20.07% | -0.67% | -0.38% | 2% (against the model, pending) | schematic, `kick`, runs before landing |
-| kicked amplitude, start and end of the window | 0.266, 0.266 V | 0.913, 0.972 V | 0.350, 0.367 V | 0.262, 0.263 V | about 0.2 V | schematic, `kick`, runs before landing |
-| start-up settling after the supply ramp | 1.738 us | 2.182 us | 1.727 us | 1.780 us | 10 us | schematic, `startup`, runs before landing |
-| total loop delay, sampling edge to the ramp's turn at the preamplifier | 0.661 Ts | not printed (preamplifier saturated; 0.672 Ts at Y) | not rerun | not rerun | 0.4 Ts | schematic, `loop_delay`, runs before landing |
-| CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s and startup ramp 125 CPU-s (CI run of 4cf12a0) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (CI run of 4cf12a0) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
-
 The power at tt, in the CI run of 4cf12a0, split into the filter 5.89 mW, the
 quantizers 0.549 mW, the input level shifters 0.219 mW, the bias 0.143 mW and
 the DACs' drivers 0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW
@@ -95,50 +76,6 @@ from vddd (the modulator bench's ammeters). Since then the filter draws 2.7 uA
 less at rest (`filter_op`), the quantizer chains 5.8 uA more, and the
 DAC-to-Y path no longer burns a divider between the references. The logic is
 not landed yet, so its power is not in the total.
-
-| figure | value | limit | source and run |
-|---|---|---|---|
-| conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | 6.04, 4.99, 6.84 and 6.94 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (58.3, 48.2, 66.1 and 67.0 CPU-minutes for 576 clocks), about 95 time points a clock, on a machine loaded by a CI run | 45 CPU-minutes for 576 clocks | schematic, `make rate` (doc/results/conversion_rate.txt) |
-| integrator states against a reltol 1e-5 run, 32 clocks | 3.46 mV with trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4; 178 mV with gear at the default chgtol, where one decision at clock 30 differs | 10 mV | schematic of the circuit before its latest filter and quantizer changes, `make accuracy` (doc/results/accuracy.txt) |
-
-### Loop filter
-
-| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
-|---|---|---|---|---|---|---|
-| gc incremental gm error over +-0.45 V, codes 0, 16, 31 | 0.57% | 0.55% | 0.31% | 1.09% | 2% | schematic of gc_core, `gc_lin`, runs before landing |
-| gc local-loop phase margin | 66.3 deg | 66.5 deg | 66.6 deg | 65.5 deg | 55 deg at ss_hot | schematic of gc_core, `gc_loop`, runs before landing |
-| least local-loop phase margin, every variant at codes 0 and 31 | 64.1 deg | 65.1 deg | 62.6 deg | 65.2 deg | 45 deg | schematic, `loops`, runs before landing |
-| least CM-loop phase margin | 77.5 deg | 82.3 deg | 81.3 deg | 73.5 deg | 45 deg | schematic, `loops`; tt and ss_cold from the run before gd's repair |
-| worst gm error: gd over +-0.9 V at codes 0, 4, 16, 31 | 0.78% | 1.94% | 1.67% | 0.57% | 2% | schematic, `gm_dc`, runs before landing |
-| worst gm error: gm1 and gm2 over +-0.45 V | 0.62% | 0.57% | 0.39% | 1.13% | 2% | schematic, `gm_dc`; tt from the run before landing, the other corners from the run before gd's repair |
-| least if0 over the peak resistor current | 1.278 | 1.331 | 1.370 | 1.204 | 1.2 | schematic, `gm_dc`; ss_hot and ss_cold from the run before gd's repair |
-| gc lag at 4.1 MHz (negative is lead) | -0.30 deg | -0.11 deg | -1.01 deg | 0.48 deg | 1.5 deg | schematic, `gm_ac` |
-| net stage damping, stage 1 and 2 | 4.49, 4.35 uS | 3.88, 3.76 uS | 4.00, 3.84 uS | 5.60, 5.48 uS | 1 uS | schematic, `gm_ac` |
-| gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time | 0.181 ns | | 0.084 ns | | | schematic, `gm_ac`, runs before landing (0.805 and 0.561 ns before gd's repair) |
-| gd settling to 90% after a full-scale DAC step | 1.4 ns | 1.7 ns | 1.1 ns | | | schematic, scratch step deck of gd alone (about 9 ns before its repair) |
-
-| figure | value at tt | limit | source and run |
-|---|---|---|---|
-| filter and bias supply current, hold asserted, code 16 | 1.832 mA (1.892 mA at ff_hot) | 1.64 mA (plan) | schematic, `filter_op`, runs before landing |
-| worst CM error of the free filter, DAC at full scale, clock stopped | 98.8 mV (162.6 mV at ss_cold) | 50 mV | schematic, `filter_op`, runs before landing |
-| stage-1 node capacitance, conversion against calibration | 1.41 fF apart (1.35 to 1.43 fF at every corner) | 4 fF | schematic, `node_cap`, runs before landing |
-| node capacitance, stage 2 against stage 1 | 0.039 fF (up to 1.55 fF at ss_hot) | 4 fF | schematic, `node_cap`, runs before landing |
-| trim switch resistance, rppd and rhigh arrays | 1.84% and 1.53% of an LSB | 3% | schematic, `trim_law` |
-| trim steps, both array types | 1.51 to 2.77%, monotonic | 1 to 3% | schematic, `trim_law` |
-| one-sigma gm mismatch, 30 samples: g1, gc, gm1 | 0.857%, 0.844%, 0.701% | 0.5%, 0.5%, 1% | schematic, `gm_match`, run before landing |
-
-### Quantizer chain
-
-| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
-|---|---|---|---|---|---|---|
-| DAC select overlap | 0 ps | 0 ps | 0 ps | 0 ps | 0 | schematic, `quantizer` |
-| clock pin to DAC midpoint | 1.185 ns | 1.778 ns | 1.374 ns | 1.074 ns | 1.5 ns | schematic, `quantizer`, runs before landing |
-| DAC edge shift between abs(Y) of 100 mV and 0.5 mV | 4.35 ps | 1.51 ps | 4.61 ps | 8.05 ps | 20 ps | schematic, `quantizer`, runs before landing |
-| DAC 10 to 90% | 177.3 ps | 287.8 ps | 217.4 ps | 169.6 ps | 300 ps | schematic, `quantizer`, runs before landing |
-| preamplifier gain | 6.44 | 6.18 | 7.61 | 5.43 | 4 | schematic, `quantizer` |
-| quantizer chains' vdd current at 125 MHz, both paths | 305.4 uA | 272.4 uA | 264.8 uA | 354.2 uA | 235 uA (plan) | schematic, `quantizer`, runs before landing |
-| lsup rising edge | 197.8 ps | 349.6 ps | 277.9 ps | 157.6 ps | 500 ps | schematic, `ls_shifters` |
-| comparator offset at Y, mean plus 3 sigma of 30 samples | 9.23 mV | 8.07 mV | 7.42 mV | 12.64 mV | 10 mV | schematic, `quantizer_offset` with signoff's 30 samples at tt and ff_hot (runs before landing); ss_hot and ss_cold from a scratch runner with seeds 1 to 30 on the earlier latch |
 
 The `loop_delay` bench drives the filter from a forced square-wave DAC and
 times the turn of the ramp after each DAC edge. From the sampling edge to the
@@ -149,6 +86,107 @@ saturate the preamplifier, so only the Y figure (0.672 Ts) is printed, and
 ss_cold and ff_hot have not been rerun. The DAC-to-Y path is sized in the
 model for the worst image over 0.4 to 1.2 Ts of total delay, which covers the
 corners, and is built at 8.5 uS beside gm1 and gm2 at 0.94 of their values.
+
+<!-- Generated by scripts/readme_tables.py from the spec/values.csv of the local run of 9c3ab4b. Do not edit by hand, run make readme instead. -->
+
+The tables below hold the figures of the local run of 9c3ab4b, as signoff wrote them
+to its `spec/values.csv`. A blank cell is a corner at which that run printed
+no figure. A limit marked stretch gates nothing, and the netlist column says
+whether a figure is from the schematic or the extracted layout. Every row that
+these tables leave out is in the run's `spec/table.md`.
+
+### Whole circuit
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|---|
+| image rejection of a -6 dBFS tone at 4.150 MHz, one 512-clock record, calibrated code | 30.07 dB |  |  |  | min 30 dB at tt | schematic |
+| the same at every corner | 30.07 dB | 33.15 dB | 47.21 dB | 27.79 dB | min 25 dB | schematic |
+| SNDR of the same record |  |  |  |  | reported |  |
+| tone level read in the record |  |  |  |  | reported |  |
+| total power in conversion, every supply and reference | 7.154 mW |  |  |  | max 7 mW at tt | schematic |
+| largest stage-1 state over the record |  |  |  |  | reported |  |
+| largest stage-2 state over the record |  |  |  |  | reported |  |
+| CPU time of the 576-clock transistor conversion | 4923 s | 4820 s | 5040 s | 5049 s | reported | schematic |
+| trim code found by the search |  |  |  |  | reported |  |
+| centre at the trim code |  |  |  |  | reported |  |
+| untrimmed centre (code 16) |  |  |  |  | reported |  |
+| kicked rotation at the trim code, whole 2048-clock window | 4.050 MHz | 3.254 MHz | 4.087 MHz | 4.055 MHz | reported | schematic |
+| kicked rotation against the centre at the trim code, magnitude | 0.3853% | 20.07% | 0.6682% | 0.3757% | max 2% (stretch) | schematic |
+| kicked rotation, last eighth of the window against the first | 0.001722% | -3.806% | 0.08595% | 0.007405% | reported | schematic |
+| kicked amplitude, first eighth of the window |  |  |  |  | reported |  |
+| kicked amplitude, last eighth of the window |  |  |  |  | reported |  |
+| start-up settling after the supply ramp, within 20 mV | 1.738 us | 2.182 us | 1.727 us | 1.780 us | max 10 us | schematic |
+| total loop delay, sampling edge to the ramp's turn at the preamplifier, code 16 |  |  |  |  | max 0.4 Ts (stretch) |  |
+| loop delay to the ramp's turn at Y, code 16 |  |  |  |  | reported |  |
+
+### Loop filter
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|---|
+| gc incremental gm error over +-0.45 V, codes 0, 16 and 31 | 0.5666% | 0.5468% | 0.3090% | 1.092% | max 2% | schematic |
+| gc local-loop phase margin |  | 66.50 deg |  |  | min 55 deg at ss_hot | schematic |
+| least local-loop phase margin, every variant at codes 0 and 31 | 64.21 deg | 65.14 deg | 62.63 deg | 65.18 deg | min 45 deg | schematic |
+| least CM-loop phase margin of the integrator nodes | 77.30 deg | 82.31 deg | 81.14 deg | 73.47 deg | min 45 deg | schematic |
+| worst gd gm error over +-0.9 V, codes 0, 4, 16 and 31 | 0.7817% | 1.936% | 1.665% | 0.5699% | max 2% (stretch) | schematic |
+| worst gm1 and gm2 gm error over +-0.45 V, codes 4, 16 and 28 | 0.6163% | 0.5864% | 0.3866% | 1.156% | max 2% (stretch) | schematic |
+| worst g2 gm error over +-0.45 V, codes 0, 16 and 31 | 0.1200% | 0.1767% | 0.4097% | 1.612% | max 2% (stretch) | schematic |
+| worst gb1 gm error over +-0.45 V, codes 0, 16 and 31 | 0.4382% | 0.5130% | 1.318% | 0.7417% | max 2% (stretch) | schematic |
+| least if0 over the peak resistor current, codes 0, 16 and 31 | 1.278 | 1.303 | 1.350 | 1.204 | min 1.2 (stretch) | schematic |
+| gc lag at 4.1 MHz, code 16 (negative is lead) | -0.2870 deg | -0.08586 deg | -0.9970 deg | 0.4961 deg | max 1.5 deg (stretch) | schematic |
+| net stage-1 damping, code 16 | 4.469 uS | 3.859 uS | 3.984 uS | 5.580 uS | min 1 uS (stretch) | schematic |
+| net stage-2 damping, code 16 | 4.335 uS | 3.741 uS | 3.831 uS | 5.454 uS | min 1 uS (stretch) | schematic |
+| gd lag at 62.5 MHz beyond its lag at 4.1 MHz, as a time, code 16 | 0.1813 ns | 0.3112 ns | 0.08791 ns | 0.2749 ns | reported | schematic |
+| filter and bias supply current, hold asserted, code 16 | 1.832 mA | 1.692 mA | 1.789 mA | 1.891 mA | max 1.64 mA (stretch) | schematic |
+| worst CM error of the free filter, DACs at full scale, clock stopped, code 16 | 98.82 mV | 124.7 mV | 162.6 mV | 6.083 mV | max 50 mV (stretch) | schematic |
+| stage-1 node capacitance, conversion against calibration | 1.409 fF | 1.350 fF | 1.405 fF | 1.435 fF | max 4 fF (stretch) | schematic |
+| stage-2 against stage-1 node-pair capacitance in conversion | 0.03923 fF | 1.552 fF | 0.9300 fF | 0.9045 fF | max 4 fF (stretch) | schematic |
+| largest rppd trim switch on resistance as a share of one LSB | 1.844% | 2.588% | 1.619% | 2.073% | max 3% (stretch) | schematic |
+| largest rhigh trim switch on resistance as a share of one LSB | 1.533% | 2.184% | 1.014% | 2.390% | max 3% (stretch) | schematic |
+| smallest rppd trim step against the resistance | 1.513% | 1.466% | 1.511% | 1.519% | min 1% (stretch) | schematic |
+| 1 when the rppd array's resistance rises at every code step | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
+| 1 when the rhigh array's resistance rises at every code step | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
+| one-sigma gm mismatch of g1 and gd over the mean, code 16 | 0.008569 (sigma/mean of 30 samples) |  |  |  | max 0.005 at tt (stretch) | schematic |
+| one-sigma gm mismatch of gc over the mean, code 16 | 0.008442 (sigma/mean of 30 samples) |  |  |  | max 0.005 at tt (stretch) | schematic |
+| one-sigma gm mismatch of gm1 over the mean, code 16 | 0.007012 (sigma/mean of 30 samples) |  |  |  | max 0.01 at tt (stretch) | schematic |
+
+### Quantizer chain
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|---|
+| DAC select overlap, summed over every edge and mode change | 0 ps | 0 ps | 0 ps | 0 ps | max 0 ps (stretch) | schematic |
+| clock pin to DAC midpoint, \|Y\| = 100 mV | 1.185 ns | 1.778 ns | 1.374 ns | 1.074 ns | max 1.5 ns (stretch) | schematic |
+| as above with \|Y\| = 0.5 mV | 1.180 ns | 1.778 ns | 1.370 ns | 1.079 ns | max 1.5 ns (stretch) | schematic |
+| DAC edge shift between \|Y\| of 100 mV and 0.5 mV | 4.350 ps | 1.510 ps | 4.610 ps | 8.050 ps | max 20 ps (stretch) | schematic |
+| dac differential output, 10 to 90 percent | 177.3 ps | 287.8 ps | 217.4 ps | 169.6 ps | max 300 ps (stretch) | schematic |
+| latch enable after the comparator output, slowest 0.25 mV decisions | 107.8 ps | 125.6 ps | 146.6 ps | 96.44 ps | min 0 ps (stretch) | schematic |
+| preamplifier gain at 1 MHz | 6.442 V/V | 6.182 V/V | 7.615 V/V | 5.426 V/V | min 4 V/V (stretch) | schematic |
+| comparator offset at Y, bias block, 30 mismatch samples | -7.890, 9.233 mV (3sigma of 30 samples) |  |  |  | max 10 mV at tt (stretch) | schematic |
+| correct decisions of 11 loop-mode ones plus the zero and kick modes | 13 | 13 | 13 | 13 | min 13 (stretch) | schematic |
+| bits captured by sg13g2_dfrbp_1 through lsdn | 11 | 11 | 11 | 11 | min 11 (stretch) | schematic |
+| DAC reset level under hold and the first decision after release | 2 | 2 | 2 | 2 | min 2 (stretch) | schematic |
+| vdd current of both quantizer chains and the shifters at 125 MHz | 305.4 uA | 272.4 uA | 264.8 uA | 354.2 uA | max 235 uA (stretch) | schematic |
+| lsup rising edge into the clock pins of two quantizer paths | 197.8 ps | 349.6 ps | 277.9 ps | 157.6 ps | max 500 ps (stretch) | schematic |
+| lsup output high level | 3.300 V | 3.000 V | 3.000 V | 3.600 V | min 2.9 V (stretch) | schematic |
+| lsdn output high level | 1.200 V | 1.080 V | 1.080 V | 1.320 V | min 1 V (stretch) | schematic |
+| bits through lsdn captured by sg13g2_dfrbp_1 | 4 | 4 | 4 | 4 | min 4 (stretch) | schematic |
+
+<!-- End of the tables generated by scripts/readme_tables.py -->
+
+### Figures outside the sign-off
+
+The figures below are not rows of the sign-off, so they are copied by hand,
+each with the run that made it.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| CPU time of the other long benches | kick transient 341 CPU-s; loop_delay 902 CPU-s and startup ramp 125 CPU-s (CI run of 4cf12a0) | kick 731, startup ramp 115 CPU-s | kick 410 CPU-s; loop_delay over its 30 minutes (CI run of 4cf12a0) | kick 430 CPU-s | | schematic, `kick`, `loop_delay` and `startup`, runs before landing unless named |
+| gd settling to 90% after a full-scale DAC step | 1.4 ns | 1.7 ns | 1.1 ns | | | schematic, scratch step deck of gd alone (about 9 ns before its repair) |
+
+| figure | value | limit | source and run |
+|---|---|---|---|
+| conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | 6.04, 4.99, 6.84 and 6.94 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (58.3, 48.2, 66.1 and 67.0 CPU-minutes for 576 clocks), about 95 time points a clock, on a machine loaded by a CI run | 45 CPU-minutes for 576 clocks | schematic, `make rate` (doc/results/conversion_rate.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks | 3.46 mV with trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4; 178 mV with gear at the default chgtol, where one decision at clock 30 differs | 10 mV | schematic of the circuit before its latest filter and quantizer changes, `make accuracy` (doc/results/accuracy.txt) |
+| largest trim step, rppd and rhigh arrays | 2.77% | 3% | schematic, `trim_law` at tt, local run of 9c3ab4b |
 
 ### Behavioural model
 
@@ -174,8 +212,11 @@ make test
 the measurement code (`meas/`) and the model. `make BENCH` runs one bench of
 the sign-off at one corner (`make loop-delay CORNER=ss_cold`). `make study`
 reruns the loop study of `doc/study.rst`; `make accuracy`, `make rate` and
-`make kick-ends` rerun the studies recorded in `doc/results/`. You must set
-`PDK_ROOT` to the folder that holds `ihp-sg13g2`.
+`make kick-ends` rerun the studies recorded in `doc/results/`. After a
+sign-off, `make readme RUN_LABEL="CI run of 9c3ab4b"` rewrites the results
+tables of this README from `build/signoff/durqan/spec/values.csv`. The label
+names the run that made that file, and `VALUES=` points to another run's file.
+You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`.
 
 ## Tools
 
