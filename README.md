@@ -143,8 +143,8 @@ these tables leave out is in the run's `spec/table.md`.
 | largest rppd trim switch on resistance as a share of one LSB | 1.844% | 2.588% | 1.619% | 2.073% | max 3% (stretch) | schematic |
 | largest rhigh trim switch on resistance as a share of one LSB | 1.533% | 2.184% | 1.014% | 2.390% | max 3% (stretch) | schematic |
 | smallest rppd trim step against the resistance | 1.513% | 1.466% | 1.511% | 1.519% | min 1% (stretch) | schematic |
-| 1 when the rppd array's resistance rises at every code step | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
-| 1 when the rhigh array's resistance rises at every code step | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
+| rppd array monotonic over the codes (1 when it is) | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
+| rhigh array monotonic over the codes (1 when it is) | 1 | 1 | 1 | 1 | min 1 (stretch) | schematic |
 | one-sigma gm mismatch of g1 and gd over the mean, code 16 | 0.008569 (sigma/mean of 30 samples) |  |  |  | max 0.005 at tt (stretch) | schematic |
 | one-sigma gm mismatch of gc over the mean, code 16 | 0.008442 (sigma/mean of 30 samples) |  |  |  | max 0.005 at tt (stretch) | schematic |
 | one-sigma gm mismatch of gm1 over the mean, code 16 | 0.007012 (sigma/mean of 30 samples) |  |  |  | max 0.01 at tt (stretch) | schematic |
