@@ -33,6 +33,14 @@ def ports(cell):
     return [word for word in body.split() if "=" not in word]
 
 
+def uses_port(cell, port):
+    """Whether any device line of a subcircuit in analog/ names the port."""
+    text = re.sub(r"\n\+", " ", (ROOT / "analog" / f"{cell}.spice").read_text())
+    body = [line.split("$")[0].split() for line in text.splitlines()
+            if line.strip() and line.lstrip()[0] not in "*." ]
+    return any(port in words[1:] for words in body)
+
+
 def check_ports(cell, expected):
     """Fail unless analog/CELL.spice has the frozen port list."""
     found = ports(cell)
@@ -115,8 +123,9 @@ def ammeter_top(folder):
     """Write a copy of the top with each instance's vdd through its own 0 V ammeter.
 
     Returns the copy's path and the ammeters' current vectors by instance.
-    The product netlist is left as it is; only this copy in the run folder
-    is simulated.
+    A cell whose devices never touch vdd (lsdn) gets no ammeter, because KLU
+    refuses a .nodeset line on a node that holds no device. The product
+    netlist is left as it is; only this copy in the run folder is simulated.
     """
     source = (ROOT / "analog" / "durqan_analog.spice").read_text()
     lines = re.sub(r"\n\+", " ", source).splitlines()
@@ -129,7 +138,7 @@ def ammeter_top(folder):
             names = ports(cell)
             if len(names) != len(words) - 2:
                 raise BenchError(f"instance {words[0]} does not match the ports of {cell}")
-            if "vdd" in names:
+            if "vdd" in names and uses_port(cell, "vdd"):
                 name = words[0].lower()
                 words[1 + names.index("vdd")] = f"vdd_{name}"
                 out.append(" ".join(words))

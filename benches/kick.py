@@ -10,7 +10,6 @@ import spice  # noqa: E402
 from circuit import (EDGE, PERIOD, TOP_PORTS, VCM, check_ports, code_sources, header,  # noqa: E402
                      hold_source, operating_point_control, pin, supplies)
 import centre  # noqa: E402
-import modulator  # noqa: E402
 
 from meas import read_named, rotation  # noqa: E402
 
@@ -44,7 +43,7 @@ def kick_deck(corner, code, operating_point=False, nodeset=None, shunt=False):
     options = {"pivtol": PIVTOL}
     if shunt:
         options["rshunt"] = 1e12
-    lines = [header(corner, "durqan kick test", klu=modulator.KLU, options=options)]
+    lines = [header(corner, "durqan kick test", options=options)]
     if nodeset:
         lines.append(f".include {nodeset}")
     lines += [supplies(corner), code_sources(code, vddd)]

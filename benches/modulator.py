@@ -24,23 +24,26 @@ FIRST_EDGE = 10e-9
 SAMPLE_AFTER = 4e-9       # read the capture flip-flops this long after their edge
 STEP = 0.5e-9             # largest step; the clock edges set the small ones
 
-# loosest reltol within 10 mV of a reltol 1e-5 run over 32 clocks (doc/results/accuracy.txt)
+# Over 32 clocks reltol 1e-4 keeps the states within 1 mV of a reltol 1e-5 run at tt and ss_cold
+# with no decision changed. At 3e-4 a decision at ss_cold flips on a Y 8.5 mV from zero at the
+# clock pin's edge (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt).
 RELTOL = 1e-4
 
 # Nearly every device charge is below chgtol, so chgtol, not reltol, sets the truncation error
-# that places the time points. chgtol 1e-13 with trap takes 0.43 of gear's Newton iterations
-# with the states within 10 mV of a reltol 1e-5 run (doc/results/accuracy.txt).
+# that places the time points. chgtol 1e-13 with trap took 0.43 of gear's Newton iterations
+# with the states within 10 mV of a reltol 1e-5 run.
 # Every supply ammeter is a branch current that must converge to abstol, and between edges the
 # Q DAC draws a few nA: at the default 1 pA the short steps after a clock edge never converged
 # ("timestep too small" at clock 141), so abstol is 1 nA, far below any block's current.
 SOLVER = {"method": "trap", "chgtol": 1e-13, "abstol": 1e-9}
 
-# KLU finds no operating point for this circuit. Its pivots vanish on internal nodes of off
-# devices (a trim switch's source, an rppd contact in the bias replica), because ngspice's KLU
-# has no absolute pivot threshold, and every stepping method then fails; rshunt does not help,
-# and .nodeset lines are refused ("KLU mode cannot create a new element"). SPARSE converges by
-# gmin stepping.
-KLU = False
+# KLU factors each time point in about three quarters of SPARSE's CPU time. With its default
+# pivot threshold its pivots vanish on nodes held only by leakage (a trim switch's source, an
+# rppd contact in the bias replica), so it runs with pivrel 0.1. It still finds no operating
+# point from zero at ss_cold, so the seeding run, with rshunt, stays on SPARSE, and the
+# conversion starts from its .nodeset lines.
+KLU = True
+KLU_OPTIONS = {"pivrel": 0.1}
 
 # stop ngspice a minute before signoff's limit (minutes = 95 in signoff/durqan.toml)
 BUDGET_S = 94 * 60
@@ -58,12 +61,13 @@ def stop_time(clocks=CLOCKS):
 
 
 def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False, solver=None,
-                    nodeset=None, shunt=False):
+                    nodeset=None, shunt=False, klu=None):
     """The whole circuit converting the tone; writes its ammeter copy of the top into folder.
 
     With operating_point, the deck stops after the operating point, writes it into op.raw and
     so can be timed. solver replaces SOLVER's options. nodeset names a file of .nodeset lines to
     start the operating point from, and shunt adds rshunt for a first, seeding operating point.
+    klu replaces KLU.
     """
     check_ports("durqan_analog", TOP_PORTS)
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,11 +76,14 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     stop = stop_time(clocks)
     side = AMPLITUDE / 2
     release = FIRST_EDGE + CLOCK_TO_OUTPUT
+    klu = KLU if klu is None else klu
     options = dict(SOLVER if solver is None else solver)
+    if klu:
+        options.update(KLU_OPTIONS)
     if shunt:
         options["rshunt"] = 1e12
     lines = [header(corner, "durqan conversion of a quadrature tone", levels=("filter", "quantizer"),
-                    reltol=reltol, klu=KLU, options=options)]
+                    reltol=reltol, klu=klu, options=options)]
     if nodeset:
         lines.append(f".include {nodeset}")
     lines += ["* the top with an ammeter in each instance's vdd, written by the bench into its run folder",
@@ -112,6 +119,7 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     # save only what the figures need
     nodes = state_nodes()
     saved = ["v(qif)", "v(qqf)"] + [f"v({node})" for node in nodes]
+    saved += [f"v(xdut.y{path}{side})" for path in "iq" for side in "pn"]
     saved += [f"v({node}) i({source})" for _, node, source in SOURCES]
     saved += list(ammeters.values())
     if operating_point:
@@ -123,6 +131,8 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     control += ["let qi = v(qif)", "let qq = v(qqf)"]
     for state in STATES:
         control.append(f"let {state} = v(xdut.xfilt.{state}p) - v(xdut.xfilt.{state}n)")
+    for path in "iq":
+        control.append(f"let y{path} = v(xdut.y{path}p) - v(xdut.y{path}n)")
     for name, node, source in SOURCES:
         control += [f"let v_{name} = v({node})", f"let i_{name} = i({source})"]
     for instance, vector in ammeters.items():
@@ -130,6 +140,7 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
     control += [
         "wrdata capture.txt qi qq",
         "wrdata states.txt " + " ".join(STATES),
+        "wrdata levels.txt yi yq",
         "wrdata supplies.txt " + " ".join(f"v_{name} i_{name}" for name, _, _ in SOURCES)
         + " " + " ".join(f"i_{instance}" for instance in ammeters),
         "quit", ".endc", ".end", "",
@@ -138,8 +149,8 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
 
 
 def seed(corner, code, folder):
-    """.nodeset lines for the conversion's operating point, from a run with rshunt."""
-    deck, _ = conversion_deck(corner, code, folder, operating_point=True, shunt=True)
+    """.nodeset lines for the conversion's operating point, from a SPARSE run with rshunt."""
+    deck, _ = conversion_deck(corner, code, folder, operating_point=True, shunt=True, klu=False)
     return spice.seed(deck, folder)
 
 

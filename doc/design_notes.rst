@@ -279,18 +279,31 @@ Slow operating points at ss_cold
    16 CPU-s at ss_cold (code 7 38 CPU-s with its seed).
 
 KLU finds no operating point for the whole circuit
-   With hold asserted and KLU, ngspice reports singular matrices on
+   With hold asserted and KLU, ngspice reported singular matrices on
    flip-flop and filter nodes, then gmin stepping, source stepping and the
-   transient start all fail. With ``rshunt = 1e12`` KLU converges but takes
-   2.3 times as many iterations. The conversion and kick decks use SPARSE,
-   which converges by dynamic gmin stepping in about 22 CPU-s at tt.
+   transient start all failed. KLU's default pivot threshold let pivots
+   vanish on nodes held only by leakage, and it refused the ``.nodeset``
+   lines of lsdn's supply ammeters, whose nodes hold no device because lsdn
+   never uses vdd. The conversion now runs KLU with pivrel 0.1, lsdn gets no
+   ammeter, and the operating point starts from the ``.nodeset`` lines of a
+   SPARSE run with rshunt, because KLU still finds none from zero at
+   ss_cold. Over 32 clocks at tt and ss_cold the states lie 0.86 and
+   0.97 mV from a reltol 1e-5 run, as SPARSE's do, with the same 465 and
+   474 Newton iterations a clock, and a clock costs 0.79 to 0.82 of
+   SPARSE's CPU time beside it at tt (``make accuracy``, ``make rate``).
 
 Reltol 3e-4 too loose
    Over 32 clocks the integrator states at reltol 3e-4 were 15.0 mV from a
    reltol 1e-5 run (30.0 mV at 1e-3), against the 10 mV the conversion
    allows, so the conversion runs at reltol 1e-4 (5.8 mV, ``make accuracy``).
    A trtol of 30 cut the time points by a third but flipped a bit within 32
-   clocks (states 187 mV apart), so trtol stays at its default.
+   clocks (states 187 mV apart), so trtol stays at its default. The accuracy
+   study now judges the states only up to the first decision that differs,
+   because the loop is chaotic. With KLU, reltol 3e-4 takes 0.77 to 0.82 of
+   the Newton iterations and stays within 2.6 mV at tt, but at ss_cold it
+   flips the decision at clock 7, on a Y that is 8.5 mV from zero at the
+   clock pin's edge and crossed zero 0.65 ns before it. That is more than
+   the 2 mV within which a flip is allowed, so reltol stays at 1e-4.
 
 Start-up judged against its own end
    The first start-up bench compared each node with its own final value, so
@@ -408,6 +421,14 @@ Conversion stopped at the bench's own deadline
    minutes) and only signoff's minutes had been raised to 95. Both now
    allow 95 and 94 minutes, and the CI run of 38165a4 finished every
    corner in 4710 to 4864 CPU-s.
+
+Conversion past its deadline under CI's load
+   On the machine that lands changes, CI of 9c3ab4b failed after 5685 s
+   with the spec group failed. The part of its log on record names no row,
+   but the local CI run of the same tree finished its conversions in 5042
+   to 5268 s of the modulator bench's 5640 s, so a busier machine most
+   likely stopped one and lost its image row. KLU (see above) cuts the CPU
+   time a clock by about a fifth at the same accuracy.
 
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient

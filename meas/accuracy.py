@@ -68,3 +68,32 @@ def cheapest(candidates, limit):
     if not good:
         raise MeasError(f"no candidate keeps the states within {limit:g}")
     return min(good, key=good.get)
+
+
+def level_at(t, value, when):
+    """A waveform's value at one instant, interpolated between its time points."""
+    t, value = np.asarray(t, dtype=float), np.asarray(value, dtype=float)
+    if t.ndim != 1 or t.shape != value.shape or t.size < 2:
+        raise MeasError("time and value must be one-dimensional, of equal length, two points at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value)) and np.isfinite(when)):
+        raise MeasError("a time or value is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasError("time goes backwards")
+    if not t[0] <= when <= t[-1]:
+        raise MeasError(f"{when:g} s lies outside the waveform, {t[0]:g} to {t[-1]:g} s")
+    return float(np.interp(when, t, value))
+
+
+def accepted(before_flip, flip_level, limit, near_zero):
+    """Whether a candidate keeps to the accuracy rule.
+
+    Its states stay within limit of the reference up to the first decision that differs, and
+    that decision, if any, was taken on a reference level within near_zero of zero, where
+    any tolerance may tip it. flip_level is None when no decision differs.
+    """
+    for name, value in (("difference", before_flip), ("limit", limit), ("near_zero", near_zero)):
+        if not (np.isfinite(value) and value >= 0):
+            raise MeasError(f"{name} {value} is unusable")
+    if flip_level is not None and not np.isfinite(flip_level):
+        raise MeasError(f"level {flip_level} at the differing decision is not finite")
+    return before_flip <= limit and (flip_level is None or abs(flip_level) <= near_zero)

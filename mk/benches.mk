@@ -14,7 +14,7 @@ $(BENCH_TARGETS):
 accuracy:
 	signoff sim $(STUDIES) accuracy --corner $(CORNER)
 	@mkdir -p $(RESULTS)
-	cp $(RUNS)/studies.sim.accuracy/spec/accuracy/$(CORNER)/accuracy.txt $(RESULTS)/accuracy.txt
+	cp $(RUNS)/studies.sim.accuracy/spec/accuracy/$(CORNER)/accuracy.txt $(RESULTS)/accuracy_$(CORNER).txt
 
 # Each signoff sim empties its run folder first, so every corner's rows are kept in $(ROWS) at once.
 ROWS := build/results

@@ -43,8 +43,9 @@ def main():
     spice.figure("iterations_per_clock", counts["Transient iterations"] / periods)
     spice.figure("conversion_estimate_min", estimate)
 
+    options = {**modulator.SOLVER, **(modulator.KLU_OPTIONS if modulator.KLU else {})}
     solver = ", ".join(["KLU" if modulator.KLU else "SPARSE"] + [f"{name} {option_text(value)}"
-                                                               for name, value in modulator.SOLVER.items()])
+                                                               for name, value in options.items()])
     row = (f"| {corner['name']} | {modulator.RELTOL:g}, {solver} | {operating:.0f} | {per_clock:.2f} | "
            f"{points / periods:.0f} | {estimate:.1f} |")
     (folder / "rate.txt").write_text(row + "\n")

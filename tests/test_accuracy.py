@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.accuracy import cheapest, loosest, worst_difference
+from meas.accuracy import accepted, cheapest, level_at, loosest, worst_difference
 
 
 def states(t, scale=1.0, shift=0.0):
@@ -82,3 +82,42 @@ def test_no_passing_or_unusable_candidate_fails():
         cheapest({"gear": (0.02, 900)}, 0.01)
     with pytest.raises(MeasError, match="unusable"):
         cheapest({"gear": (0.002, 0)}, 0.01)
+
+
+def test_level_at_reads_a_ramp_between_points():
+    t = np.array([0.0, 1e-9, 2e-9])
+    y = np.array([-2e-3, 0.0, 6e-3])
+    assert level_at(t, y, 0.5e-9) == pytest.approx(-1e-3, rel=1e-9)
+    assert level_at(t, y, 1.5e-9) == pytest.approx(3e-3, rel=1e-9)
+    assert level_at(t, y, 2e-9) == pytest.approx(6e-3, rel=1e-9)
+
+
+def test_level_at_refuses_a_bad_waveform_or_instant():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasError):
+        level_at(t, np.array([0.0, 1.0]), 1e-9)
+    with pytest.raises(MeasError):
+        level_at(t, np.array([0.0, np.nan, 1.0]), 1e-9)
+    with pytest.raises(MeasError):
+        level_at(t[::-1], np.array([0.0, 1.0, 2.0]), 1e-9)
+    with pytest.raises(MeasError):
+        level_at(t, np.array([0.0, 1.0, 2.0]), 3e-9)
+
+
+def test_accepted_judges_states_and_the_flipped_level():
+    assert accepted(0.004, None, 0.010, 0.002)
+    assert accepted(0.004, -1.5e-3, 0.010, 0.002)
+    assert accepted(0.004, 1.5e-3, 0.010, 0.002)
+    assert not accepted(0.004, 2.5e-3, 0.010, 0.002)
+    assert not accepted(0.004, -2.5e-3, 0.010, 0.002)
+    assert not accepted(0.011, None, 0.010, 0.002)
+    assert not accepted(0.011, 1e-4, 0.010, 0.002)
+
+
+def test_accepted_refuses_unusable_figures():
+    with pytest.raises(MeasError):
+        accepted(float("nan"), None, 0.010, 0.002)
+    with pytest.raises(MeasError):
+        accepted(0.004, float("inf"), 0.010, 0.002)
+    with pytest.raises(MeasError):
+        accepted(0.004, None, -0.010, 0.002)

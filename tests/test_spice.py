@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spice  # noqa: E402
+import circuit  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -60,3 +61,11 @@ def test_seed_without_an_operating_point_fails(tmp_path, monkeypatch):
     (tmp_path / "seed").mkdir()
     with pytest.raises(FileNotFoundError):
         spice.seed("deck\n", tmp_path / "seed")
+
+
+def test_ammeters_only_where_a_cell_draws_from_vdd(tmp_path):
+    assert not circuit.uses_port("lsdn", "vdd")
+    assert circuit.uses_port("lsup", "vdd")
+    _, ammeters = circuit.ammeter_top(tmp_path)
+    assert "xlclk" in ammeters and "xfilt" in ammeters
+    assert "xloi" not in ammeters and "xloq" not in ammeters
