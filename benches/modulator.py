@@ -45,8 +45,9 @@ SOLVER = {"method": "trap", "chgtol": 1e-13, "abstol": 1e-9}
 KLU = True
 KLU_OPTIONS = {"pivrel": 0.1}
 
-# stop ngspice a minute before signoff's limit (minutes = 95 in signoff/durqan.toml)
-BUDGET_S = 94 * 60
+# Stop ngspice a minute before signoff's limit (minutes = 105 in signoff/durqan.toml). A
+# conversion takes about 80 minutes beside the rest of CI on 8 cores, and CI must end within 120.
+BUDGET_S = 104 * 60
 
 # supply and reference sources: name, node, source
 SOURCES = [("vdd", "vdd", "vdd"), ("vddd", "vddd", "vddd"), ("vcm", "vcms", "vcm"),

@@ -428,7 +428,12 @@ Conversion past its deadline under CI's load
    but the local CI run of the same tree finished its conversions in 5042
    to 5268 s of the modulator bench's 5640 s, so a busier machine most
    likely stopped one and lost its image row. KLU (see above) cuts the CPU
-   time a clock by about a fifth at the same accuracy.
+   time a clock by about a fifth at the same accuracy, but under the full
+   load of a local CI run the conversions still ran at 6.7 to 7.2 clocks a
+   minute, 80 to 90 minutes for 576 clocks. The deadline is therefore 105
+   minutes in signoff and 104 in the bench, which leaves about a fifth of
+   margin and keeps CI inside its 120 minutes. The cause, the full-swing
+   stages of the quantizer chain, is not cut yet.
 
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient

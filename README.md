@@ -185,7 +185,7 @@ each with the run that made it.
 | figure | value | limit | source and run |
 |---|---|---|---|
 | conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13 | 6.04, 4.99, 6.84 and 6.94 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (58.3, 48.2, 66.1 and 67.0 CPU-minutes for 576 clocks), about 95 time points a clock, on a machine loaded by a CI run | 45 CPU-minutes for 576 clocks | schematic, `make rate` (doc/results/conversion_rate.txt) |
-| integrator states against a reltol 1e-5 run, 32 clocks | 3.46 mV with trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4; 178 mV with gear at the default chgtol, where one decision at clock 30 differs | 10 mV | schematic of the circuit before its latest filter and quantizer changes, `make accuracy` (doc/results/accuracy.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks at code 16, up to the first differing decision | 0.86 mV at tt and 0.97 mV at ss_cold with KLU (pivrel 0.1), trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4, the same as SPARSE; at reltol 3e-4 2.63 mV at tt, but at ss_cold the decision at clock 7 differs on a Y 8.5 mV from zero at the clock pin's edge | 10 mV, and a differing decision only on a Y within 2 mV of zero | schematic, `make accuracy` at tt and ss_cold before 67b329d (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) |
 | largest trim step, rppd and rhigh arrays | 2.77% | 3% | schematic, `trim_law` at tt, local run of 9c3ab4b |
 
 ### Behavioural model
@@ -211,8 +211,8 @@ make test
 `make test` builds the behavioural model with Verilator and runs the tests of
 the measurement code (`meas/`) and the model. `make BENCH` runs one bench of
 the sign-off at one corner (`make loop-delay CORNER=ss_cold`). `make study`
-reruns the loop study of `doc/study.rst`; `make accuracy`, `make rate` and
-`make kick-ends` rerun the studies recorded in `doc/results/`. After a
+reruns the loop study of `doc/study.rst`; `make accuracy` (at `CORNER`),
+`make rate` and `make kick-ends` rerun the studies recorded in `doc/results/`. After a
 sign-off, `make readme RUN_LABEL="CI run of 9c3ab4b"` rewrites the results
 tables of this README from `build/signoff/durqan/spec/values.csv`. The label
 names the run that made that file, and `VALUES=` points to another run's file.
