@@ -234,8 +234,9 @@ now carries and the run that shows it.
      - reltol 1e-4 from a recorded accuracy study; fewer devices (no array
        inverters, passive dummies, single wide devices).
      - make accuracy (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) and make rate
-       (doc/results/conversion_rate.txt): 6.04 CPU-s a clock at tt with
-       trap and chgtol 1e-13, against 4.7 (open, pending)
+       (doc/results/conversion_rate.txt): 6.85 CPU-s a clock at tt with
+       trap, chgtol 1e-13 and KLU beside other runs, against 4.7 (open,
+       pending)
    * - R9
      - The 2048-clock kicked transient did not finish in 60 minutes.
      - major
