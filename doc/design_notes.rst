@@ -413,7 +413,18 @@ Kicked oscillation runs away at ss_hot
    unseeded start reads the same, so the bench is not the cause. At tt and
    ff_hot the amplitude holds at 0.26 V. Before gd's repair the ss_hot
    amplitude was already 0.348 V, so the sustaining cell's soft clamp was
-   near its limit there. It is not repaired yet.
+   near its limit there. It is not repaired yet. A cell that regulates its
+   own amplitude (peak and trough comparators against a threshold string
+   centred on the node's common mode, driving the cross pair's tail through
+   an integrator) held 0.186 to 0.209 V on a 2 pF test node at every corner
+   and loss, but inside the filter at ss_hot the kicked ring still reached
+   1.2 V and held 1.06 V with the cell's tail at its least (rotation 23.5%
+   slow). A damping pair that took the whole tail still left 0.95 V, so at
+   that amplitude the stage-1 node sustains the ring by itself, and the cell
+   must stop the first overshoot, not only regulate the settled ring. At tt
+   the same cell let the ring overshoot to 0.79 V before it settled at
+   0.20 V, because its integrator rests far above its working level. That
+   cell was not kept.
 
 Conversion stopped at the bench's own deadline
    The conversions made before landing stopped at 94% of the record,
