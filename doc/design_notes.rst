@@ -423,8 +423,9 @@ Kicked oscillation runs away at ss_hot
    that amplitude the stage-1 node sustains the ring by itself, and the cell
    must stop the first overshoot, not only regulate the settled ring. At tt
    the same cell let the ring overshoot to 0.79 V before it settled at
-   0.20 V, because its integrator rests far above its working level. That
-   cell was not kept.
+   0.20 V, because its integrator rests far above its working level, and at
+   ss_cold the ring held about 0.9 V and rotated 15.5% slow, where the
+   second circuit's cell reads 0.67%. That cell was not kept.
 
 Conversion stopped at the bench's own deadline
    The conversions made before landing stopped at 94% of the record,
