@@ -430,8 +430,8 @@ Kicked oscillation runs away at ss_hot
 Conversion stopped at the bench's own deadline
    The conversions made before landing stopped at 94% of the record,
    because benches/modulator.py stops ngspice at its own budget (74
-   minutes) and only signoff's minutes had been raised to 95. Both now
-   allow 95 and 94 minutes, and the CI run of 38165a4 finished every
+   minutes) and only signoff's minutes had been raised to 95. Both were
+   then set to 95 and 94 minutes, and the CI run of 38165a4 finished every
    corner in 4710 to 4864 CPU-s.
 
 Conversion past its deadline under CI's load
