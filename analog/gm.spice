@@ -1,6 +1,19 @@
 * transconductor
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
 + i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
+Xcell inp inn outp outn rp rn fp fn nsrc pbias ncas pcas yp yn cp cn vdd vss gm_bare
++ i1={i1} isrc={isrc} if0={if0} fsink={fsink} nq={nq} w1={w1} l1={l1} lf={lf} wx={wx}
+
+* Estimated wire loads. A drawn cell instantiates gm_bare and takes its loads from extraction.
+Xwyp yp vss cparasitic c=2f
+Xwyn yn vss cparasitic c=2f
+Xwcp cp vss cparasitic c=2f
+Xwcn cn vss cparasitic c=2f
+.ends
+
+* transconductor without wire loads
+.subckt gm_bare inp inn outp outn rp rn fp fn nsrc pbias ncas pcas yp yn cp cn vdd vss
++ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
 
 * nsrc is ntrk for rppd cells and nbias for rhigh cells; nbias carries 2.5 uA per um at L=2u, ntrk about 2.9 at code 16 at tt
 .param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wc={max(0.5u,if0*0.5)}
@@ -66,9 +79,4 @@ XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} 
 XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ fsink times twice if0; L=1u puts the dq pole four times higher than L=2u
 XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ as XMSNp
 
-* wire loads
-Xwyp yp vss cparasitic c=2f
-Xwyn yn vss cparasitic c=2f
-Xwcp cp vss cparasitic c=2f
-Xwcn cn vss cparasitic c=2f
 .ends
