@@ -8,15 +8,31 @@ RESULTS := doc/results
 RUNS := build/signoff
 VALUES ?= $(RUNS)/durqan/spec/values.csv
 
-.PHONY: all test conversion signoff readme clean
+.PHONY: all test layout layout-picture conversion signoff readme clean
 
 all: model
 
 -include mk/model.mk
 -include mk/benches.mk
 
-# project tests: measurement code and the model; pytest's exit 5 (no tests collected) fails too
-test: model
+# drawn gc_core; the GDS is built here and never committed, and signoff reads it from build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GC_CORE_GDS := build/gds/gc_core.gds
+
+layout: $(GC_CORE_GDS)
+
+$(GC_CORE_GDS): layout/gc_core.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gc_core.py -rd out=$@
+
+# the datasheet's picture of the drawn core
+layout-picture: $(GC_CORE_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py -rd gds=$(GC_CORE_GDS) \
+		-rd png=doc/img/gc_core_layout.png -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
+# project tests: measurement code and the model; pytest's exit 5 (no tests collected) fails too.
+# The layout is built here, because signoff reads it in every configuration that follows.
+test: model layout
 	@$(PYTHON) -m pytest -v tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status

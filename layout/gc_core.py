@@ -1,9 +1,8 @@
 # gc_core layout
-import math
+import os
 import pya
 
 OUT = globals().get("out", "build/gds/gc_core.gds")
-PNG = globals().get("png", "")
 
 NM = 1000
 layout = pya.Layout()
@@ -40,7 +39,7 @@ def label(metal, text, x, y):
 def pcell(name, params, x, y):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
-        raise SystemExit(f"gc_core layout: PCell {name} not found in SG13_dev")
+        raise RuntimeError(f"gc_core layout: PCell {name} not found in SG13_dev")
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
     return cell
 
@@ -340,7 +339,7 @@ for index, (net, sx, sy, metal) in enumerate(routes.stubs):
     box(metal, sx - STUB / 2, min(sy, ty) - 0.15, sx + STUB / 2, max(sy, ty) + 0.15)
     square("Via2" if metal == "Metal2" else "Via3", sx, ty, 0.19)
 
-# capacitor array right of the rows: dummies at both ends, I and Q units in A B B A B A A B order
+# capacitor array right of the rows: dummies at both ends, I and Q units in A B B A A B B A order
 UNITS = [None, ("ip", "in"), ("qp", "qn"), ("qn", "qp"), ("in", "ip"),
          ("in", "ip"), ("qn", "qp"), ("qp", "qn"), ("ip", "in"), None]
 SMALLS = [("amp", "amn"), ("bmp", "bmn")]
@@ -388,7 +387,7 @@ PORTS = ["ip", "in", "qp", "qn", "c4b", "c3b", "c2b", "c1b", "c0b", "ntrk", "pbi
 for net in TRACKS:
     xs = [sx for name, sx, _, metal in routes.stubs if name == net and metal != "rail"]
     if not xs:
-        raise SystemExit(f"gc_core layout: net {net} has no terminal")
+        raise RuntimeError(f"gc_core layout: net {net} has no terminal")
     ty = track_y[net]
     left = min(xs) - 0.15 if net not in PORTS else 0.0
     box("Metal3", left, ty - 0.15, max(xs) + 0.15, ty + 0.15)
@@ -397,8 +396,11 @@ for net in TRACKS:
 label("Metal2", "vdd", 0.5, sum(vdd_rail) / 2)
 label("Metal2", "vss", 0.5, sum(vss_rail) / 2)
 
-# write the GDS
-layout.write(OUT)
+# write the GDS whole or not at all, so a failed run leaves no file for make to trust
+options = pya.SaveLayoutOptions()
+options.format = "GDS2"
+layout.write(OUT + ".part", options)
+os.replace(OUT + ".part", OUT)
 bbox = top.bbox()
 print(f"gc_core layout: {bbox.width() / NM:.1f} x {bbox.height() / NM:.1f} um, {len(routes.stubs)} stubs, "
       f"{len(TRACKS)} tracks, written to {OUT}")
