@@ -214,19 +214,36 @@ def mos(name, device, x, y, row):
 
     # source and drain strips: even strips are the source
     rail = "vss" if row == "n" else "vdd"
+    by_net = {}
     for index, strip in enumerate(strips):
-        net = s if index % 2 == 0 else d
-        sx = (strip.left + strip.right) / 2 / NM + x
+        by_net.setdefault(s if index % 2 == 0 else d, []).append((strip.left + strip.right) / 2 / NM + x)
+    sy = y + finger - 0.15 if row == "n" else y + 0.15
+    if finger < 0.3:
+        sy = y + finger / 2
+    bars = iter([("Metal2", y + finger + 0.9), ("Metal3", y + finger + 1.7)])
+    for net, xs in by_net.items():
         if net == rail:
-            sy = y + finger / 2
-            via_stack(sx, sy, "Metal2")
-            routes.add(net, sx, sy, "rail")
+            for sx in xs:
+                via_stack(sx, y + finger / 2, "Metal2")
+                routes.add(net, sx, y + finger / 2, "rail")
+        elif row == "n" and len(xs) > 1:
+            # Strap the strips of a multi-finger net above the gate bar, so one stub leaves the device.
+            # The long stubs of the trim switches otherwise couple their segment nodes.
+            bar, by = next(bars)
+            for sx in xs:
+                via_stack(sx, sy, bar)
+                box(bar, sx - STUB / 2, sy - 0.25, sx + STUB / 2, by + 0.15)
+            box(bar, xs[0] - STUB / 2, by - 0.15, xs[-1] + STUB / 2, by + 0.15)
+            mx = xs[len(xs) // 2]
+            if bar == "Metal2":
+                square("Via2", mx, by, 0.19)
+                box("Metal3", mx - PAD / 2, by - 0.25, mx + PAD / 2, by + 0.25)
+            square("Via3", mx, by, 0.19)
+            routes.add(net, mx, by, metal)
         else:
-            sy = y + finger - 0.15 if row == "n" else y + 0.15
-            if finger < 0.3:
-                sy = y + finger / 2
-            via_stack(sx, sy, metal)
-            routes.add(net, sx, sy, metal)
+            for sx in xs:
+                via_stack(sx, sy, metal)
+                routes.add(net, sx, sy, metal)
     return right + 1.6
 
 
