@@ -267,8 +267,9 @@ def resistor(name, device, x, y):
     return x + 2.2
 
 
-# channel nets, the capacitor nodes on the top tracks
-CAP_NETS = ["ip", "in", "qp", "qn", "amp", "amn", "bmp", "bmn"]
+# Channel nets, the capacitor nodes on the top tracks. A quiet bias track lies between each pair
+# of them, so that no I node runs beside a Q node.
+CAP_NETS = ["ip", "in", "pcas", "qp", "qn", "ncas", "amp", "amn", "pbias", "bmp", "bmn", "ntrk"]
 others = set()
 for kind, *rest in [d for _, d in n_row] + [d for _, d in p_row]:
     others |= {net for net in rest[3:] if net not in ("vdd", "vss")}
@@ -356,29 +357,51 @@ for index, (net, sx, sy, metal) in enumerate(routes.stubs):
     box(metal, sx - STUB / 2, min(sy, ty) - 0.15, sx + STUB / 2, max(sy, ty) + 0.15)
     square("Via2" if metal == "Metal2" else "Via3", sx, ty, 0.19)
 
-# capacitor array right of the rows: dummies at both ends, I and Q units in A B B A A B B A order
+# capacitor array over the P row: dummies at both ends, I and Q units in A B B A A B B A order
 UNITS = [None, ("ip", "in"), ("qp", "qn"), ("qn", "qp"), ("in", "ip"),
          ("in", "ip"), ("qn", "qp"), ("qp", "qn"), ("ip", "in"), None]
 SMALLS = [("amp", "amn"), ("bmp", "bmn")]
-cap_x = max(n_right, p_right) + 6.0
-cap_y = vdd_rail[1] + 8.0
+n_wires = [(sx, min(sy, track_y[net]), max(sy, track_y[net]))
+           for net, sx, sy, metal in routes.stubs if metal == "Metal4"]
+
+
+def landing_free(lx, ty):
+    """Whether a Metal4 landing pad at (lx, ty) clears every N-row stub."""
+    return not any(abs(lx - sx) < 0.65 and low - 0.45 < ty < high + 0.45 for sx, low, high in n_wires)
+
+
+def line_x(net, low, high, away=None):
+    """The first x in [low, high], at least 2.6 um from away, where a line can land on its track."""
+    for step in range(int((high - low) / 0.1) + 1):
+        lx = low + 0.1 * step
+        if away is not None and abs(lx - away) < 2.6:
+            continue
+        if net == "vdd" or landing_free(lx, track_y[net]):
+            return lx
+    raise RuntimeError(f"gc_core layout: no landing for a line of {net}")
+
+
+cap_x, cap_y = 2.0, vdd_rail[1] + 5.5
 lines = []
 for size, nets in [(UNIT, n) for n in UNITS] + [(SMALL, n) for n in SMALLS]:
     pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, cap_x, cap_y)
     top_net, bottom_net = nets if nets else ("vdd", "vdd")
 
-    # bottom plate: Metal5 tab straight down
-    bx = cap_x + 1.2
+    # bottom plate: a Metal5 line straight down from the plate
+    bx = line_x(bottom_net, cap_x, cap_x + size)
     lines.append((bottom_net, bx, cap_y - 0.6))
 
-    # top plate: TopMetal1 tab down onto its own Metal5 pad
-    tx = size + cap_x - 2.0
-    box("TopMetal1", tx - 1.0, cap_y - 4.6, tx + 1.0, cap_y + 0.5)
+    # top plate: a TopMetal1 tab down onto its own Metal5 pad
+    tx = line_x(top_net, cap_x + 1.0, cap_x + size + 1.2, bx)
+    if tx <= cap_x + size - 1.0:
+        box("TopMetal1", tx - 1.0, cap_y - 4.6, tx + 1.0, cap_y + 0.5)
+    else:
+        box("TopMetal1", cap_x + size - 2.0, cap_y - 4.6, tx + 1.0, cap_y - 2.6)
+        box("TopMetal1", cap_x + size - 2.0, cap_y - 4.6, cap_x + size, cap_y + 0.5)
     box("Metal5", tx - 1.0, cap_y - 4.6, tx + 1.0, cap_y - 2.6)
     square("TopVia1", tx, cap_y - 3.6, 0.42)
     lines.append((top_net, tx, cap_y - 2.6))
     cap_x += size + 4.0
-cap_right = cap_x
 
 # capacitor lines down to their tracks, or to the vdd rail for the dummies
 for net, lx, ly in lines:
@@ -396,7 +419,6 @@ for net, lx, ly in lines:
     square("Via3", lx, ty, 0.19)
     box("Metal4", lx - 0.15, ty - 0.25, lx + 0.15, ty + 0.25)
     routes.add(net, lx, ty, "cap")
-box("Metal2", rail_right, vdd_rail[0], cap_right, vdd_rail[1])
 
 # tracks, each from its first to its last stub, and the port labels at the left end
 PORTS = ["ip", "in", "qp", "qn", "c4b", "c3b", "c2b", "c1b", "c0b", "ntrk", "pbias", "ncas", "pcas",
