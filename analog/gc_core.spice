@@ -3,12 +3,12 @@
 
 * Q to I with -gc. Its source nodes (sp sn) and feedback drains (fp fn) are pins, tied together
 * outside except where a testbench breaks the loop.
-XGqi qn qp ip in sp sn fp fn ntrk pbias ncas pcas qi_yp qi_yn qi_cp qi_cn vdd vss gm_bare i1=1.5u isrc=15.8u if0=20u
+XGqi qn qp ip in sp sn fp fn ntrk pbias ncas pcas vdd vss gm_drawn i1=1.5u isrc=15.8u if0=20u
 XRqi sp sn amp amn c4b c3b c2b c1b c0b vss rdeg rn0=30.0k
 XCqi amp amn cap_cmim w=7u l=7u $ phase lead across the middle of the array, tracks rppd and cap_cmim
 
 * I to Q with +gc
-XGiq ip in qp qn bip bin bip bin ntrk pbias ncas pcas iq_yp iq_yn iq_cp iq_cn vdd vss gm_bare i1=1.5u isrc=15.8u if0=20u
+XGiq ip in qp qn bip bin bip bin ntrk pbias ncas pcas vdd vss gm_drawn i1=1.5u isrc=15.8u if0=20u
 XRiq bip bin bmp bmn c4b c3b c2b c1b c0b vss rdeg rn0=30.0k
 XCiq bmp bmn cap_cmim w=7u l=7u $ as XCqi
 

@@ -1,19 +1,6 @@
 * transconductor
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
 + i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
-Xcell inp inn outp outn rp rn fp fn nsrc pbias ncas pcas yp yn cp cn vdd vss gm_bare
-+ i1={i1} isrc={isrc} if0={if0} fsink={fsink} nq={nq} w1={w1} l1={l1} lf={lf} wx={wx}
-
-* Estimated wire loads. A drawn cell instantiates gm_bare and takes its loads from extraction.
-Xwyp yp vss cparasitic c=2f
-Xwyn yn vss cparasitic c=2f
-Xwcp cp vss cparasitic c=2f
-Xwcn cn vss cparasitic c=2f
-.ends
-
-* transconductor without wire loads
-.subckt gm_bare inp inn outp outn rp rn fp fn nsrc pbias ncas pcas yp yn cp cn vdd vss
-+ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
 
 * nsrc is ntrk for rppd cells and nbias for rhigh cells; nbias carries 2.5 uA per um at L=2u, ntrk about 2.9 at code 16 at tt
 .param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wc={max(0.5u,if0*0.5)}
@@ -78,5 +65,75 @@ XMDC dq ncas xq vss sg13_hv_nmos w={wdc} l=0.5u ng=1 ad={wdc*0.34u} as={wdc*0.34
 XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ one finger of the sinks
 XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ fsink times twice if0; L=1u puts the dq pole four times higher than L=2u
 XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ as XMSNp
+
+* wire loads
+Xwyp yp vss cparasitic c=2f
+Xwyn yn vss cparasitic c=2f
+Xwcp cp vss cparasitic c=2f
+Xwcn cn vss cparasitic c=2f
+.ends
+
+* Transconductor as drawn in gc_core: the same devices as gm, with its input pair and mirrors
+* split into halves for common-centroid placement and no estimated wire loads. Keep it equal
+* to gm (tests/test_gm_drawn.py compares them).
+.subckt gm_drawn inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
++ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
+
+* sizes as in gm
+.param wi1={max(0.5u,i1/1.25)} wis={max(0.5u,isrc/2.5)} wc={max(0.5u,if0*0.5)}
+.param wq={max(0.3u,if0*0.5/nq)} wf={nq*wq} wu={max(0.3u,if0/(2.5*nq))} wsn={nq*wu} wdq={wu/fsink}
+.param wdc={max(0.3u,wc/(nq*fsink))}
+
+* input followers in halves, placed A B B A
+XM1pa yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
+XM1pb yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
+XM1na yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
+XM1nb yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
+
+* gate-drain charge cancellation
+XMXp yp inn yp vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u}
+XMXn yn inp yn vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u}
+
+* follower current
+XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
+XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
+
+* feedback devices in halves, placed A B B A
+XMFpa gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
+XMFpb gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
+XMFna gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
+XMFnb gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
+
+* feedback cascodes
+XMFCp fp pcas gp vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XMFCn fn pcas gn vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+
+* source sinks
+XMSp rp nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
+XMSn rn nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
+
+* output copies in halves, placed A B B A
+XMOpa cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
+XMOpb cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
+XMOna cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
+XMOnb cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
+
+* output cascodes
+XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u}
+XMPCn outn pcas cn vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u}
+XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+
+* common-mode copy and sink diode
+XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
+XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
+XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc/nq} l=0.5u ng=1 ad={wc/nq*0.68u} as={wc/nq*0.68u} pd={4*wc/nq+0.68u} ps={4*wc/nq+0.68u}
+
+XMDC dq ncas xq vss sg13_hv_nmos w={wdc} l=0.5u ng=1 ad={wdc*0.34u} as={wdc*0.34u} pd={2*wdc+0.68u} ps={2*wdc+0.68u}
+XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u}
+
+* output sinks
+XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu}
+XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu}
 
 .ends

@@ -48,7 +48,7 @@ def shapes_of(cell, name):
     return sorted((shape.bbox() for shape in cell.shapes(layer[name]).each()), key=lambda b: (b.left, b.bottom))
 
 
-# sizes of one transconductor (analog/gm.spice with the gc parameters of analog/gc_core.spice)
+# sizes of one transconductor (gm_drawn in analog/gm.spice with the parameters of analog/gc_core.spice)
 def on_grid(value, step=0.01):
     return round(value / step) * step
 
