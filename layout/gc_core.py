@@ -32,8 +32,7 @@ def square(name, x, y, size):
 def label(metal, text, x, y):
     number = LAYERS[metal][0]
     top.shapes(layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
-    square_pin = layout.layer(number, 2)
-    top.shapes(square_pin).insert(pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+    top.shapes(layout.layer(number, 2)).insert(pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
 
 
 def pcell(name, params, x, y):
@@ -48,11 +47,11 @@ def shapes_of(cell, name):
     return sorted((shape.bbox() for shape in cell.shapes(layer[name]).each()), key=lambda b: (b.left, b.bottom))
 
 
-# sizes of one transconductor (gm_drawn in analog/gm.spice with the parameters of analog/gc_core.spice)
 def on_grid(value, step=0.01):
     return round(value / step) * step
 
 
+# sizes of one transconductor (gm_drawn in analog/gm.spice with the parameters of analog/gc_core.spice)
 I1, ISRC, IF0, NQ, FSINK = 1.5, 15.8, 20.0, 4, 0.95
 WI1 = max(0.5, I1 / 1.25)
 WIS = max(0.5, ISRC / 2.5)
@@ -159,11 +158,11 @@ for devices in (nq_p, iq_p):
     p_row += list(feedback.items()) + list(output.items()) + list(cell.items())
 
 
-# routing bookkeeping: stubs are vertical pieces that end on a channel track
+# Routing: every terminal gets a vertical stub (Metal4 from the N row, Metal2 from the P row) that
+# ends on its net's Metal3 track in the channel between the rows, or a Metal2 stub to its rail.
 class Routes:
     def __init__(self):
-        self.stubs = []  # (net, x, y_device, metal)
-        self.vertical = {"Metal2": [], "Metal4": []}
+        self.stubs = []
 
     def add(self, net, x, y, metal):
         self.stubs.append((net, x, y, metal))
@@ -255,7 +254,6 @@ def resistor(name, device, x, y):
     ly = (low.bottom + low.top) / 2 / NM + y
     hy = (high.bottom + high.top) / 2 / NM + y
     if device is None:
-        # a dummy: both ends on vss
         for py in (ly, hy):
             via_stack(x + 0.5, py, "Metal2")
             routes.add("vss", x + 0.5, py, "rail")
@@ -279,21 +277,20 @@ for _, device in resistor_row:
 TRACKS = CAP_NETS + sorted(others - set(CAP_NETS))
 PITCH = 0.7
 
-# place the N row
+# place the N row: switches, resistors, transconductor NMOS
 x = 2.0
 n_groups = []
+switches = len(sw_qi) + len(sw_iq)
 start = x
-for name, device in n_row[:10]:
+for name, device in n_row[:switches]:
     x = mos(name, device, x, 0.0, "n")
 n_groups.append((start, x - 1.6))
 x += 1.0
-resistors_start = x
 for name, device in resistor_row:
     x = resistor(name, device, x, 0.0)
-resistors_end = x
 x += 1.0
 start = x
-for name, device in n_row[10:]:
+for name, device in n_row[switches:]:
     x = mos(name, device, x, 0.0, "n")
 n_groups.append((start, x - 1.6))
 n_right = x
