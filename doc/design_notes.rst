@@ -3,9 +3,50 @@ Design notes
 
 Each entry is a design failure met while building Durqan, with its cause and
 the fix that the design carries. Figures are from schematic simulations named
-by their bench. The first circuit's notes are kept below the second circuit's,
+by their bench, except where a note on the drawn core says extracted. The first circuit's notes are kept below the second circuit's,
 because several of their fixes were replaced when the filter and the quantizer
 chain were rebuilt.
+
+Drawn gc_core
+-------------
+
+Wire loads inside the transconductor
+   LVS refused the core's schematic, because gm carries its estimated wire
+   loads as cparasitic elements, which are ideal and cannot be drawn. The
+   drawn core now uses gm_drawn, which is gm without those loads and with its
+   matched pairs in halves, and its own loads on the degeneration nodes are
+   gone. Extraction replaces both. The undrawn cells keep gm and its loads,
+   and tests/test_gm_drawn.py keeps the two subcircuits equal.
+
+Well tap outside the well
+   The first DRC run found the vdd tap strip running the whole width of the
+   rail, past the end of the P row's NWell (NW.d, NW.e and LU.b), and 68
+   Metal2 rail stubs that ended at the centre of their Via1 (M2.c1). The tap
+   strip now stays inside the well, and each stub runs 0.25 um past its via.
+
+Trim switch stubs coupled the segment nodes
+   In the first cut every finger of a trim switch had its own 35 um Metal4
+   stub up to the channel, because the channel sits above the 41 um rppd
+   segments. The extraction held 2965 fF of wiring, with 106 fF between
+   adjacent segment nodes (xrqi_t1 and xrqi_t2), and the gc local-loop
+   margin at ss_hot fell to 60.05 deg at a 37 MHz crossover, against
+   66.32 deg at 70 MHz on the schematic (gc_loop). The strips of each
+   multi-finger net are now strapped above the gate bar, so one stub leaves
+   the device, and the capacitor row sits over the P row instead of beside
+   the rows. The wiring is 1809 fF, the segment nodes are 38 fF apart, and
+   the margin is 62.77 deg (gc_loop, extracted).
+
+I and Q tracks side by side
+   The first cut placed the eight capacitor-node tracks next to one another
+   over about 500 um, which put 50.8 fF between in and qp and 48.4 fF
+   between amp and qn in the extraction. A bias track now lies between each
+   pair of node tracks, and no I-to-Q coupling exceeds 4.9 fF.
+
+Layout script failures read as a built layout
+   klayout -zz exits 0 when a script raises SystemExit, so make would have
+   taken a failed layout for a built one. The script raises RuntimeError,
+   which exits 1, and writes the GDS under another name first, so a failed
+   run leaves no new file behind.
 
 Second circuit: loop filter
 ---------------------------

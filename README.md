@@ -196,6 +196,60 @@ each with the run that made it.
 | image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB) | model, `make study` |
 | the same with the 9 uS DAC-to-Y path, worst over 0.4 to 1.2 Ts of total delay | 31.5 dB mean (32.5 dB at 0.8 Ts, 14% of records under 30 dB) | model, `make study` |
 
+## Layout
+
+Only gc_core is drawn: both gc transconductors of one stage with their trim
+arrays and the stage's two 2 pF integrating capacitances. `make layout` builds
+`build/gds/gc_core.gds` from `layout/gc_core.py`, which places the kit's PCells
+(library SG13_dev) and routes them. The GDS is never committed. The cell is
+300.0 um by 122.1 um (36,644 um2).
+
+![gc_core layout](doc/img/gc_core_layout.png)
+
+The picture is written by `make layout-picture` (`layout/picture.py`). From the
+bottom up, the cell holds the vss rail with its substrate tap, the N row, a
+routing channel of one Metal3 track per net, the P row in one NWell, the vdd
+rail with its well tap, and the capacitor row. Every terminal reaches its
+track on a vertical stub (Metal4 from the N row, Metal2 from the P row), and
+the capacitor plates come down on Metal5. The ports are labelled on their
+Metal3 tracks at the left edge, and vdd and vss on their Metal2 rails.
+
+| part | placement |
+|---|---|
+| trim arrays | the 14 rppd segments of both arrays interleave one by one, each array's sequence mirrored about the common centre, between two dummies tied to vss |
+| integrating capacitances | each 2 pF pair is four 0.5 pF cap_cmim units (18.2 um square), two each way round, in the order I Q Q I I Q Q I, with a dummy at each end tied to vdd |
+| input followers, feedback devices and output copies | each matched pair is split into halves placed A B B A |
+| channel | the I, Q and degeneration node tracks lie on top, separated by the bias tracks (pcas, ncas, pbias, ntrk) |
+
+The schematic keeps its devices and sizes, and where the layout splits a
+device into units, the schematic has the same units. The capacitances are
+four units in `analog/gc_core.spice`, and the transconductors use `gm_drawn`
+in `analog/gm.spice`, which is `gm` with its matched pairs in halves and
+without its estimated wire loads (`tests/test_gm_drawn.py` keeps the two
+equal). The undrawn cells keep `gm` and its loads. The models configuration
+simulates the extracted core in every bench that includes gc_core, and
+`signoff/gc_core.toml` signs the core off on its own.
+
+| check | result | run |
+|---|---|---|
+| DRC, the kit's KLayout deck | no violation | `signoff run signoff/gc_core.toml --only drc`, local run of 2eba846 |
+| LVS, Magic and netgen | 96 devices and 19 ports match | `--only lvs`, same run |
+| extraction, Magic, capacitance only | 1809 fF of wiring | `--only pex`, same run |
+| planted fault `fault_layout_cap` (one I unit on the Q pair) | caught by LVS | `--only faults`, same run |
+| DRC, LVS, extraction and the fault together | about 15 CPU-s | same run |
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|---|
+| gc incremental gm error over +-0.45 V, codes 0, 16 and 31 | 0.5695% | 0.5504% | 0.3125% | 1.096% | max 2% | extracted, `gc_lin`, local runs of 2eba846 |
+| gc local-loop phase margin | | 62.77 deg | | | min 55 deg at ss_hot | extracted, `gc_loop`, local run of 2eba846 (66.40 deg on the schematic) |
+| stage-1 node-pair capacitance in conversion, code 16 | 2244.1 fF | | | | | extracted, `node_cap`, local run of 2eba846 (2176.2 fF on the schematic) |
+| stage-2 against stage-1 node-pair capacitance | 0.039 fF | | | | max 4 fF (stretch) | extracted, `node_cap`, same run |
+
+The wiring adds 68 fF (3.1%) to each integrator node pair, so the untrimmed
+centre frequency falls by about 3%, which the trim takes up in about two
+codes. Each gc_lin run takes about 10 CPU-s, gc_loop 13 CPU-s and node_cap 74
+CPU-s at tt.
+
 ## Using it
 
 Two commands cover normal use. The first runs the whole modulator on
@@ -208,8 +262,9 @@ make conversion
 make test
 ```
 
-`make test` builds the behavioural model with Verilator and runs the tests of
-the measurement code (`meas/`) and the model. `make BENCH` runs one bench of
+`make test` builds the behavioural model with Verilator and the gc_core
+layout with KLayout, and runs the tests of the measurement code (`meas/`) and
+the model. `make BENCH` runs one bench of
 the sign-off at one corner (`make loop-delay CORNER=ss_cold`). `make study`
 reruns the loop study of `doc/study.rst`; `make accuracy` (at `CORNER`),
 `make rate` and `make kick-ends` rerun the studies recorded in `doc/results/`. After a
@@ -225,6 +280,7 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`.
 | ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI PSP and r3_cmc) | every circuit simulation |
 | `signoff` | the project's sign-off (`signoff run signoff/durqan.toml`) |
 | Verilator 5, Icarus Verilog | the behavioural model and, later, the logic |
+| KLayout with the kit's PCells, Magic and netgen | the gc_core layout; signoff runs its DRC, LVS and extraction |
 | Python 3 with numpy, pytest and matplotlib | measurements, tests and plots |
 
 `signoff run signoff/durqan.toml` judges every row of the specification at
@@ -250,5 +306,6 @@ minutes CI allows.
   covered.
 - `doc/design_notes.rst`: design failures met so far, each with its cause and
   fix.
+- `layout/`: the gc_core layout script and the script that draws its picture.
 - `doc/results/`: the recorded studies of the conversion (solver accuracy and
   CPU time a clock at every corner), each written by its make target.
