@@ -1,7 +1,10 @@
 gc local loop margin on gc_core
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 
-* supplies and bias
+* supplies and bias. The bias block is part of the testbench: the configurations that list it as
+* a cell simulate their own copy, and the drawn core's configuration simulates this one.
+.include $ROOT/analog/bias.spice
+.include $ROOT/analog/rdeg.spice
 Vdd vdd 0 {vdd}
 Ib vdd ib 10u
 Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias
