@@ -39,8 +39,12 @@ Trim switch stubs coupled the segment nodes
 I and Q tracks side by side
    The first cut placed the eight capacitor-node tracks next to one another
    over about 500 um, which put 50.8 fF between in and qp and 48.4 fF
-   between amp and qn in the extraction. A bias track now lies between each
-   pair of node tracks, and no I-to-Q coupling exceeds 4.9 fF.
+   between amp and qn in the extraction. One bias track between each pair of
+   node tracks cut every I-to-Q coupling below 4.9 fF, but the Q pair then
+   carried 6.7 fF more than the I pair (2084.5 against 2077.8 fF, 0.32%). Each
+   node pair now lies between two quiet tracks, and the pairs read 2082.1
+   and 2083.8 fF, against 2010.1 fF on the schematic (scratch AC deck of the
+   extracted core alone at tt, code 16, the other pair held at vcm).
 
 Layout script failures read as a built layout
    klayout -zz exits 0 when a script raises SystemExit, so make would have

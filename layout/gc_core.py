@@ -265,9 +265,10 @@ def resistor(name, device, x, y):
     return x + 2.2
 
 
-# Channel nets, the capacitor nodes on the top tracks. A quiet bias track lies between each pair
-# of them, so that no I node runs beside a Q node.
-CAP_NETS = ["ip", "in", "pcas", "qp", "qn", "ncas", "amp", "amn", "pbias", "bmp", "bmn", "ntrk"]
+# Channel nets, the capacitor nodes on the top tracks. Each node pair lies between two quiet tracks
+# (bias lines, or a code line), so that no I node runs beside a Q node and the I and Q pairs see
+# alike neighbours; with one shield between pairs the Q pair carried 6.7 fF more than the I pair.
+CAP_NETS = ["pcas", "ip", "in", "ncas", "qp", "qn", "pbias", "amp", "amn", "ntrk", "bmp", "bmn", "c4b"]
 others = set()
 for kind, *rest in [d for _, d in n_row] + [d for _, d in p_row]:
     others |= {net for net in rest[3:] if net not in ("vdd", "vss")}
