@@ -219,7 +219,7 @@ Metal3 tracks at the left edge, and vdd and vss on their Metal2 rails.
 | trim arrays | the 14 rppd segments of both arrays interleave one by one, each array's sequence mirrored about the common centre, between two dummies tied to vss |
 | integrating capacitances | each 2 pF pair is four 0.5 pF cap_cmim units (18.2 um square), two each way round, in the order I Q Q I I Q Q I, with a dummy at each end tied to vdd |
 | input followers, feedback devices and output copies | each matched pair is split into halves placed A B B A |
-| channel | the I, Q and degeneration node tracks lie on top, separated by the bias tracks (pcas, ncas, pbias, ntrk) |
+| channel | the I, Q and degeneration node tracks lie on top, each pair between two quiet tracks (pcas, ncas, pbias, ntrk and c4b) |
 
 The schematic keeps its devices and sizes, and where the layout splits a
 device into units, the schematic has the same units. The capacitances are
@@ -232,23 +232,24 @@ simulates the extracted core in every bench that includes gc_core, and
 
 | check | result | run |
 |---|---|---|
-| DRC, the kit's KLayout deck | no violation | `signoff run signoff/gc_core.toml --only drc`, local run of 2eba846 |
-| LVS, Magic and netgen | 96 devices and 19 ports match | `--only lvs`, same run |
-| extraction, Magic, capacitance only | 1809 fF of wiring | `--only pex`, same run |
-| planted fault `fault_layout_cap` (one I unit on the Q pair) | caught by LVS | `--only faults`, same run |
-| DRC, LVS, extraction and the fault together | about 15 CPU-s | same run |
+| DRC, the kit's KLayout deck | no violation | `signoff run signoff/gc_core.toml --only lock,drc,lvs,pex,faults`, local run of b619df8 |
+| LVS, Magic and netgen | 96 devices and 19 ports match | same run |
+| extraction, Magic, capacitance only | 1820 fF of wiring | same run |
+| planted fault `fault_layout_cap` (one I unit on the Q pair) | caught by LVS | same run |
+| CPU time of that run | 19 CPU-s | same run |
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| gc incremental gm error over +-0.45 V, codes 0, 16 and 31 | 0.5695% | 0.5504% | 0.3125% | 1.096% | max 2% | extracted, `gc_lin`, local runs of 2eba846 |
-| gc local-loop phase margin | | 62.77 deg | | | min 55 deg at ss_hot | extracted, `gc_loop`, local run of 2eba846 (66.40 deg on the schematic) |
-| stage-1 node-pair capacitance in conversion, code 16 | 2244.1 fF | | | | | extracted, `node_cap`, local run of 2eba846 (2176.2 fF on the schematic) |
-| stage-2 against stage-1 node-pair capacitance | 0.039 fF | | | | max 4 fF (stretch) | extracted, `node_cap`, same run |
+| gc incremental gm error over +-0.45 V, codes 0, 16 and 31 | 0.5695% | 0.5504% | 0.3125% | 1.096% | max 2% | extracted, `gc_lin`, local runs of b619df8 |
+| gc local-loop phase margin | 62.22 deg | 62.84 deg | | | min 55 deg at ss_hot | extracted, `gc_loop`, local runs of b619df8 (66.40 deg at ss_hot on the schematic) |
+| stage-1 node-pair capacitance in conversion, code 16 | 2248.6 fF | | | | | extracted, `node_cap`, local run of b619df8 (2176.2 fF on the schematic) |
+| stage-2 against stage-1 node-pair capacitance | 0.163 fF | | | | max 4 fF (stretch) | extracted, `node_cap`, same run |
 
-The wiring adds 68 fF (3.1%) to each integrator node pair, so the untrimmed
+The wiring adds 72 fF (3.3%) to each integrator node pair, so the untrimmed
 centre frequency falls by about 3%, which the trim takes up in about two
-codes. Each gc_lin run takes about 10 CPU-s, gc_loop 13 CPU-s and node_cap 74
-CPU-s at tt.
+codes. The I and Q pairs carry alike wiring (2082.1 and 2083.8 fF in a scratch
+AC deck of the extracted core alone at tt). Each gc_lin run takes 9 to 13
+CPU-s, each gc_loop run 12 to 14 CPU-s and node_cap 67 CPU-s at tt.
 
 ## Using it
 
