@@ -42,12 +42,12 @@ Xcm2i s2ip s2in vcm cm2i cm2i hold pbias vdd vss cmfb
 * I feedforward into Rsum
 * gm1, gm2 and the DAC-to-Y path run at 0.94 of their plan values against a 1/0.94 larger
 * Rsum, which keeps Y and saves about 25 uA, because only their ratio sets Y's sign.
-Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-Xrf1i rf1ip rf1in mf1ia mf1ib c4b c3b c2b c1b c0b vss rdeg rn0=22.0k
-Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-Xrf2i rf2ip rf2in mf2ia mf2ib c4b c3b c2b c1b c0b vss rdeg rn0=36.3k
-XRsip yip vcm vss rppd w=1u l=20.43u b=0 m=1 $ Rsum, 5.32 kohm
-XRsin yin vcm vss rppd w=1u l=20.43u b=0 m=1 $ as XRsip
+Xf1i s1ip s1in yip yin rf1ip rf1in rf1ip rf1in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+Xrf1i rf1ip rf1in mf1ia mf1ib c4b c3b c2b c1b c0b vss rdeg rn0=44.0k
+Xf2i s2ip s2in yip yin rf2ip rf2in rf2ip rf2in ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+Xrf2i rf2ip rf2in mf2ia mf2ib c4b c3b c2b c1b c0b vss rdeg rn0=72.6k
+XRsip yip vcm vss rppd w=1u l=41.14u b=0 m=1 $ Rsum, 10.64 kohm
+XRsin yin vcm vss rppd w=1u l=41.14u b=0 m=1 $ as XRsip
 
 * Q path, input muting
 Xm1qp inqp vcm cal calb g1qp vdd vss tgmux
@@ -79,12 +79,12 @@ Xdmq s2qp s2qn vss dummy2
 Xcm2q s2qp s2qn vcm cm2q cm2q hold pbias vdd vss cmfb
 
 * Q feedforward into Rsum
-Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-Xrf1q rf1qp rf1qn mf1qa mf1qb c4b c3b c2b c1b c0b vss rdeg rn0=22.0k
-Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-Xrf2q rf2qp rf2qn mf2qa mf2qb c4b c3b c2b c1b c0b vss rdeg rn0=36.3k
-XRsqp yqp vcm vss rppd w=1u l=20.43u b=0 m=1 $ Rsum, 5.32 kohm
-XRsqn yqn vcm vss rppd w=1u l=20.43u b=0 m=1 $ as XRsqp
+Xf1q s1qp s1qn yqp yqn rf1qp rf1qn rf1qp rf1qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+Xrf1q rf1qp rf1qn mf1qa mf1qb c4b c3b c2b c1b c0b vss rdeg rn0=44.0k
+Xf2q s2qp s2qn yqp yqn rf2qp rf2qn rf2qp rf2qn ntrk pbias ncas pcas vdd vss gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+Xrf2q rf2qp rf2qn mf2qa mf2qb c4b c3b c2b c1b c0b vss rdeg rn0=72.6k
+XRsqp yqp vcm vss rppd w=1u l=41.14u b=0 m=1 $ Rsum, 10.64 kohm
+XRsqn yqn vcm vss rppd w=1u l=41.14u b=0 m=1 $ as XRsqp
 
 * cross-coupling, one gc pair a stage
 Xgc1 s1ip s1in s1qp s1qn c4b c3b c2b c1b c0b ntrk pbias ncas pcas x1p x1n x1p x1n vdd vss gc_core

@@ -55,8 +55,8 @@ Rgm1p xgm1p gm1_ip 1k
 Rgm1n xgm1n gm1_in 1k
 Vogm1p gm1_op vcm dc 0
 Vogm1n gm1_on vcm dc 0
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.0k
 
 * gm2, inputs driven through 1 kohm, outputs held by the ammeters
 Egm2p xgm2p vcm vid 0 0.5
@@ -65,8 +65,8 @@ Rgm2p xgm2p gm2_ip 1k
 Rgm2n xgm2n gm2_in 1k
 Vogm2p gm2_op vcm dc 0
 Vogm2n gm2_on vcm dc 0
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_rp gm2_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=72.6k
 
 * rppd cells at their peak input, feedback drains through ammeters
 Vpk pk 0 1
@@ -96,14 +96,14 @@ Vffgcp fgc_fp fgc_rp 0
 Vffgcn fgc_fn fgc_rn 0
 Efgm1p fgm1_ip vcm pk 0 0.225
 Efgm1n fgm1_in vcm pk 0 -0.225
-Xfgm1 fgm1_ip fgm1_in vcm vcm fgm1_rp fgm1_rn fgm1_fp fgm1_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRfgm1 fgm1_rp fgm1_rn fgm1_ma fgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
+Xfgm1 fgm1_ip fgm1_in vcm vcm fgm1_rp fgm1_rn fgm1_fp fgm1_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRfgm1 fgm1_rp fgm1_rn fgm1_ma fgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.0k
 Vffgm1p fgm1_fp fgm1_rp 0
 Vffgm1n fgm1_fn fgm1_rn 0
 Efgm2p fgm2_ip vcm pk 0 0.225
 Efgm2n fgm2_in vcm pk 0 -0.225
-Xfgm2 fgm2_ip fgm2_in vcm vcm fgm2_rp fgm2_rn fgm2_fp fgm2_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-XRfgm2 fgm2_rp fgm2_rn fgm2_ma fgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
+Xfgm2 fgm2_ip fgm2_in vcm vcm fgm2_rp fgm2_rn fgm2_fp fgm2_fn nt pb nc pc vdd 0 gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+XRfgm2 fgm2_rp fgm2_rn fgm2_ma fgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=72.6k
 Vffgm2p fgm2_fp fgm2_rp 0
 Vffgm2n fgm2_fn fgm2_rn 0
 

@@ -30,8 +30,8 @@ Egm1p gm1_ip vcm vid 0 0.5
 Egm1n gm1_in vcm vid 0 -0.5
 Vogm1p gm1_op vcm 0
 Vogm1n gm1_on vcm 0
-Xgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRgm1 gm1_rp gm1_rn gm1_ma gm1_mb 0 vdd vdd vdd vdd 0 rdeg rn0=22.0k
+Xgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_rp gm1_rn nt pb nc pc vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRgm1 gm1_rp gm1_rn gm1_ma gm1_mb 0 vdd vdd vdd vdd 0 rdeg rn0=44.0k
 
 .control
 set num_threads=1

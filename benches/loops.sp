@@ -113,8 +113,8 @@ Rgm1ipx gm1_xp gm1_ip 0.001
 Rgm1inx gm1_xn gm1_in 0.001
 Rgm1op gm1_op vcm 1k
 Rgm1on gm1_on vcm 1k
-Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
+Xxgm1 gm1_ip gm1_in gm1_op gm1_on gm1_rp gm1_rn gm1_fp gm1_rn nt_gm1 pb_gm1 nc_gm1 pc_gm1 vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRxgm1 gm1_rp gm1_rn xgm1_ma xgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.0k
 Vz_gm1 gm1_rp gm1_fp dc 0 ac 0
 Iz_gm1 0 gm1_rp dc 0 ac 0
 
@@ -127,8 +127,8 @@ Rgm2ipx gm2_xp gm2_ip 0.001
 Rgm2inx gm2_xn gm2_in 0.001
 Rgm2op gm2_op vcm 1k
 Rgm2on gm2_on vcm 1k
-Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
+Xxgm2 gm2_ip gm2_in gm2_op gm2_on gm2_rp gm2_rn gm2_fp gm2_rn nt_gm2 pb_gm2 nc_gm2 pc_gm2 vdd 0 gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+XRxgm2 gm2_rp gm2_rn xgm2_ma xgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=72.6k
 Vz_gm2 gm2_rp gm2_fp dc 0 ac 0
 Iz_gm2 0 gm2_rp dc 0 ac 0
 
@@ -165,8 +165,8 @@ Xnag1b nap nan nao1 nao2 nah1 nah2 nah1 nah2 nt_na pb_na nc_na pc_na vdd 0 gm i1
 XRnag1b nah1 nah2 nag1b_ma nag1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmna5 vcm vcm 0 vdd nao1 vdd 0 tgmux
 Xmna6 vcm vcm 0 vdd nao2 vdd 0 tgmux
-Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
+Xnagm1 nap nan nay1 nay2 naj1 naj2 naj1 naj2 nt_na pb_na nc_na pc_na vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRnagm1 naj1 naj2 nagm1_ma nagm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.0k
 Xsna nap nan 0 vdd nb_na pb_na vdd 0 sustain
 XCtna nap nan cap_cmim w=2.55u l=2.55u
 Xcmna nap nan vcm nactl nacmg 0 pb_na vdd 0 cmfb
@@ -206,8 +206,8 @@ Xnkg1b nkp nkn nko1 nko2 nkh1 nkh2 nkh1 nkh2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1
 XRnkg1b nkh1 nkh2 nkg1b_ma nkg1b_mb c4b c3b c2b c1b c0b 0 rdeg rn0=42.6k
 Xmnk5 vcm vcm vdd 0 nko1 vdd 0 tgmux
 Xmnk6 vcm vcm vdd 0 nko2 vdd 0 tgmux
-Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=20.7u if0=20.2u fsink=1
-XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=22.0k
+Xnkgm1 nkp nkn nky1 nky2 nkj1 nkj2 nkj1 nkj2 nt_nk pb_nk nc_nk pc_nk vdd 0 gm i1=1.5u isrc=11.1u if0=10.1u fsink=1
+XRnkgm1 nkj1 nkj2 nkgm1_ma nkgm1_mb c4b c3b c2b c1b c0b 0 rdeg rn0=44.0k
 Xsnk nkp nkn vdd 0 nb_nk pb_nk vdd 0 sustain
 XCtnk nkp nkn cap_cmim w=2.55u l=2.55u
 Xcmnk nkp nkn vcm nkctl nkcmg 0 pb_nk vdd 0 cmfb
@@ -241,8 +241,8 @@ Xmnc3 ncp vcm 0 vdd ncb1 vdd 0 tgmux
 Xmnc4 ncn vcm 0 vdd ncb2 vdd 0 tgmux
 Xncgb ncb1 ncb2 ncq1 ncq2 ncf1 ncf2 ncf1 ncf2 nb_nc pb_nc nc_nc pc_nc vdd 0 gm i1=0.2u isrc=0.93u if0=0.7u
 XRncgb ncf1 ncf2 ncgb_ma ncgb_mb c4b c3b c2b c1b c0b 0 rdeg_hi rn0=1.42meg
-Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=13.3u if0=12.5u fsink=1
-XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=36.3k
+Xncgm2 ncp ncn ncy1 ncy2 ncj1 ncj2 ncj1 ncj2 nt_nc pb_nc nc_nc pc_nc vdd 0 gm i1=1.5u isrc=7.4u if0=6.25u fsink=1
+XRncgm2 ncj1 ncj2 ncgm2_ma ncgm2_mb c4b c3b c2b c1b c0b 0 rdeg rn0=72.6k
 Xdnc ncp ncn 0 dummy2
 Xcmnc ncp ncn vcm ncctl nccmg 0 pb_nc vdd 0 cmfb
 Vz_nc nccmg ncctl dc 0 ac 0
