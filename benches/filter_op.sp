@@ -67,8 +67,9 @@ echo "idd_ma = $&idd"
 * Release hold by a DC sweep of its level, each point starting from the last. Newton does not
 * find the free filter from its own start (gmin and source stepping both fail), but the held
 * filter is found at once and the solution follows the reset switches as they open. Steps of
-* 50 mV lost the solution near 2.6 V, so the sweep takes 20 mV steps.
-dc vhold $&vdd_level 0 -0.02
+* 50 mV lost the solution near 2.6 V, and with gm1 and gm2 at a quarter 20 mV steps lost it at
+* 2.56 V at ss_cold ("trouble with node ib"), so the sweep takes 10 mV steps.
+dc vhold $&vdd_level 0 -0.01
 let n = length(v(holds))
 let hend = v(holds)[n-1]
 if abs(hend) > 1e-6
