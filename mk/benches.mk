@@ -5,10 +5,14 @@ BENCHES := modulator kick startup loop_delay gc_lin gc_loop loops gm_ac gm_dc no
 	quantizer quantizer_offset ls_shifters
 BENCH_TARGETS := $(subst _,-,$(BENCHES))
 
-.PHONY: $(BENCH_TARGETS) accuracy rate kick-ends
+.PHONY: $(BENCH_TARGETS) model-bench accuracy rate kick-ends
 
 $(BENCH_TARGETS):
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+
+# the model on block-simulated parameters; make model builds the model itself
+model-bench: $(MODEL_BIN)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # reltol of the conversion against a reltol 1e-5 run over 32 clocks
 accuracy:

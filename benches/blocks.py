@@ -1,0 +1,274 @@
+"""Block decks behind the model bench: transconductors, trim law, node pairs and noise."""
+
+import re
+
+import spice
+from circuit import VCM, header, operating_point_control
+
+# transconductors of one path in the filter: model key and the filter's instance name
+PATH_CELLS = [("g1", "Xg1{p}"), ("gd", "Xgd{p}"), ("g1b", "Xg1b{p}"), ("gb1", "Xgb{p}"),
+              ("gm1", "Xf1{p}"), ("gm2", "Xf2{p}")]
+
+# loss cells of each node: stage 1 takes g2a, stage 2 g2b
+NODE_CELLS = [("g2_1{p}", "Xg2a{p}"), ("g2_2{p}", "Xg2b{p}")]
+
+# gc_core instances: into the I node from Q (XGqi) and into the Q node from I (XGiq)
+GC_CELLS = [("gc_{s}i", "XGqi"), ("gc_{s}q", "XGiq")]
+
+# DAC-driven cells see the DAC's source impedance, the rest a 1 kohm source
+SOURCE_OHMS = {"gd": 300}
+
+# cells whose noise the model takes, and cells whose admittance is read at every code
+NOISE_CELLS = ["g1_i", "gd_i", "g1_q", "gd_q"]
+TRIM_CELLS = ["gc_1i", "g2_1i"]
+
+CODE_BITS = 5
+CODES = range(32)
+RESET_CODE = 16
+FREQ = 4.1e6
+HALF_CLOCK = 62.5e6
+
+# Nodes held only by leakage give pivots under the default pivtol at -40 C (node_cap bench).
+PIVTOL = 1e-18
+
+
+def logical_lines(path):
+    """A netlist's lines with continuations joined and comments dropped."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [line.split("$")[0].strip() for line in text.splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def find_instance(lines, name):
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == name.lower():
+            return words
+    raise spice.BenchError(f"no instance {name} in the netlist")
+
+
+def transconductor(lines, name):
+    """A gm instance with its degeneration array and any capacitor across the array.
+
+    Returns (nsrc, gm parameters, array cell, array parameters, capacitor parameters or None),
+    all as the filter or gc_core writes them.
+    """
+    words = find_instance(lines, name)
+    cell_at = next((k for k, word in enumerate(words) if word == "gm"), None)
+    if cell_at is None or cell_at != 15:
+        raise spice.BenchError(f"{name} is not a gm instance with 14 nodes")
+    rp, rn, nsrc = words[5], words[6], words[9]
+    array = next((line.split() for line in lines
+                  if line.split()[1:3] == [rp, rn] and line.split()[11] in ("rdeg", "rdeg_hi")), None)
+    if array is None:
+        raise spice.BenchError(f"no degeneration array on {rp} {rn} of {name}")
+    ma, mb = array[3], array[4]
+    cap = next((line.split() for line in lines
+                if line.split()[1:3] == [ma, mb] and len(line.split()) > 3
+                and line.split()[3] == "cap_cmim"), None)
+    return (nsrc, " ".join(words[16:]), array[11], " ".join(array[12:]),
+            " ".join(cap[4:]) if cap else None)
+
+
+def cell_lines(tag, cell, drive_ohms, source="vid"):
+    """One transconductor driven differentially from a source, its outputs held on vcm by ammeters."""
+    nsrc, params, array, array_params, cap = cell
+    bias = "nt" if nsrc == "ntrk" else "nb"
+    lines = [
+        f"* {tag}",
+        f"E{tag}p x{tag}p vcm {source} 0 0.5",
+        f"E{tag}n x{tag}n vcm {source} 0 -0.5",
+        f"R{tag}p x{tag}p {tag}_ip {drive_ohms} noisy=0",
+        f"R{tag}n x{tag}n {tag}_in {drive_ohms} noisy=0",
+        f"Vo{tag}p {tag}_op vcm dc 0 ac 0",
+        f"Vo{tag}n {tag}_on vcm dc 0 ac 0 180",
+        f"X{tag} {tag}_ip {tag}_in {tag}_op {tag}_on {tag}_rp {tag}_rn {tag}_rp {tag}_rn "
+        f"{bias} pb nc pc vdd 0 gm {params}",
+        f"XR{tag} {tag}_rp {tag}_rn {tag}_ma {tag}_mb c4b c3b c2b c1b c0b 0 {array} {array_params}",
+    ]
+    if cap:
+        lines.append(f"XC{tag} {tag}_ma {tag}_mb cap_cmim {cap}")
+    return lines
+
+
+def filter_cells():
+    """Every transconductor instance of both paths and both stages, by model key."""
+    filt = logical_lines(spice.ROOT / "analog" / "filter.spice")
+    core = logical_lines(spice.ROOT / "analog" / "gc_core.spice")
+    cells = {}
+    for path in "iq":
+        for key, name in PATH_CELLS:
+            cells[f"{key}_{path}"] = transconductor(filt, name.format(p=path))
+        for key, name in NODE_CELLS:
+            cells[key.format(p=path)] = transconductor(filt, name.format(p=path))
+    for stage in (1, 2):
+        for key, name in GC_CELLS:
+            cells[key.format(s=stage)] = transconductor(core, name)
+    return cells
+
+
+def check_dac_to_y():
+    words = find_instance(logical_lines(spice.ROOT / "analog" / "durqan_analog.spice"), "Xdyi")
+    if words[-1] != "dac_to_y" or len(words) != 7:
+        raise spice.BenchError("Xdyi in durqan_analog is not a dac_to_y instance with 5 nodes")
+    return words
+
+
+def bias_lines(corner):
+    vdd = corner["vdd"]
+    lines = ["* supplies, bias block and trim code",
+             f"Vdd vdd 0 {vdd}", "Ib vdd ib 10u", f"Vcm vcm 0 {VCM}",
+             "Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias",
+             "Vid vid 0 dc 0 ac 1"]
+    for bit in range(CODE_BITS):
+        high = (RESET_CODE >> bit) & 1
+        lines += [f"Vc{bit} c{bit} 0 {vdd if high else 0}", f"Vc{bit}b c{bit}b 0 {0 if high else vdd}"]
+    return lines
+
+
+def code_control(code, vdd):
+    lines = []
+    for bit in range(CODE_BITS):
+        high = (code >> bit) & 1
+        lines += [f"alter vc{bit} dc = {vdd if high else 0}", f"alter vc{bit}b dc = {0 if high else vdd}"]
+    return lines
+
+
+def echo(name, vector):
+    return [f"let out = {vector}", f'echo "{name} = $&out"']
+
+
+def cells_circuit(corner):
+    """Bias block, every transconductor apart and both DAC-to-Y paths.
+
+    The output currents of g1 and gd of both paths are summed into one noiseless voltage
+    (out_noise, 1 V per A), so that one .noise analysis gives their total output noise.
+    """
+    cells = filter_cells()
+    check_dac_to_y()
+    lines = [*bias_lines(corner)]
+    for tag, cell in cells.items():
+        lines += cell_lines(tag, cell, SOURCE_OHMS.get(tag.split("_")[0], 1000))
+    senses = " ".join(f"vo{tag}{side}" for tag in NOISE_CELLS for side in "pn")
+    gains = " ".join("0.5 -0.5" for _ in NOISE_CELLS)
+    lines.append(f"Hnoise out_noise 0 poly({2 * len(NOISE_CELLS)}) {senses} 0 {gains}")
+    for path in "iq":
+        lines += [f"* DAC-to-Y path {path}",
+                  f"Edy{path}p xdy{path}p vcm vid 0 0.5", f"Edy{path}n xdy{path}n vcm vid 0 -0.5",
+                  f"Vody{path}p dy{path}_op vcm dc 0 ac 0", f"Vody{path}n dy{path}_on vcm dc 0 ac 0 180",
+                  f"Xdy{path} xdy{path}p xdy{path}n dy{path}_op dy{path}_on 0 dac_to_y"]
+    return lines
+
+
+def cells_deck(corner, nodeset=None, operating_point=False):
+    """Transconductors and DAC-to-Y paths at 4.1 MHz and code 16, gd at 62.5 MHz, and noise.
+
+    Prints each cell's real and imaginary transadmittance in uS, each DAC-to-Y conductance
+    in uS, gd's lag at 62.5 MHz beyond its 4.1 MHz lag in ns, and the summed output noise
+    of g1 and gd of both paths in pA/rtHz.
+    """
+    lines = [header(corner, "durqan model: transconductors", levels=())]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += cells_circuit(corner)
+    if operating_point:
+        return "\n".join(lines + operating_point_control())
+    tags = list(filter_cells())
+    paths = [f"dy{p}" for p in "iq"]
+
+    # Each analysis costs about a second of set-up in this deck, so one sweep serves 4.1 MHz
+    # and 62.5 MHz. Two linear points give one row, so it takes a third past 62.5 MHz.
+    control = [".control", "set num_threads=1", f"ac lin 3 {FREQ:g} {2 * HALF_CLOCK - FREQ:g}"]
+    for tag in tags + paths:
+        control.append(f"let y = (i(vo{tag}p)-i(vo{tag}n))/2")
+        control += echo(f"{tag}_re_us", "real(y[0])*1e6") + echo(f"{tag}_im_us", "imag(y[0])*1e6")
+    for path in "iq":
+        control.append(f"let lag = -ph((i(vogd_{path}p)-i(vogd_{path}n))/2)")
+        control += echo(f"gd_{path}_delay_62m_ns", f"(lag[1]-lag[0])/(2*pi*{HALF_CLOCK:g})*1e9")
+
+    # output noise of g1 and gd together
+    control += [f"noise v(out_noise) vid lin 1 {FREQ:g} {FREQ:g}"]
+    control += echo("noise_pa", "onoise_spectrum*1e12")
+    control += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def cells_keys():
+    tags = list(filter_cells()) + [f"dy{p}" for p in "iq"]
+    keys = [f"{tag}_{part}" for tag in tags for part in ("re_us", "im_us")]
+    return keys + [f"gd_{p}_delay_62m_ns" for p in "iq"] + ["noise_pa"]
+
+
+def trim_deck(corner, nodeset=None, operating_point=False):
+    """One gc cell (rppd, with its lead capacitor) and one g2 cell (rhigh) at every code."""
+    cells = filter_cells()
+    lines = [header(corner, "durqan model: trim law", levels=())]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += bias_lines(corner)
+    for tag in TRIM_CELLS:
+        lines += cell_lines(tag, cells[tag], 1000)
+    if operating_point:
+        return "\n".join(lines + operating_point_control())
+    control = [".control", "set num_threads=1"]
+    for code in CODES:
+        control += code_control(code, corner["vdd"])
+        control += [f"ac lin 1 {FREQ:g} {FREQ:g}"]
+        for tag in TRIM_CELLS:
+            control.append(f"let y = (i(vo{tag}p)-i(vo{tag}n))/2")
+            control += echo(f"{tag}_re_c{code:02d}", "real(y)*1e6") + echo(f"{tag}_im_c{code:02d}", "imag(y)*1e6")
+        control.append("destroy all")
+    control += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def trim_keys():
+    return [f"{tag}_{part}_c{code:02d}" for tag in TRIM_CELLS for part in ("re", "im") for code in CODES]
+
+
+def node_deck(corner, nodeset=None, operating_point=False):
+    """Each integrator node pair of the filter driven alone in conversion mode at code 16.
+
+    The other three pairs are held, so no gc loop returns. Loads as in the node_cap bench.
+    """
+    vdd = corner["vdd"]
+    lines = [header(corner, "durqan model: integrator node pairs at 4.1 MHz", levels=("filter",),
+                    options={"pivtol": PIVTOL})]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    lines += [f"Vdd vdd 0 {vdd}", "Ib vdd ib 10u",
+             "Xb ib nb pb nc pc nt c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b vdd 0 bias",
+             f"Vcm vcm0 0 {VCM}", "Rcm vcm0 vcm 50",
+             "Rcal cal 0 1k", "Rcalb vdd calb 1k", "Rhold hold 0 1k", "Rholdb vdd holdb 1k"]
+    for bit in range(CODE_BITS):
+        high = (RESET_CODE >> bit) & 1
+        lines += [f"Rc{bit} {'vdd' if high else '0'} c{bit} 1k",
+                  f"Rc{bit}b {'0' if high else 'vdd'} c{bit}b 1k"]
+    lines += ["* inputs and DAC outputs at rest on vcm, quantizer input load"]
+    for k, node in enumerate(["inip", "inin", "inqp", "inqn", "dip", "din", "dqp", "dqn"]):
+        lines.append(f"Rr{k} {node} vcm 1k")
+    for node in ("yip", "yin", "yqp", "yqn"):
+        lines.append(f"Cy{node} {node} 0 50f")
+    lines += ["Xfilt inip inin inqp inqn dip din dqp dqn yip yin yqp yqn vcm c4 c3 c2 c1 c0 c4b c3b c2b "
+              "c1b c0b cal calb hold holdb nb pb nc pc nt vdd 0 filter"]
+    nodes = [f"{s}{p}" for s in (1, 2) for p in "iq"]
+    for node in nodes:
+        lines.append(f"Vh{node} xfilt.s{node}p xfilt.s{node}n dc 0 ac 0")
+    if operating_point:
+        return "\n".join(lines + operating_point_control())
+
+    # KLU orders the matrix in half of SPARSE's time; the seed stays on SPARSE (see circuit.py)
+    lines.append(".option klu pivrel=0.1")
+
+    control = [".control", "set num_threads=1"]
+    for node in nodes:
+        control += [f"alter vh{n} acmag={1 if n == node else 0}" for n in nodes]
+        control += [f"ac lin 1 {FREQ:g} {FREQ:g}"]
+        control += echo(f"node_{node}_ff", f"-imag(i(vh{node}))/(2*pi*{FREQ:g})*1e15")
+        control += echo(f"node_{node}_us", f"-real(i(vh{node}))*1e6")
+    control += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def node_keys():
+    return [f"node_{s}{p}_{unit}" for s in (1, 2) for p in "iq" for unit in ("ff", "us")]

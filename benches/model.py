@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Model bench: the real-number model run on parameters from block simulations."""
+
+import fcntl
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import blocks  # noqa: E402
+
+from meas import loopfit, spectrum  # noqa: E402
+
+MODEL = spice.ROOT / "build" / "model" / "Vtb_model"
+TARGET_HZ = 4.092e6
+FS = 125e6
+RECORD = 32768
+SETTLE = 1024
+TONE_HZ = 1089 * FS / RECORD
+LEVELS = [-40.0, -30.0, -20.0, -12.0, -6.0, -3.0, -2.0, -1.0]
+IMAGE_LEVEL = -6.0
+STEPS = 64
+
+# Loop delay stand-ins, until the quantizer's clock-to-DAC delay is simulated here. The
+# DAC-to-Y path sees the DAC after the clock-to-DAC delay and the preamplifier (2.0 ns at tt,
+# as in model/study.py). gd sees it after the whole loop delay, 0.661 Ts at tt from the
+# loop_delay bench (schematic, run before landing), of which gd's own lag at 62.5 MHz is taken
+# from this bench's cells and the rest is held at its tt value.
+DIRECT_DELAY = 2.0e-9
+LOOP_DELAY_TT = 0.661 / FS
+GD_LAG_TT = 0.181e-9
+REST_DELAY = LOOP_DELAY_TT - DIRECT_DELAY - GD_LAG_TT
+
+RPPD_CELLS = ["g1", "gd", "g1b", "gm1", "gm2"]
+RHIGH_CELLS = ["gb1"]
+
+
+def simulate(name, make, keys, folder):
+    """Seed a deck's operating point, run it from there, and read its figures."""
+    run = folder / name
+    nodeset = spice.seed(make(operating_point=True), run)
+    text = spice.run(make(nodeset=nodeset), run, name)
+    return spice.values(text, keys)
+
+
+def admittance(values, tag, suffix=""):
+    """Transadmittance in S from a deck's real and imaginary figures in uS."""
+    if suffix:
+        return complex(values[f"{tag}_re_{suffix}"], values[f"{tag}_im_{suffix}"]) * 1e-6
+    return complex(values[f"{tag}_re_us"], values[f"{tag}_im_us"]) * 1e-6
+
+
+def trim_tables(trim):
+    """Scale of the rppd and rhigh cells at every code against code 16, and gc's lead."""
+    gc = {code: admittance(trim, "gc_1i", f"c{code:02d}") for code in blocks.CODES}
+    g2 = {code: admittance(trim, "g2_1i", f"c{code:02d}") for code in blocks.CODES}
+    rppd = loopfit.trim_scale({code: value.real for code, value in gc.items()})
+    rhigh = loopfit.trim_scale({code: value.real for code, value in g2.items()})
+    lead = {code: gc[code].imag - gc[blocks.RESET_CODE].imag for code in blocks.CODES}
+    return rppd, rhigh, lead, g2
+
+
+def parameters(cells, nodes, rppd, rhigh, lead, g2_law, code):
+    """Model parameters at a trim code, by key.
+
+    Each node's loss is its measured net conductance with gc's in-phase lead added (a lead
+    of gc damps the stage). The g2 cell's change with code and the lead's change with code
+    are those of the trim deck's cells.
+    """
+    g2_step = g2_law[code].real - g2_law[blocks.RESET_CODE].real
+    params = {}
+    for path in "iq":
+        for cell in RPPD_CELLS:
+            params[f"{cell}_{path}"] = abs(admittance(cells, f"{cell}_{path}")) * rppd[code]
+        for cell in RHIGH_CELLS:
+            params[f"{cell}_{path}"] = abs(admittance(cells, f"{cell}_{path}")) * rhigh[code]
+        params[f"gdy_{path}"] = -admittance(cells, f"dy{path}").real
+        params[f"gd_delay_{path}"] = REST_DELAY + cells[f"gd_{path}_delay_62m_ns"] * 1e-9
+        for stage in (1, 2):
+            node = f"{stage}{path}"
+            gc = admittance(cells, f"gc_{node}")
+            params[f"gc_{node}"] = gc.real * rppd[code]
+            params[f"g2_{node}"] = nodes[f"node_{node}_us"] * 1e-6 + g2_step + gc.imag + lead[code]
+            params[f"c_{node}"] = nodes[f"node_{node}_ff"] * 1e-15
+    return params
+
+
+def centre(params):
+    """Mean of the two stages' resonances in the model."""
+    stages = [loopfit.stage_resonance(params[f"gc_{s}i"], params[f"gc_{s}q"], params[f"g2_{s}i"],
+                                      params[f"g2_{s}q"], params[f"c_{s}i"], params[f"c_{s}q"])
+              for s in (1, 2)]
+    return sum(stages) / 2
+
+
+def write_params(path, params, noise):
+    lines = ["# Durqan model parameters from block simulations", "fs = 125e6", f"steps = {STEPS}",
+             "vref = 0.9", "rsum = 10e3", f"noise = {noise:.6g}", "cb1 = 0",
+             f"loop_delay = {DIRECT_DELAY:.6g}", "y_pole = 0", "offset = 0"]
+    lines += [f"{key} = {value:.8g}" for key, value in sorted(params.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_trim(path, rppd, rhigh):
+    """Trim tables for the model's calibration mode, kept apart until the model reads them."""
+    lines = ["# gm scale against code 16, rppd and rhigh cells"]
+    lines += [f"trim_rppd_c{code:02d} = {rppd[code]:.8g}" for code in blocks.CODES]
+    lines += [f"trim_rhigh_c{code:02d} = {rhigh[code]:.8g}" for code in blocks.CODES]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def build_model():
+    """Build the model once; concurrent samples wait on the lock."""
+    with open(spice.ROOT / "build" / ".model.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "-s", "model"], cwd=spice.ROOT, capture_output=True, text=True)
+        if result.returncode != 0 or not MODEL.exists():
+            raise spice.BenchError(f"make model failed: {result.stdout}{result.stderr}")
+
+
+def run_model(params_path, seed, level, folder):
+    out = folder / f"bits_{level:+.0f}.txt"
+    command = [str(MODEL), f"+params={params_path}", f"+seed={seed}", f"+clocks={SETTLE + RECORD}",
+               f"+tone={TONE_HZ!r}", f"+level={level}", f"+out={out}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.BenchError(f"model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
+    data = np.loadtxt(out)
+    out.unlink()
+    if data.ndim != 2 or data.shape != (SETTLE + RECORD, 6):
+        raise spice.BenchError(f"{out}: expected {SETTLE + RECORD} lines of 6 columns")
+    return spectrum.measure_bits(data[:, 0], data[:, 1], clocks=SETTLE + RECORD, record=RECORD,
+                                 tone=TONE_HZ)
+
+
+def process_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    start = time.time()
+    (spice.ROOT / "build").mkdir(exist_ok=True)
+
+    # block simulations at this corner and sample
+    print(f"model: block simulations at {corner['name']}, seed {seed}", file=sys.stderr, flush=True)
+    cpu_before = spice.cpu_seconds()
+    cells = simulate("cells", lambda **kw: blocks.cells_deck(corner, **kw), blocks.cells_keys(), folder)
+    trim = simulate("trim", lambda **kw: blocks.trim_deck(corner, **kw), blocks.trim_keys(), folder)
+    nodes = simulate("nodes", lambda **kw: blocks.node_deck(corner, **kw), blocks.node_keys(), folder)
+    spice.figure("blocks_cpu_s", spice.cpu_seconds() - cpu_before)
+
+    # trim law, centre at code 16 and the code nearest the target
+    rppd, rhigh, lead, g2_law = trim_tables(trim)
+    law = {code: centre(parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)) for code in blocks.CODES}
+    code = loopfit.nearest_code(law, TARGET_HZ)
+    spice.figure("code", code)
+    spice.figure("fc_untrimmed_mhz", law[blocks.RESET_CODE] / 1e6, 6)
+    spice.figure("fc_untrimmed_error_pct", 100 * (law[blocks.RESET_CODE] / TARGET_HZ - 1))
+    spice.figure("fc_trim_mhz", law[code] / 1e6, 6)
+
+    # input noise of g1 and gd
+    gains = [abs(admittance(cells, f"g1_{path}")) for path in "iq"]
+    noise = loopfit.input_noise(cells["noise_pa"] * 1e-12, gains)
+    spice.figure("input_noise_nv_rthz", noise * 1e9)
+
+    # parameter files
+    params = parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)
+    params_path = folder / "model.params"
+    write_params(params_path, params, noise)
+    write_trim(folder / "trim.params", rppd, rhigh)
+
+    # level sweep of the model at the trim code
+    build_model()
+    cpu_before = spice.cpu_seconds()
+    sndr = []
+    image = None
+    for level in LEVELS:
+        result = run_model(params_path, seed, level, folder)
+        sndr.append(result["sndr_db"])
+        print(f"model: {level:+.0f} dBFS: SNDR {result['sndr_db']:.2f} dB, "
+              f"image {result['image_db']:.2f} dB", file=sys.stderr, flush=True)
+        if level == IMAGE_LEVEL:
+            image = result["image_db"]
+    peak, peak_level = loopfit.peak_sndr(LEVELS, sndr)
+    spice.figure("sndr_db", peak)
+    spice.figure("sndr_peak_dbfs", peak_level)
+    spice.figure("dr_db", loopfit.dynamic_range(LEVELS, sndr))
+    spice.figure("image_rejection_db", image)
+    spice.figure("model_cpu_s", spice.cpu_seconds() - cpu_before)
+    spice.figure("bench_cpu_s", spice.cpu_seconds() + process_cpu())
+    spice.figure("bench_wall_s", time.time() - start)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")
