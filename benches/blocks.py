@@ -272,3 +272,67 @@ def node_deck(corner, nodeset=None, operating_point=False):
 
 def node_keys():
     return [f"node_{s}{p}_{unit}" for s in (1, 2) for p in "iq" for unit in ("ff", "us")]
+
+
+# DAC edges of the quantizer deck: the clock edge at k x 8 ns + 2 ns, each decision flipping
+QUANTIZER_EDGES = {1: "fall", 2: "rise", 3: "fall"}
+Y_STEP = 0.05
+
+
+def quantizer_deck(corner, nodeset=None, operating_point=False):
+    """Both quantizer paths and their DACs deciding +-100 mV, wired as in the quantizer bench.
+
+    Prints the time from each rising clock at the 1.2 V pin to the DAC's differential zero
+    crossing, in ns, for the edges of QUANTIZER_EDGES.
+    """
+    vdd, vddd = corner["vdd"], corner["vddd"]
+    lines = [header(corner, "durqan model: quantizer clock to DAC", levels=("quantizer",))]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+
+    # Y alternates about vcm, held from 1.05 ns after one edge to 0.95 ns after the next
+    corners = []
+    for k in range(5):
+        sign = 1 if k % 2 == 0 else -1
+        corners += [(0 if k == 0 else k * 8 - 4.95, sign), (k * 8 + 2.95, sign)]
+    points = " ".join(f"{t:g}n {VCM + sign * Y_STEP:g}" for t, sign in corners)
+    points_n = " ".join(f"{t:g}n {VCM - sign * Y_STEP:g}" for t, sign in corners)
+    lines += [
+        f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vddd}", "Iib vdd ibias 10u",
+        "Xbias ibias nbias pbias ncas pcas ntrk vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 bias",
+        "Vrp vrp 0 2.1", "Rrp vrp vrefp 100", "Vrn vrn 0 1.2", "Rrn vrn vrefn 100",
+        f"Vcm vcms 0 {VCM}", "Rcm vcms vcm 100",
+        "* clock, 1.2 V with 100 ps edges, first rising edge at 2 ns",
+        f"Vck cks 0 pulse(0 {vddd} 2n 100p 100p 3.9n 8n)", "Rck cks ck 100",
+        "Xlsck ck clk clkb vddd vdd 0 lsup", "Xwck clk 0 cparasitic C=40f", "Xwckb clkb 0 cparasitic C=20f",
+        "* hold released just after the first edge, loop mode",
+        f"Vhold holds 0 pwl(0 {vddd} 2.3n {vddd} 2.4n 0)", "Rhold holds hold 1k",
+        "Xlshold hold holdh holdhb vddd vdd 0 lsup",
+        "Vcalh calh 0 0", f"Vcalhb calhb 0 {vdd}", "Vkickh kickh 0 0", f"Vkickhb kickhb 0 {vdd}",
+        "* Y through Rsum, flipping 1 ns after each edge",
+        f"Vyp ypx 0 pwl({points})", f"Vyn ynx 0 pwl({points_n})",
+        "Ryp ypx yp 5k", "Ryn ynx yn 5k", "Xwyp yp 0 cparasitic C=100f", "Xwyn yn 0 cparasitic C=100f",
+        "Xq yp yn clk clkb holdh holdhb q qb nbias pbias vdd 0 quantizer",
+        "Xdac q qb calh calhb kickh kickhb vrefp vrefn vcm outp outn vdd 0 dac",
+        "Xwop outp 0 cparasitic C=70f", "Xwon outn 0 cparasitic C=70f",
+        "* second path on the same clock, deciding the opposite sign",
+        "Ry2p ynx y2p 5k", "Ry2n ypx y2n 5k", "Xwy2p y2p 0 cparasitic C=100f", "Xwy2n y2n 0 cparasitic C=100f",
+        "Xq2 y2p y2n clk clkb holdh holdhb q2 qb2 nbias pbias vdd 0 quantizer",
+        "Xdac2 q2 qb2 calh calhb 0 vdd vrefp vrefn vcm outp2 outn2 vdd 0 dac",
+        "Xwop2 outp2 0 cparasitic C=70f", "Xwon2 outn2 0 cparasitic C=70f",
+    ]
+    if operating_point:
+        return "\n".join(lines + operating_point_control())
+    stop = (max(QUANTIZER_EDGES) + 0.5) * 8 + 2
+    control = [".control", "set num_threads=1", "save v(ck) v(outp) v(outn)",
+               f"tran 10p {stop:g}n", "let dd = v(outp)-v(outn)"]
+    for k in QUANTIZER_EDGES:
+        control += [f"meas tran tc{k} when v(ck)=0.6 rise=1 from={k * 8 + 1}n",
+                    f"meas tran to{k} when dd=0 cross=1 from={k * 8 + 1.5}n"]
+        control += echo(f"dac_delay_{k}_ns", f"(to{k}-tc{k})*1e9")
+    control += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def quantizer_keys():
+    return [f"dac_delay_{k}_ns" for k in QUANTIZER_EDGES]

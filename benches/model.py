@@ -27,15 +27,16 @@ LEVELS = [-40.0, -30.0, -20.0, -12.0, -6.0, -3.0, -2.0, -1.0]
 IMAGE_LEVEL = -6.0
 STEPS = 64
 
-# Loop delay stand-ins, until the quantizer's clock-to-DAC delay is simulated here. The
-# DAC-to-Y path sees the DAC after the clock-to-DAC delay and the preamplifier (2.0 ns at tt,
-# as in model/study.py). gd sees it after the whole loop delay, 0.661 Ts at tt from the
-# loop_delay bench (schematic, run before landing), of which gd's own lag at 62.5 MHz is taken
-# from this bench's cells and the rest is held at its tt value.
-DIRECT_DELAY = 2.0e-9
+# Loop delay. The DAC-to-Y path sees the DAC after the quantizer's clock-to-DAC delay, simulated
+# here, and the preamplifier's delay, held at 0.84 ns (tt, as in model/study.py). gd sees it
+# after the whole loop delay, 0.661 Ts at tt from the loop_delay bench (schematic, run before
+# landing). gd's own lag at 62.5 MHz is this bench's figure, and the rest of that delay
+# (gm1, the Y node and the turn of the stage) is held at its tt value.
+PREAMP_DELAY = 0.84e-9
 LOOP_DELAY_TT = 0.661 / FS
+CLOCK_TO_DAC_TT = 1.18e-9
 GD_LAG_TT = 0.181e-9
-REST_DELAY = LOOP_DELAY_TT - DIRECT_DELAY - GD_LAG_TT
+REST_DELAY = LOOP_DELAY_TT - CLOCK_TO_DAC_TT - PREAMP_DELAY - GD_LAG_TT
 
 RPPD_CELLS = ["g1", "gd", "g1b", "gm1", "gm2"]
 RHIGH_CELLS = ["gb1"]
@@ -99,10 +100,10 @@ def centre(params):
     return sum(stages) / 2
 
 
-def write_params(path, params, noise):
+def write_params(path, params, noise, loop_delay):
     lines = ["# Durqan model parameters from block simulations", "fs = 125e6", f"steps = {STEPS}",
              "vref = 0.9", "rsum = 10e3", f"noise = {noise:.6g}", "cb1 = 0",
-             f"loop_delay = {DIRECT_DELAY:.6g}", "y_pole = 0", "offset = 0"]
+             f"loop_delay = {loop_delay:.6g}", "y_pole = 0", "offset = 0"]
     lines += [f"{key} = {value:.8g}" for key, value in sorted(params.items())]
     path.write_text("\n".join(lines) + "\n")
 
@@ -157,6 +158,8 @@ def main():
     cells = simulate("cells", lambda **kw: blocks.cells_deck(corner, **kw), blocks.cells_keys(), folder)
     trim = simulate("trim", lambda **kw: blocks.trim_deck(corner, **kw), blocks.trim_keys(), folder)
     nodes = simulate("nodes", lambda **kw: blocks.node_deck(corner, **kw), blocks.node_keys(), folder)
+    edges = simulate("quantizer", lambda **kw: blocks.quantizer_deck(corner, **kw), blocks.quantizer_keys(),
+                     folder)
     spice.figure("blocks_cpu_s", spice.cpu_seconds() - cpu_before)
 
     # trim law, centre at code 16 and the code nearest the target
@@ -173,10 +176,14 @@ def main():
     noise = loopfit.input_noise(cells["noise_pa"] * 1e-12, gains)
     spice.figure("input_noise_nv_rthz", noise * 1e9)
 
+    # loop delay of the DAC-to-Y path
+    clock_to_dac = loopfit.clock_to_dac([edges[key] * 1e-9 for key in blocks.quantizer_keys()])
+    spice.figure("clock_to_dac_ns", clock_to_dac * 1e9)
+
     # parameter files
     params = parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)
     params_path = folder / "model.params"
-    write_params(params_path, params, noise)
+    write_params(params_path, params, noise, clock_to_dac + PREAMP_DELAY)
     write_trim(folder / "trim.params", rppd, rhigh)
 
     # level sweep of the model at the trim code

@@ -76,6 +76,21 @@ def input_noise(output_noise, gains):
     return noise / math.sqrt(len(gains)) / float(np.mean(gains))
 
 
+def clock_to_dac(delays, period=8e-9):
+    """Mean of the DAC edge delays after their clock edges (s).
+
+    A delay outside 0 to one clock period means that a crossing was missed or taken from
+    another edge, so it fails.
+    """
+    delays = [_finite("delay", delay) for delay in delays]
+    if not delays:
+        raise MeasError("no DAC edges")
+    outside = [delay for delay in delays if not 0 < delay < period]
+    if outside:
+        raise MeasError(f"DAC edge {outside[0]:g} s after its clock edge is outside one clock period")
+    return float(np.mean(delays))
+
+
 def peak_sndr(levels, sndr):
     """Largest SNDR over a level sweep and the level (dBFS) where it falls."""
     levels, sndr = _sweep(levels, sndr)
