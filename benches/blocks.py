@@ -277,6 +277,7 @@ def node_keys():
 # DAC edges of the quantizer deck: the clock edge at k x 8 ns + 2 ns, each decision flipping
 QUANTIZER_EDGES = {1: "fall", 2: "rise", 3: "fall"}
 Y_STEP = 0.05
+PREAMP_FREQ = 10e6
 
 
 def quantizer_deck(corner, nodeset=None, operating_point=False):
@@ -310,7 +311,7 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
         "Xlshold hold holdh holdhb vddd vdd 0 lsup",
         "Vcalh calh 0 0", f"Vcalhb calhb 0 {vdd}", "Vkickh kickh 0 0", f"Vkickhb kickhb 0 {vdd}",
         "* Y through Rsum, flipping 1 ns after each edge",
-        f"Vyp ypx 0 pwl({points})", f"Vyn ynx 0 pwl({points_n})",
+        f"Vyp ypx 0 dc {VCM} ac 0.5 pwl({points})", f"Vyn ynx 0 dc {VCM} ac 0.5 180 pwl({points_n})",
         "Ryp ypx yp 5k", "Ryn ynx yn 5k", "Xwyp yp 0 cparasitic C=100f", "Xwyn yn 0 cparasitic C=100f",
         "Xq yp yn clk clkb holdh holdhb q qb nbias pbias vdd 0 quantizer",
         "Xdac q qb calh calhb kickh kickhb vrefp vrefn vcm outp outn vdd 0 dac",
@@ -324,8 +325,14 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
     if operating_point:
         return "\n".join(lines + operating_point_control())
     stop = (max(QUANTIZER_EDGES) + 0.5) * 8 + 2
-    control = [".control", "set num_threads=1", "save v(ck) v(outp) v(outn)",
-               f"tran 10p {stop:g}n", "let dd = v(outp)-v(outn)"]
+    control = [".control", "set num_threads=1",
+
+               # preamplifier delay: its phase at a frequency far below its bandwidth, as a time
+               f"ac lin 1 {PREAMP_FREQ:g} {PREAMP_FREQ:g}",
+               "let apre = (v(xq.ap)-v(xq.an))/(v(yp)-v(yn))"]
+    control += echo("preamp_delay_ns", f"-ph(apre)/(2*pi*{PREAMP_FREQ:g})*1e9")
+    control += echo("preamp_gain", "mag(apre)")
+    control += ["save v(ck) v(outp) v(outn)", f"tran 10p {stop:g}n", "let dd = v(outp)-v(outn)"]
     for k in QUANTIZER_EDGES:
         control += [f"meas tran tc{k} when v(ck)=0.6 rise=1 from={k * 8 + 1}n",
                     f"meas tran to{k} when dd=0 cross=1 from={k * 8 + 1.5}n"]
@@ -335,4 +342,4 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
 
 
 def quantizer_keys():
-    return [f"dac_delay_{k}_ns" for k in QUANTIZER_EDGES]
+    return [f"dac_delay_{k}_ns" for k in QUANTIZER_EDGES] + ["preamp_delay_ns", "preamp_gain"]

@@ -27,16 +27,17 @@ LEVELS = [-40.0, -30.0, -20.0, -12.0, -6.0, -3.0, -2.0, -1.0]
 IMAGE_LEVEL = -6.0
 STEPS = 64
 
-# Loop delay. The DAC-to-Y path sees the DAC after the quantizer's clock-to-DAC delay, simulated
-# here, and the preamplifier's delay, held at 0.84 ns (tt, as in model/study.py). gd sees it
-# after the whole loop delay, 0.661 Ts at tt from the loop_delay bench (schematic, run before
-# landing). gd's own lag at 62.5 MHz is this bench's figure, and the rest of that delay
-# (gm1, the Y node and the turn of the stage) is held at its tt value.
-PREAMP_DELAY = 0.84e-9
-LOOP_DELAY_TT = 0.661 / FS
+# Loop delay. The model samples Y at the clock edge, so the preamplifier's delay adds to the DAC's
+# in both paths. The DAC-to-Y path sees the DAC after the quantizer's clock-to-DAC delay and the
+# preamplifier's delay, both simulated here. gd sees it later by its own lag at 62.5 MHz, also
+# simulated here, and by the rest of the delay from the DAC to the turn of the ramp at Y (gm1,
+# the Y node and the turn of the stage). That rest is held at its tt value: 0.559 Ts at Y in the
+# loop_delay bench (schematic, run before landing), less the quantizer bench's 1.18 ns
+# clock-to-DAC delay and gd's 0.181 ns lag at tt.
+Y_DELAY_TT = 0.559 / FS
 CLOCK_TO_DAC_TT = 1.18e-9
 GD_LAG_TT = 0.181e-9
-REST_DELAY = LOOP_DELAY_TT - CLOCK_TO_DAC_TT - PREAMP_DELAY - GD_LAG_TT
+REST_DELAY = Y_DELAY_TT - CLOCK_TO_DAC_TT - GD_LAG_TT
 
 RPPD_CELLS = ["g1", "gd", "g1b", "gm1", "gm2"]
 RHIGH_CELLS = ["gb1"]
@@ -177,13 +178,15 @@ def main():
     spice.figure("input_noise_nv_rthz", noise * 1e9)
 
     # loop delay of the DAC-to-Y path
-    clock_to_dac = loopfit.clock_to_dac([edges[key] * 1e-9 for key in blocks.quantizer_keys()])
+    clock_to_dac = loopfit.mean_delay([edges[f"dac_delay_{k}_ns"] * 1e-9 for k in blocks.QUANTIZER_EDGES])
+    preamp = loopfit.mean_delay([edges["preamp_delay_ns"] * 1e-9])
     spice.figure("clock_to_dac_ns", clock_to_dac * 1e9)
+    spice.figure("preamp_delay_ns", preamp * 1e9)
 
     # parameter files
     params = parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)
     params_path = folder / "model.params"
-    write_params(params_path, params, noise, clock_to_dac + PREAMP_DELAY)
+    write_params(params_path, params, noise, clock_to_dac + preamp)
     write_trim(folder / "trim.params", rppd, rhigh)
 
     # level sweep of the model at the trim code

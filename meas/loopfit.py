@@ -76,18 +76,18 @@ def input_noise(output_noise, gains):
     return noise / math.sqrt(len(gains)) / float(np.mean(gains))
 
 
-def clock_to_dac(delays, period=8e-9):
-    """Mean of the DAC edge delays after their clock edges (s).
+def mean_delay(delays, period=8e-9):
+    """Mean of delays after their clock edges (s), such as a DAC edge's.
 
     A delay outside 0 to one clock period means that a crossing was missed or taken from
     another edge, so it fails.
     """
     delays = [_finite("delay", delay) for delay in delays]
     if not delays:
-        raise MeasError("no DAC edges")
+        raise MeasError("no delays")
     outside = [delay for delay in delays if not 0 < delay < period]
     if outside:
-        raise MeasError(f"DAC edge {outside[0]:g} s after its clock edge is outside one clock period")
+        raise MeasError(f"a delay of {outside[0]:g} s is outside one clock period")
     return float(np.mean(delays))
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.loopfit import (clock_to_dac, dynamic_range, input_noise, nearest_code, peak_sndr, stage_resonance,
+from meas.loopfit import (mean_delay, dynamic_range, input_noise, nearest_code, peak_sndr, stage_resonance,
                           trim_scale)
 
 
@@ -113,15 +113,15 @@ def test_input_noise_refuses_bad_input():
         input_noise(float("nan"), [40e-6])
 
 
-def test_clock_to_dac_is_the_mean_edge():
-    assert clock_to_dac([1.1e-9, 1.2e-9, 1.3e-9]) == pytest.approx(1.2e-9)
-    assert clock_to_dac([1.3e-9, 1.1e-9]) == pytest.approx(1.2e-9)
+def test_mean_delay_is_the_mean_edge():
+    assert mean_delay([1.1e-9, 1.2e-9, 1.3e-9]) == pytest.approx(1.2e-9)
+    assert mean_delay([1.3e-9, 1.1e-9]) == pytest.approx(1.2e-9)
 
 
 @pytest.mark.parametrize("delays", [[], [1.1e-9, -0.2e-9], [1.1e-9, 9e-9], [float("nan")]])
-def test_clock_to_dac_refuses_missed_edges(delays):
+def test_mean_delay_refuses_missed_edges(delays):
     with pytest.raises(MeasError):
-        clock_to_dac(delays)
+        mean_delay(delays)
 
 
 LEVELS = [-40.0, -30.0, -20.0, -12.0, -6.0, -3.0, -2.0, -1.0]
