@@ -131,6 +131,15 @@ A 1/16 CM copy oscillated
    to 300 kHz during the start-up transient. The cause is not found, so the
    copy stays at 1/4.
 
+Image set by the g1/gd ratio of each path
+   The model bench, on block-simulated parameters, reads an image of only
+   32.1 to 32.4 dB at -6 dBFS in mismatch sample 2 at tt, ss_hot and ss_cold,
+   against 35 dB. In that sample at tt the in-band signal gain g1/gd is
+   1.010 on I and 0.964 on Q, because gd_q draws 3.2% above gd_i, and a
+   4.7% gain difference between the paths puts the image about 32.6 dB down.
+   The matching of g1 and gd, not of C or gc, sets the image. No resizing
+   has been tried yet (see own:gm_matching).
+
 Second circuit: quantizer, DAC and level shifters
 -------------------------------------------------
 

@@ -210,7 +210,9 @@ make test
 
 `make test` builds the behavioural model with Verilator and runs the tests of
 the measurement code (`meas/`) and the model. `make BENCH` runs one bench of
-the sign-off at one corner (`make loop-delay CORNER=ss_cold`). `make study`
+the sign-off at one corner (`make loop-delay CORNER=ss_cold`), and `make
+model-bench` runs the behavioural model on block-simulated parameters at one
+corner with its mismatch samples (`doc/model_bench.rst`). `make study`
 reruns the loop study of `doc/study.rst`; `make accuracy` (at `CORNER`),
 `make rate` and `make kick-ends` rerun the studies recorded in `doc/results/`. After a
 sign-off, `make readme RUN_LABEL="CI run of 9c3ab4b"` rewrites the results
@@ -246,6 +248,9 @@ minutes CI allows.
 
 - `doc/study.rst`: the behavioural loop study (loop delay, image-bin noise,
   SQNR, compensation path).
+- `doc/model_bench.rst`: the model bench, which runs the behavioural model on
+  parameters from block simulations at each corner and mismatch sample, and
+  what it does not take from them yet.
 - `doc/design_review.rst`: the cases found in the plan and how each is
   covered.
 - `doc/design_notes.rst`: design failures met so far, each with its cause and
