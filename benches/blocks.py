@@ -54,18 +54,17 @@ def transconductor(lines, name):
     all as the filter or gc_core writes them.
     """
     words = find_instance(lines, name)
-    cell_at = next((k for k, word in enumerate(words) if word == "gm"), None)
-    if cell_at is None or cell_at != 15:
+    if len(words) < 16 or words[15] != "gm":
         raise spice.BenchError(f"{name} is not a gm instance with 14 nodes")
     rp, rn, nsrc = words[5], words[6], words[9]
-    array = next((line.split() for line in lines
-                  if line.split()[1:3] == [rp, rn] and line.split()[11] in ("rdeg", "rdeg_hi")), None)
+    split = [line.split() for line in lines]
+    array = next((other for other in split
+                  if len(other) > 11 and other[1:3] == [rp, rn] and other[11] in ("rdeg", "rdeg_hi")), None)
     if array is None:
         raise spice.BenchError(f"no degeneration array on {rp} {rn} of {name}")
     ma, mb = array[3], array[4]
-    cap = next((line.split() for line in lines
-                if line.split()[1:3] == [ma, mb] and len(line.split()) > 3
-                and line.split()[3] == "cap_cmim"), None)
+    cap = next((other for other in split
+                if len(other) > 3 and other[1:3] == [ma, mb] and other[3] == "cap_cmim"), None)
     return (nsrc, " ".join(words[16:]), array[11], " ".join(array[12:]),
             " ".join(cap[4:]) if cap else None)
 

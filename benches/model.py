@@ -71,9 +71,9 @@ def trim_tables(trim):
 def parameters(cells, nodes, rppd, rhigh, lead, g2_law, code):
     """Model parameters at a trim code, by key.
 
-    Each node's loss is its measured net conductance with gc's in-phase lead added (a lead
-    of gc damps the stage). The g2 cell's change with code and the lead's change with code
-    are those of the trim deck's cells.
+    Each node's loss is its measured net conductance plus the quadrature part of its gc
+    cell's transadmittance, because a lead of gc damps the stage. The g2 cell's change with
+    code and the lead's change with code are those of the trim deck's cells.
     """
     g2_step = g2_law[code].real - g2_law[blocks.RESET_CODE].real
     params = {}

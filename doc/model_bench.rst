@@ -43,8 +43,9 @@ quantizer        both quantizer paths and DACs on one clock           ``loop_del
                  as a delay
 ===============  ===================================================  ==================================
 
-Each node's ``g2`` is the net conductance of its node pair with the in-phase
-part of its gc cell's lead added, because a lead of gc damps the stage. Each
+Each node's ``g2`` is the net conductance of its node pair plus the
+quadrature part of its gc cell's transadmittance, because a lead of gc damps
+the stage. Each
 ``gc`` is the in-phase part of that cell's transadmittance. The rppd cells
 take the trim law of the gc cell, and the rhigh cells that of the g2 cell. The
 change of gc's lead with the code (it changes sign between codes 15 and 16)
