@@ -50,11 +50,12 @@ def find_instance(lines, name):
 def transconductor(lines, name):
     """A gm instance with its degeneration array and any capacitor across the array.
 
-    Returns (nsrc, gm parameters, array cell, array parameters, capacitor parameters or None),
-    all as the filter or gc_core writes them.
+    Returns (nsrc, gm parameters, array cell, array parameters, capacitor parameters or None,
+    gm cell), all as the filter or gc_core writes them. gc_core's cells are gm_drawn, gm with its
+    matched pairs in halves as the layout draws them.
     """
     words = find_instance(lines, name)
-    if len(words) < 16 or words[15] != "gm":
+    if len(words) < 16 or words[15] not in ("gm", "gm_drawn"):
         raise spice.BenchError(f"{name} is not a gm instance with 14 nodes")
     rp, rn, nsrc = words[5], words[6], words[9]
     split = [line.split() for line in lines]
@@ -66,12 +67,12 @@ def transconductor(lines, name):
     cap = next((other for other in split
                 if len(other) > 3 and other[1:3] == [ma, mb] and other[3] == "cap_cmim"), None)
     return (nsrc, " ".join(words[16:]), array[11], " ".join(array[12:]),
-            " ".join(cap[4:]) if cap else None)
+            " ".join(cap[4:]) if cap else None, words[15])
 
 
 def cell_lines(tag, cell, drive_ohms, source="vid"):
     """One transconductor driven differentially from a source, its outputs held on vcm by ammeters."""
-    nsrc, params, array, array_params, cap = cell
+    nsrc, params, array, array_params, cap, kind = cell
     bias = "nt" if nsrc == "ntrk" else "nb"
     lines = [
         f"* {tag}",
@@ -82,7 +83,7 @@ def cell_lines(tag, cell, drive_ohms, source="vid"):
         f"Vo{tag}p {tag}_op vcm dc 0 ac 0",
         f"Vo{tag}n {tag}_on vcm dc 0 ac 0 180",
         f"X{tag} {tag}_ip {tag}_in {tag}_op {tag}_on {tag}_rp {tag}_rn {tag}_rp {tag}_rn "
-        f"{bias} pb nc pc vdd 0 gm {params}",
+        f"{bias} pb nc pc vdd 0 {kind} {params}",
         f"XR{tag} {tag}_rp {tag}_rn {tag}_ma {tag}_mb c4b c3b c2b c1b c0b 0 {array} {array_params}",
     ]
     if cap:

@@ -37,12 +37,13 @@ def run(deck_text, folder, name, monkeypatch):
 def test_every_filter_cell_is_found_with_its_own_parameters():
     cells = blocks.filter_cells()
     assert len(cells) == 20
-    nsrc, params, array, array_params, cap = cells["gd_q"]
-    assert (nsrc, array, array_params, cap) == ("ntrk", "rdeg", "rn0=42.6k", None)
+    nsrc, params, array, array_params, cap, kind = cells["gd_q"]
+    assert (nsrc, array, array_params, cap, kind) == ("ntrk", "rdeg", "rn0=42.6k", None, "gm")
     assert "i1=6u" in params
-    nsrc, params, array, array_params, cap = cells["g2_2q"]
+    nsrc, params, array, array_params, cap, kind = cells["g2_2q"]
     assert (nsrc, array, array_params) == ("nbias", "rdeg_hi", "rn0=438.3k")
     assert cells["gc_2q"][4] == "w=7u l=7u"
+    assert cells["gc_2q"][5] == "gm_drawn"
 
 
 def test_a_missing_instance_fails():
