@@ -7,6 +7,10 @@ module durqan_model (
   input  logic tick,
   input  real  vin_i,
   input  real  vin_q,
+  input  logic [4:0] code,
+  input  logic hold,
+  input  logic cal,
+  input  logic kick,
   output logic q_i,
   output logic q_q
 );
@@ -14,6 +18,10 @@ module durqan_model (
   localparam int I = 0;
   localparam int Q = 1;
   localparam int DEPTH = 8;
+  localparam int CODES = 32;
+
+  // The sustaining conductance falls from sustain_g to zero over the top 5% of sustain_amp.
+  localparam real SUSTAIN_SPAN = 0.05;
 
   // parameters, [path] or [stage][path]
   real fs;
@@ -36,6 +44,25 @@ module durqan_model (
   real g2[2][2];
   real gc[2][2];
   real c[2][2];
+  real sustain_g;
+  real sustain_amp;
+
+  // gm scale against code 16, rppd and rhigh transconductors
+  real trim_rppd[CODES];
+  real trim_rhigh[CODES];
+
+  // values in use at the present code and mode
+  real g1_now[2];
+  real g1b_now[2];
+  real gb1_now[2];
+  real cb1_now[2];
+  real gm1_now[2];
+  real gm2_now[2];
+  real gd_now[2];
+  real gdy_now[2];
+  real g2_now[2][2];
+  real gc_now[2][2];
+  real sustain_now;
 
   // states, [stage][path], and the filtered quantizer input
   real v[2][2];
@@ -56,6 +83,14 @@ module durqan_model (
     vref = 0.9;
     rsum = 10e3;
     noise = 150e-9;
+    sustain_g = 12e-6;
+    sustain_amp = 0.2;
+
+    // R(k) = 0.70 R + k 0.0194 R, and gm goes as 1/R
+    for (int k = 0; k < CODES; k++) begin
+      trim_rppd[k] = (0.70 + 16 * 0.0194) / (0.70 + k * 0.0194);
+      trim_rhigh[k] = trim_rppd[k];
+    end
     for (int p = 0; p < 2; p++) begin
       g1[p] = 36e-6;
       gd[p] = 36e-6;
@@ -107,15 +142,30 @@ module durqan_model (
     stage_last = suffix.len() == 2 && suffix[0] == "1" ? 0 : 1;
 
     // global values
-    if (name inside {"fs", "steps", "vref", "rsum", "noise"}) begin
+    if (name inside {"fs", "steps", "vref", "rsum", "noise", "sustain_g", "sustain_amp"}) begin
       if (suffix.len() > 0) return 0;
       case (name)
         "fs": fs = value;
         "steps": steps = $rtoi(value);
         "vref": vref = value;
         "rsum": rsum = value;
+        "sustain_g": sustain_g = value;
+        "sustain_amp": sustain_amp = value;
         default: noise = value;
       endcase
+      return 1;
+    end
+
+    // trim tables, trim_rppd_c00 to trim_rhigh_c31
+    if (suffix.len() == 0 && (name.substr(0, 10) == "trim_rppd_c" && name.len() == 13
+                              || name.substr(0, 11) == "trim_rhigh_c" && name.len() == 14)) begin
+      int tens;
+      int units;
+      tens = int'(name[name.len() - 2]) - 48;
+      units = int'(name[name.len() - 1]) - 48;
+      if (tens < 0 || tens > 9 || units < 0 || units > 9 || 10 * tens + units >= CODES) return 0;
+      if (name[6] == "p") trim_rppd[10 * tens + units] = value;
+      else trim_rhigh[10 * tens + units] = value;
       return 1;
     end
 
@@ -205,28 +255,66 @@ module durqan_model (
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
   endfunction
 
+  // negative conductance of each sustaining cell at a stage-1 amplitude
+  function automatic real sustain_conductance(real amplitude);
+    real share;
+    if (sustain_now == 0.0) return 0.0;
+    share = (sustain_amp - amplitude) / (SUSTAIN_SPAN * sustain_amp);
+    if (share > 1.0) share = 1.0;
+    if (share < 0.0) share = 0.0;
+    return sustain_now * share;
+  endfunction
+
+  // transconductances at the present code and mode
+  // Calibration mutes g1, gb1 and g1b's output and enables the sustaining cells.
+  function automatic void set_mode();
+    real rppd;
+    real rhigh;
+    rppd = trim_rppd[code];
+    rhigh = trim_rhigh[code];
+    for (int p = 0; p < 2; p++) begin
+      g1_now[p] = cal ? 0.0 : g1[p] * rppd;
+      g1b_now[p] = cal ? 0.0 : g1b[p] * rppd;
+      gb1_now[p] = cal ? 0.0 : gb1[p] * rhigh;
+      cb1_now[p] = cal ? 0.0 : cb1[p];
+      gd_now[p] = gd[p] * rppd;
+      gm1_now[p] = gm1[p] * rppd;
+      gm2_now[p] = gm2[p] * rppd;
+      gdy_now[p] = gdy[p] * rppd;
+      for (int s = 0; s < 2; s++) begin
+        g2_now[s][p] = g2[s][p] * rhigh;
+        gc_now[s][p] = gc[s][p] * rppd;
+      end
+    end
+    sustain_now = cal ? sustain_g : 0.0;
+  endfunction
+
   // state derivative of x = {v1i, v1q, v2i, v2q, yi, yq}
   // gd sees the DAC gd_delay later than the DAC-to-Y path does.
   function automatic void slope(input real x[6], input real dac[2], input real dac_gd[2],
                                 output real dx[6]);
     real vin[2];
+    real sustain;
     vin[I] = vin_i + vin_noise[I];
     vin[Q] = vin_q + vin_noise[Q];
 
     // stage 2, with j gc V2 as -gc V2q into I and +gc V2i into Q
-    dx[2] = (g1b[I] * x[0] - g2[1][I] * x[2] - gc[1][I] * x[3]) / c[1][I];
-    dx[3] = (g1b[Q] * x[1] - g2[1][Q] * x[3] + gc[1][Q] * x[2]) / c[1][Q];
+    dx[2] = (g1b_now[I] * x[0] - g2_now[1][I] * x[2] - gc_now[1][I] * x[3]) / c[1][I];
+    dx[3] = (g1b_now[Q] * x[1] - g2_now[1][Q] * x[3] + gc_now[1][Q] * x[2]) / c[1][Q];
+
+    // sustaining cells, regulated on the stage-1 amplitude
+    sustain = sustain_conductance($sqrt(x[0] * x[0] + x[1] * x[1]));
 
     // stage 1, with gb1's transcapacitance from V2
-    dx[0] = (g1[I] * vin[I] - gd[I] * dac_gd[I] - g2[0][I] * x[0] - gb1[I] * x[2]
-             - cb1[I] * dx[2] - gc[0][I] * x[1]) / c[0][I];
-    dx[1] = (g1[Q] * vin[Q] - gd[Q] * dac_gd[Q] - g2[0][Q] * x[1] - gb1[Q] * x[3]
-             - cb1[Q] * dx[3] + gc[0][Q] * x[0]) / c[0][Q];
+    dx[0] = (g1_now[I] * vin[I] - gd_now[I] * dac_gd[I] - g2_now[0][I] * x[0] - gb1_now[I] * x[2]
+             - cb1_now[I] * dx[2] - gc_now[0][I] * x[1] + sustain * x[0]) / c[0][I];
+    dx[1] = (g1_now[Q] * vin[Q] - gd_now[Q] * dac_gd[Q] - g2_now[0][Q] * x[1] - gb1_now[Q] * x[3]
+             - cb1_now[Q] * dx[3] + gc_now[0][Q] * x[0] + sustain * x[1]) / c[0][Q];
 
     // summing node and its pole
     for (int p = 0; p < 2; p++) begin
       real sum;
-      sum = rsum * (gm1[p] * x[p] + gm2[p] * x[2 + p] - gdy[p] * dac[p]);
+      sum = rsum * (gm1_now[p] * x[p] + gm2_now[p] * x[2 + p] - gdy_now[p] * dac[p]);
       dx[4 + p] = y_pole[p] > 0.0 ? (sum - x[4 + p]) / y_pole[p] : 0.0;
     end
   endfunction
@@ -259,7 +347,7 @@ module durqan_model (
   // quantizer input just before a sampling edge, one clock after the last
   function automatic real y_now(int p);
     if (y_pole[p] > 0.0) return y[p];
-    return rsum * (gm1[p] * v[0][p] + gm2[p] * v[1][p] - gdy[p] * dac_at(p, 1.0 / fs));
+    return rsum * (gm1_now[p] * v[0][p] + gm2_now[p] * v[1][p] - gdy_now[p] * dac_at(p, 1.0 / fs));
   endfunction
 
   // DAC level of a path at a time tau after the last sampling edge, seen through a delay
@@ -270,11 +358,14 @@ module durqan_model (
     return dac_history[p][age];
   endfunction
 
+  // In calibration the DAC leaves the loop: zero, or the I DAC at plus full scale while kick.
   function automatic real dac_at(int p, real tau);
+    if (cal) return p == I && kick ? vref : 0.0;
     return dac_after(p, tau, loop_delay[p]);
   endfunction
 
   function automatic real dac_gd_at(int p, real tau);
+    if (cal) return p == I && kick ? vref : 0.0;
     return dac_after(p, tau, loop_delay[p] + gd_delay[p]);
   endfunction
 
@@ -288,6 +379,9 @@ module durqan_model (
     load(file_name);
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+    foreach (trim_rppd[k])
+      if (trim_rppd[k] <= 0.0 || trim_rhigh[k] <= 0.0)
+        $fatal(1, "durqan_model: trim scale at code %0d is not positive", k);
     if (steps < 16 || steps > 1024)
       $fatal(1, "durqan_model: steps = %0d is outside 16 to 1024", steps);
     for (int p = 0; p < 2; p++) begin
@@ -303,6 +397,7 @@ module durqan_model (
     q_i = 1'b0;
     q_q = 1'b0;
     phase = 0;
+    set_mode();
     loaded = 1'b1;
   end
 
@@ -310,8 +405,15 @@ module durqan_model (
   always @(posedge clk) begin
     logic bit_i;
     logic bit_q;
+    set_mode();
     bit_i = y_now(I) + offset[I] >= 0.0;
     bit_q = y_now(Q) + offset[Q] >= 0.0;
+
+    // hold keeps the latches closed
+    if (hold) begin
+      bit_i = q_i;
+      bit_q = q_q;
+    end
     for (int p = 0; p < 2; p++)
       for (int k = DEPTH - 1; k > 0; k--) dac_history[p][k] = dac_history[p][k - 1];
     dac_history[I][0] = bit_i ? vref : -vref;
@@ -326,7 +428,7 @@ module durqan_model (
   end
 
   // one sub-step, split where a DAC edge falls inside it
-  always @(posedge tick) begin
+  task automatic advance();
     real step;
     real start;
     real stop;
@@ -369,6 +471,18 @@ module durqan_model (
       end
       rk4(edges[k + 1] - edges[k], dac, dac_gd);
     end
+  endtask
+
+  // hold resets every state to vcm
+  always @(posedge tick) begin
+    set_mode();
+    if (hold)
+      for (int p = 0; p < 2; p++) begin
+        y[p] = 0.0;
+        for (int s = 0; s < 2; s++) v[s][p] = 0.0;
+      end
+    else
+      advance();
     phase++;
   end
 

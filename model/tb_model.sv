@@ -16,6 +16,10 @@ module tb_model;
     .tick(tick),
     .vin_i(vin_i),
     .vin_q(vin_q),
+    .code(5'd16),
+    .hold(1'b0),
+    .cal(1'b0),
+    .kick(1'b0),
     .q_i(q_i),
     .q_q(q_q)
   );
