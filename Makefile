@@ -14,6 +14,7 @@ all: model
 
 -include mk/model.mk
 -include mk/benches.mk
+-include mk/logic.mk
 
 # project tests: measurement code and the model; pytest's exit 5 (no tests collected) fails too
 test: model
