@@ -214,3 +214,36 @@ def test_missing_parameter_file_fails(tmp_path):
     result, _ = run(tmp_path, tmp_path / "none.params")
     assert result.returncode != 0
     assert "cannot open" in result.stdout + result.stderr
+
+
+# trim tables and calibration keys; the conversion runs at code 16
+
+@pytest.mark.parametrize("key, moves", [("trim_rppd_c16", True), ("trim_rhigh_c16", True),
+                                        ("trim_rppd_c15", False), ("trim_rhigh_c17", False),
+                                        ("sustain_g", False), ("sustain_amp", False)])
+def test_trim_keys_act_at_their_code_only(tmp_path, key, moves):
+    matched = ok(run(tmp_path, IDEAL, name="matched.txt"))
+    changed = ok(run(tmp_path, params(tmp_path, **{key: 1.1}), name="changed.txt"))
+    assert (changed.read_text() != matched.read_text()) == moves
+
+
+def test_trim_scale_of_code_16_scales_every_transconductor(tmp_path):
+    scaled = {name: f"{value * 1.1:.12g}" for name, value in
+              (("g1", 36e-6), ("gd", 36e-6), ("g1b", 36e-6), ("gm1", 74e-6), ("gm2", 45e-6),
+               ("gc", 51e-6), ("g2", 3.5e-6), ("gb1", 1.08e-6))}
+    by_table = ok(run(tmp_path, params(tmp_path, "table.params", trim_rppd_c16=1.1,
+                                       trim_rhigh_c16=1.1), name="table.txt"))
+    by_value = ok(run(tmp_path, params(tmp_path, "value.params", **scaled), name="value.txt"))
+    first, second = table(by_table), table(by_value)
+    assert np.array_equal(first[:, :2], second[:, :2])
+    assert np.max(np.abs(first[:, 2:] - second[:, 2:])) < 1e-9
+
+
+@pytest.mark.parametrize("line", ["trim_rppd_c32 = 1", "trim_rppd_c1 = 1", "trim_rppd_cx1 = 1",
+                                  "trim_rhigh_c05_i = 1", "trim_rppd_c07 = 0", "sustain_g_i = 1e-6"])
+def test_bad_trim_key_fails(tmp_path, line):
+    path = params(tmp_path)
+    path.write_text(path.read_text() + line + "\n")
+    result, _ = run(tmp_path, path)
+    assert result.returncode != 0
+    assert "durqan_model" in result.stdout + result.stderr
