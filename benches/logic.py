@@ -19,6 +19,9 @@ TARGET = 4.092e6
 CAL_CLOCKS = 14324
 MIDDLE_CODE = 16
 
+# the reset synchroniser's two stages, then the sequence's first edge
+HOLD_RELEASE_CLOCKS = 3
+
 CALIBRATE_FIGURES = ("hold_release_clocks", "cal_clocks", "kick_clocks", "cal_entries",
                      "reset_outputs_ok", "code", "cal_error", "cal_after_done")
 BYPASS_FIGURES = ("reset_outputs_ok", "cal_clocks", "done_clocks", "code", "cal_error", "hold",
@@ -70,7 +73,7 @@ def calibrate(params, *plusargs):
 
 def check_sequence(name, figures):
     check(f"{name} reset", figures["reset_outputs_ok"] == 1, "outputs at their reset values")
-    check(f"{name} hold", figures["hold_release_clocks"] == 1,
+    check(f"{name} hold", figures["hold_release_clocks"] == HOLD_RELEASE_CLOCKS,
           f"hold released {figures['hold_release_clocks']} clocks after reset release")
     check(f"{name} time", 0 < figures["cal_clocks"] <= CAL_CLOCKS,
           f"cal_done {figures['cal_clocks']} clocks after hold release, limit {CAL_CLOCKS}")
@@ -131,7 +134,7 @@ def bypass_case():
     check("bypass reset", figures["reset_outputs_ok"] == 1, "outputs at their reset values")
     check("bypass mode", figures["cal_clocks"] == 0 and figures["hold"] == 0,
           f"{figures['cal_clocks']} clocks in calibration, hold {figures['hold']}")
-    check("bypass done", 0 < figures["done_clocks"] <= 2 and figures["cal_error"] == 0,
+    check("bypass done", 0 < figures["done_clocks"] <= HOLD_RELEASE_CLOCKS and figures["cal_error"] == 0,
           f"cal_done after {figures['done_clocks']} clocks, cal_error {figures['cal_error']}")
     check("bypass code", figures["code"] == trim and figures["code_later"] == later,
           f"code {figures['code']}, then {figures['code_later']}")

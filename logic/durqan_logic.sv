@@ -55,6 +55,8 @@ module durqan_logic #(
     ZERO
   } pass_t;
 
+  logic [1:0] reset_sync;
+  logic reset_n;
   state_t state;
   pass_t pass;
   logic bypass;
@@ -131,9 +133,15 @@ module durqan_logic #(
     end
   end
 
-  // bit samples
+  // synchronise the reset's release, so that every register leaves reset on the same edge
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  assign reset_n = reset_sync[1];
+
+  // bit samples
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       dout_i <= 1'b0;
       dout_q <= 1'b0;
     end else begin
@@ -142,8 +150,8 @@ module durqan_logic #(
     end
 
   // quadrant count and the window's sums
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       quadrant <= '0;
       net <= '0;
       high_mark <= '0;
@@ -198,8 +206,8 @@ module durqan_logic #(
     end
 
   // sequence and search
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       state <= RELEASE;
       pass <= SEARCH;
       bypass <= 1'b0;
