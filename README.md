@@ -49,6 +49,72 @@ block is a hand-written SPICE subcircuit in `analog/`, one block a file. The
 levels above the leaves are `filter`, `quantizer` and the transistor top
 `durqan_analog`.
 
+## Calibration logic
+
+The calibration logic (`logic/durqan_logic.sv`) runs on the 125 MHz clock of
+the modulator and sets the shared trim code after every reset. It holds the
+filter at rest while `rst_n` is low, then puts the modulator in calibration
+mode, kicks the stage-1 resonator with the I DAC and times its rotation at a
+series of trial codes. It finally leaves calibration with the code whose
+rotation is nearest 4.092 MHz and passes the quantizer bits through to
+`dout_i` and `dout_q`.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | 125 MHz clock, the quantizer's |
+| `rst_n` | in | asynchronous reset, active low; its release is synchronised in two stages |
+| `cal_bypass` | in | high at reset release: skip calibration, `code` follows `trim_in` |
+| `trim_in[4:0]` | in | trim code used with `cal_bypass` |
+| `qi`, `qq` | in | quantizer bits from the level shifters |
+| `dout_i`, `dout_q` | out | quantizer bits, registered |
+| `hold` | out | filter states reset to vcm; high in reset, low from the third clock after release |
+| `cal` | out | calibration mode: DAC, g1, gb1 and g1b's output off, sustaining cells on |
+| `kick` | out | I DAC at plus full scale into stage 1, with `cal` |
+| `cal_done` | out | calibration over, conversion running |
+| `cal_error` | out | no valid rotation, or the target lies beyond code 0 or 31 |
+| `code[4:0]` | out | trim code of every degeneration array, 16 in reset |
+
+Every output is a register. The sequence runs from the clock edge that
+releases `hold`:
+
+| step | clocks | outputs |
+|---|---|---|
+| settle in calibration mode | 1266 | `cal` |
+| kick, then wait | 2 + 64 | `cal`, `kick` for 2 clocks |
+| six windows, 32 settling clocks before each | 6 x (32 + 2048) | `cal`, trial `code` |
+| flush with the sustaining cells off | 512 | final `code` |
+| total, to `cal_done` | 14324 (114.6 us) | |
+
+In each window the logic tracks the quadrant of (sign I, sign Q), counts
+quadrant steps (+1 counter-clockwise, -1 back) and times the first and the
+last rising I crossing, so that the rotation rate is whole rotations over the
+clocks they span. A crossing counts only when the net count reaches a new high,
+which rejects comparator chatter. The comparison with the target (30.547 clocks
+a rotation, `TARGET_CLOCKS` = 7820 in 1/256 clock) uses running sums that add a
+constant at each clock or crossing, so the logic holds no multiplier or
+divider.
+
+The search is a successive approximation, MSB first from code 16. It keeps a
+trial bit when the rotation is at or above the target, because a higher code
+adds resistance and slows the rotation. The final code and its upper neighbour
+are then compared, and the nearer one is kept. When the last window did not
+time that pair, a sixth window times the neighbour, or code 0 when no bit was
+kept. A window whose net quadrant count is below 67 (no oscillation or the
+wrong sense) ends the calibration with code 16 and `cal_error`. When the
+rotation at code 0 is below the target, or at code 31 above it, the logic keeps
+that end code and asserts `cal_error`. A reset during calibration starts it
+again.
+
+| register | bits | content |
+|---|---|---|
+| `state`, `pass`, `count` | 3, 2, 11 | step of the sequence, search or sixth-window kind, clocks left in the step |
+| `kept`, `trial_bit` | 5, 5 | bits kept so far, bit on trial |
+| `quadrant`, `net`, `high_mark` | 2, 13, 13 | last quadrant, net quadrant count, its highest value |
+| `span`, `span_t` | 11, 25 | clocks between the first and last crossing, and that times the target |
+| `rate` | 26 | rotations x target - span x 256, at or above the target when not negative |
+| `pair` | 38 | against the reference window, positive when the slower code of the pair is nearer |
+| `reference_slope`, `reference_span_t` | 27, 25 | the last kept code's window, for `pair` |
+
 ## Results
 
 Every figure below is from a simulation of the schematic (no block is drawn
@@ -218,13 +284,21 @@ tables of this README from `build/signoff/durqan/spec/values.csv`. The label
 names the run that made that file, and `VALUES=` points to another run's file.
 You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`.
 
+`make logic`, `make logic-reset` and `make flow` run the logic's three benches
+through the sign-off: the calibration testbench around the model, the reset
+test in Icarus and the stock flow. The flow needs `FLOW_HOME`, the `flow`
+folder of the OpenROAD flow scripts, and writes its work to `build/flow` when
+you call `logic/flow.sh` alone.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI PSP and r3_cmc) | every circuit simulation |
 | `signoff` | the project's sign-off (`signoff run signoff/durqan.toml`) |
-| Verilator 5, Icarus Verilog | the behavioural model and, later, the logic |
+| Verilator 5 | the behavioural model and the calibration testbench around it |
+| Icarus Verilog (`iverilog -g2012`) | the logic's reset test |
+| OpenROAD flow scripts under `$FLOW_HOME` (Yosys, OpenROAD) | the logic's place and route |
 | Python 3 with numpy, pytest and matplotlib | measurements, tests and plots |
 
 `signoff run signoff/durqan.toml` judges every row of the specification at
