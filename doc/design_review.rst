@@ -68,7 +68,8 @@ Where the run does not exist yet, the row says so and the item stands in
      - critical
      - A sixth window measures code 0 when no bit was kept; out of range keeps
        the end code and asserts cal_error; no neighbour above 31.
-     - not covered yet: needs the calibration logic (pending)
+     - logic bench, model with ideal parameters: gc at 0.65 ends on code 0
+       and gc at 1.35 on code 31, each with cal_error
    * - DR7
      - Output mirrors put 4 to 6 degrees of lag into every transconductor at
        4.1 MHz, which through gc is a negative conductance larger than g2.
@@ -118,7 +119,8 @@ Where the run does not exist yet, the row says so and the item stands in
      - major
      - The first settling step grows from 16 to 1266 clocks (14324 clocks,
        114.6 us in all, within 120 us).
-     - not covered yet: needs the calibration logic (pending)
+     - logic bench: cal_done 14324 clocks after hold is released; the
+       start-up transient itself is not simulated with the logic yet
    * - SR3
      - The 2% budget leaves out gc mismatch between the stages. At 1% per
        gc the mean of the stages differs from stage 1 by about 0.5%
@@ -320,7 +322,8 @@ Review of the revised plan
        be released.
      - minor
      - hold is released at reset release.
-     - not covered yet: needs the calibration logic (pending, logic_bench)
+     - logic bench: with cal_bypass, hold falls on the third clock after
+       reset release (after the reset synchroniser) and code follows trim_in
    * - P7
      - A 512-clock kick bench would not measure the locked row's whole count
        window.

@@ -10,8 +10,8 @@ export VERILOG_FILES = $(LOGIC_HOME)/durqan_logic.sv
 export SDC_FILE = $(LOGIC_HOME)/durqan_logic.sdc
 
 # floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY = 0.40
 
 # repair at both corners
 export CORNERS = slow fast
