@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the calibration logic around the behavioural model, self-checking."""
 
+import math
 import os
 import subprocess
 import sys
@@ -10,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import MeasError  # noqa: E402
+from meas import read_columns, rotation  # noqa: E402
 from meas.calibration import nearest_code, read_figures, read_sweep  # noqa: E402
 
 BINARY = ROOT / "build" / "logic" / "Vtb_logic"
@@ -27,14 +29,19 @@ CALIBRATE_FIGURES = ("hold_release_clocks", "cal_clocks", "kick_clocks", "cal_en
 BYPASS_FIGURES = ("reset_outputs_ok", "cal_clocks", "done_clocks", "code", "cal_error", "hold",
                   "code_later")
 
-# parameter file, and the outcome: the nearest code from the model's own sweep, or code 16
-# with cal_error
+# rotation at code 16 with the ideal gc of 51 uS on 2 pF
+ROTATION_16 = 51e-6 / (2 * math.pi * 2e-12)
+SHIFT_TOLERANCE = 0.002
+AMPLITUDE = (0.18, 0.22)
+
+# parameter file, gc scale and the outcome: the nearest code from the model's own sweep, or
+# code 16 with cal_error
 SEARCH_CASES = [
-    ("logic_gc_100.params", "gc at its value"),
-    ("logic_gc_080.params", "gc at 0.8"),
-    ("logic_gc_120.params", "gc at 1.2"),
-    ("logic_beyond_code0.params", "gc at 0.65, target above code 0"),
-    ("logic_beyond_code31.params", "gc at 1.35, target below code 31"),
+    ("logic_gc_100.params", 1.0, "gc at its value"),
+    ("logic_gc_080.params", 0.8, "gc at 0.8"),
+    ("logic_gc_120.params", 1.2, "gc at 1.2"),
+    ("logic_beyond_code0.params", 0.65, "gc at 0.65, target above code 0"),
+    ("logic_beyond_code31.params", 1.35, "gc at 1.35, target below code 31"),
 ]
 ERROR_CASES = [
     ("logic_no_ring.params", "sustaining cells off"),
@@ -82,12 +89,29 @@ def check_sequence(name, figures):
           f"calibration entered {figures['cal_entries']} times, cal {figures['cal_after_done']} when done")
 
 
-def search_case(file_name, about):
+def sustained_amplitudes(sweep):
+    table = read_columns(sweep, (4,))
+    amplitudes = []
+    for code in range(32):
+        rows = table[table[:, 0] == code]
+        amplitudes.append(rotation.amplitude(rows[:, 1] / FS, rows[:, 2], rows[:, 3]))
+    return amplitudes
+
+
+def search_case(file_name, scale, about):
     params = CASES / file_name
     sweep = WORK / (params.stem + ".sweep.txt")
     run(params, "+mode=sweep", f"+out={sweep}")
     frequencies = read_sweep(sweep, FS)
     expected, beyond = nearest_code(frequencies, TARGET)
+
+    # the case must move the rotation by its gc scale, and the cells must hold the amplitude
+    error = frequencies[16] / (scale * ROTATION_16) - 1
+    check(f"{params.stem} rotation", abs(error) <= SHIFT_TOLERANCE,
+          f"code 16 at {frequencies[16] / 1e6:.4f} MHz, {100 * error:+.3f}% from gc/C at {scale} gc")
+    amplitudes = sustained_amplitudes(sweep)
+    check(f"{params.stem} amplitude", AMPLITUDE[0] <= min(amplitudes) and max(amplitudes) <= AMPLITUDE[1],
+          f"sustained stage-1 amplitude {min(amplitudes):.4f} to {max(amplitudes):.4f} V over the codes")
     print(f"logic: {file_name} ({about}): code 0 at {frequencies[0] / 1e6:.4f} MHz, "
           f"code 31 at {frequencies[-1] / 1e6:.4f} MHz, nearest {TARGET / 1e6:.3f} MHz is code "
           f"{expected}{' (beyond the range)' if beyond else ''}", flush=True)
@@ -154,8 +178,8 @@ def main():
 
     # calibration against the model's own rotation
     clean = {}
-    for file_name, about in SEARCH_CASES:
-        clean[file_name] = search_case(file_name, about)
+    for file_name, scale, about in SEARCH_CASES:
+        clean[file_name] = search_case(file_name, scale, about)
     for file_name, about in ERROR_CASES:
         error_case(file_name, about)
     restart_case(clean[RESTART_CASE])
