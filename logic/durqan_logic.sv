@@ -65,7 +65,7 @@ module durqan_logic #(
   logic [4:0] trial_bit;
   logic [4:0] kept;
 
-  // quadrant tracking
+  // quadrant count
   logic [1:0] quadrant;
   logic signed [QUADRANT_WIDTH-1:0] net;
   logic signed [QUADRANT_WIDTH-1:0] high_mark;
@@ -98,7 +98,7 @@ module durqan_logic #(
   logic signed [RATE_WIDTH-1:0] rate_next;
   logic signed [PAIR_WIDTH-1:0] pair_next;
 
-  // quadrant of (sign I, sign Q), counting counter-clockwise
+  // step the quadrant of (sign I, sign Q), counter-clockwise forward
   assign quadrant_next = {~dout_q, dout_i ^ dout_q};
   assign quadrant_step = quadrant_next - quadrant;
   always_comb begin
@@ -112,7 +112,7 @@ module durqan_logic #(
   assign crossing = state == WINDOW && quadrant_step == 2'd1 && quadrant_next == 2'd3
                     && net_next > high_mark;
 
-  // window results
+  // judge the window
   // rate = rotations x target - span, so the rotation is at or above the target when rate >= 0.
   // pair = target (rotations x reference span + reference rotations x span) - 2 span x reference span,
   // positive when the two codes' rates average above the target and the slower code is nearer.
@@ -139,7 +139,7 @@ module durqan_logic #(
     else reset_sync <= {reset_sync[0], 1'b1};
   assign reset_n = reset_sync[1];
 
-  // bit samples
+  // sample the bits
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       dout_i <= 1'b0;
@@ -149,7 +149,7 @@ module durqan_logic #(
       dout_q <= qq;
     end
 
-  // quadrant count and the window's sums
+  // count quadrants and sum over the window
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       quadrant <= '0;
@@ -205,7 +205,7 @@ module durqan_logic #(
       end
     end
 
-  // sequence and search
+  // run the sequence and the search
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state <= RELEASE;
