@@ -115,6 +115,27 @@ again.
 | `pair` | 38 | against the reference window, positive when the slower code of the pair is nearer |
 | `reference_slope`, `reference_span_t` | 27, 25 | the last kept code's window, for `pair` |
 
+The logic bench (`make logic`) runs the logic around the behavioural model in
+Verilator. The model times each case's own rotation at every code first, so
+the bench knows the code nearest 4.092 MHz, then calibrates. The cases scale gc
+to move the rotation, switch the sustaining cells off, reverse gc, reset the
+logic 5000 clocks into a calibration and bypass it. `make logic-reset` runs
+the reset test in Icarus, and `make flow` places and routes the logic with the
+stock OpenROAD flow (20% utilisation) and times it at the slow and fast
+corners with a 5% derate.
+
+| figure | value | limit | source and run |
+|---|---|---|---|
+| failed checks of the logic bench | 0 of 62 | 0 | model and RTL, LOGICRUN |
+| calibrated code, gc at 0.8, 1.0 and 1.2 | 5, 16 and 26, each the nearest (4.116, 4.059 and 4.086 MHz) | within one code | model and RTL, LOGICRUN |
+| hold release to cal_done | 14324 clocks (114.6 us) | 120 us | model and RTL, LOGICRUN |
+| sustained stage-1 amplitude over the codes | 0.196 to 0.198 V | about 0.2 V | model, LOGICRUN |
+| unknown outputs after reset | 0 | 0 | RTL in Icarus, LOGICRUN |
+| routing and antenna violations | 0 | 0 | stock flow, LOGICRUN |
+| worst setup slack, slow and fast corners | 0.879 ns | 0 or more | stock flow with RCX parasitics, LOGICRUN |
+| worst hold slack, slow and fast corners | 0.087 ns | 0 or more | stock flow with RCX parasitics, LOGICRUN |
+| CPU time of the three benches | about 14, 0.1 and 330 CPU-s | | LOGICRUN, beside other simulations |
+
 ## Results
 
 Every figure below is from a simulation of the schematic (no block is drawn
