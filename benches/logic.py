@@ -34,6 +34,9 @@ ROTATION_16 = 51e-6 / (2 * math.pi * 2e-12)
 SHIFT_TOLERANCE = 0.002
 AMPLITUDE = (0.18, 0.22)
 
+# stage-1 radius after two clocks of gd at vref on 2 pF, 0.26 V, and the cells' growth
+KICK_MV = (240, 290)
+
 # parameter file, gc scale and the outcome: the nearest code from the model's own sweep, or
 # code 16 with cal_error
 SEARCH_CASES = [
@@ -101,7 +104,7 @@ def sustained_amplitudes(sweep):
 def search_case(file_name, scale, about):
     params = CASES / file_name
     sweep = WORK / (params.stem + ".sweep.txt")
-    run(params, "+mode=sweep", f"+out={sweep}")
+    kick = read_figures(run(params, "+mode=sweep", f"+out={sweep}"), ("kick_mv",))["kick_mv"]
     frequencies = read_sweep(sweep, FS)
     expected, beyond = nearest_code(frequencies, TARGET)
 
@@ -109,6 +112,8 @@ def search_case(file_name, scale, about):
     error = frequencies[16] / (scale * ROTATION_16) - 1
     check(f"{params.stem} rotation", abs(error) <= SHIFT_TOLERANCE,
           f"code 16 at {frequencies[16] / 1e6:.4f} MHz, {100 * error:+.3f}% from gc/C at {scale} gc")
+    check(f"{params.stem} kick radius", KICK_MV[0] <= kick <= KICK_MV[1],
+          f"stage-1 radius {kick} mV after the kick at code 16")
     amplitudes = sustained_amplitudes(sweep)
     check(f"{params.stem} amplitude", AMPLITUDE[0] <= min(amplitudes) and max(amplitudes) <= AMPLITUDE[1],
           f"sustained stage-1 amplitude {min(amplitudes):.4f} to {max(amplitudes):.4f} V over the codes")

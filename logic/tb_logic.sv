@@ -197,6 +197,8 @@ module tb_logic;
       sweep_kick = 1'b1;
       for (int k = 0; k < 2; k++) run_clock();
       sweep_kick = 1'b0;
+      if (c == 16)
+        $display("kick_mv = %0d", $rtoi(1e3 * $sqrt(model.v[0][0] ** 2 + model.v[0][1] ** 2) + 0.5));
       for (int k = 0; k < 96; k++) run_clock();
       for (int k = 0; k < 2048; k++) begin
         run_clock();
