@@ -126,11 +126,11 @@ corners with a 5% derate.
 
 | figure | value | limit | source and run |
 |---|---|---|---|
-| failed checks of the logic bench | 0 of 67 | 0 | model and RTL, local run of KICKRUN |
+| failed checks of the logic bench | 0 of 67 | 0 | model and RTL, local run of 687a77c |
 | calibrated code, gc at 0.8, 1.0 and 1.2 | 5, 16 and 26, each the nearest (4.116, 4.059 and 4.086 MHz) | within one code | model and RTL, local run of 7daca35 |
 | hold release to cal_done | 14324 clocks (114.6 us) | 120 us | model and RTL, local run of 7daca35 |
 | sustained stage-1 amplitude over the codes | 0.196 to 0.198 V | about 0.2 V | model, local run of 7daca35 |
-| stage-1 radius after the kick, code 16 | 0.259 to 0.262 V over the gc cases | about 0.26 V | model, local run of KICKRUN |
+| stage-1 radius after the kick, code 16 | 0.259 to 0.262 V over the gc cases | about 0.26 V | model, local run of 687a77c |
 | unknown outputs after reset | 0 | 0 | RTL in Icarus, local run of 7daca35 |
 | routing and antenna violations | 0 | 0 | stock flow, local run of 7daca35 |
 | worst setup slack, slow and fast corners | 0.879 ns | 0 or more | stock flow with RCX parasitics, local run of 7daca35 |
