@@ -115,8 +115,25 @@ again.
 | `pair` | 38 | against the reference window, positive when the slower code of the pair is nearer |
 | `reference_slope`, `reference_span_t` | 27, 25 | the last kept code's window, for `pair` |
 
-The logic bench (`make logic`) runs the logic around the behavioural model in
-Verilator. The model times each case's own rotation at every code first, so
+The behavioural model (`model/durqan_model.sv`) has the same `code`, `hold`,
+`cal` and `kick` inputs as the transistor circuit. In calibration it opens the
+DAC feedback (gd and the DAC-to-Y path see zero), mutes g1 and gb1, ties g1b's
+output off and adds a sustaining cell on each stage-1 node pair. The cell's
+conductance falls from `sustain_g` to zero over the top 5% of `sustain_amp`,
+measured on the stage-1 radius, so the amplitude is regulated rather than
+clamped by a cubic. `kick` with `cal` puts the I DAC at plus full scale into
+stage 1. The trim code scales every transconductor against the parameter
+file's values, which hold at code 16.
+
+| key | default | meaning |
+|---|---|---|
+| `trim_rppd_c00` to `trim_rppd_c31` | 1.0104 / (0.70 + 0.0194 k) | gm scale of g1, gd, g1b, gc, gm1, gm2 and gdy at code k |
+| `trim_rhigh_c00` to `trim_rhigh_c31` | the same law | gm scale of g2 and gb1 at code k |
+| `sustain_g` | 12 uS | small-signal negative conductance of each sustaining cell |
+| `sustain_amp` | 0.2 V | differential stage-1 amplitude that the cells regulate to |
+
+The logic bench (`make logic`) runs the logic around the behavioural model,
+with ideal parameters, in Verilator. The model times each case's own rotation at every code first, so
 the bench knows the code nearest 4.092 MHz, then calibrates. The cases scale gc
 to move the rotation, switch the sustaining cells off, reverse gc, reset the
 logic 5000 clocks into a calibration and bypass it. `make logic-reset` runs
