@@ -14,6 +14,7 @@ all: model
 
 -include mk/model.mk
 -include mk/benches.mk
+-include mk/logic.mk
 
 # drawn gc_core; the GDS is built here and never committed, and signoff reads it from build/gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
