@@ -1,7 +1,19 @@
 * ideal stand-ins for the model bench's transconductor deck
-* gm is if0 in S, with a pole of i1 x 1e-4 s behind a noisy 10 kohm on the plus input
+* gm and gm_drawn are if0 in S, with a pole of i1 x 1e-4 s behind a noisy 10 kohm on the plus input
 
 .subckt gm inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
++ i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
+Rn inp x 10k
+Gi 0 y x inn 1
+Ry y 0 1 noisy=0
+Cy y 0 {i1*1e-4}
+Gp 0 outp y 0 {if0}
+Gn outn 0 y 0 {if0}
+Rk rp 0 1meg noisy=0
+Rl rn 0 1meg noisy=0
+.ends
+
+.subckt gm_drawn inp inn outp outn rp rn fp fn nsrc pbias ncas pcas vdd vss
 + i1=1.5u isrc=20u if0=18u fsink=0.95 nq=4 w1=10u l1=0.5u lf=0.6u wx=0.3u
 Rn inp x 10k
 Gi 0 y x inn 1
