@@ -33,7 +33,7 @@ layout-picture: $(GC_CORE_GDS)
 
 # project tests: measurement code and the model; pytest's exit 5 (no tests collected) fails too.
 # The layout is built here, because signoff reads it in every configuration that follows.
-test: model layout
+test: model layout logic-bench
 	@$(PYTHON) -m pytest -v tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status

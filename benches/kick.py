@@ -10,6 +10,7 @@ import spice  # noqa: E402
 from circuit import (EDGE, PERIOD, TOP_PORTS, VCM, check_ports, code_sources, header,  # noqa: E402
                      hold_source, operating_point_control, pin, supplies)
 import centre  # noqa: E402
+import model  # noqa: E402
 
 from meas import read_named, rotation  # noqa: E402
 
@@ -133,11 +134,20 @@ def main():
     spice.figure("code", code)
     stage1, middle = resonances(corner, folder / "centre", code)
 
+    # the model's kicked rotation at that code, from block simulations at this corner
+    print(f"kick: the model's kick test at code {code}", file=sys.stderr, flush=True)
+    run = folder / "model"
+    blocks = model.block_figures(corner, run)
+    model.build("logic-bench", model.LOGIC)
+    modelled = model.kicked_rotation(model.calibration_file(blocks, run / "calibration.params"), run)[code]
+    spice.figure("model_freq_trim_mhz", modelled / 1e6, 6)
+
     # kicked rotation over the whole window at that code
     print(f"kick: kicked rotation at code {code}", file=sys.stderr, flush=True)
     result = kick(corner, folder / f"kick_{code}", code, timeout_s=BUDGET_S - (time.time() - start))
     _, against_centre = figures("trim", result, stage1, middle)
     spice.figure("kick_vs_centre_pct", abs(against_centre))
+    spice.figure("freq_error_pct", 100 * abs(modelled / result["freq_hz"] - 1))
     return 0
 
 

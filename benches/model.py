@@ -16,8 +16,10 @@ import spice  # noqa: E402
 import blocks  # noqa: E402
 
 from meas import loopfit, spectrum  # noqa: E402
+from meas.calibration import read_figures, read_sweep  # noqa: E402
 
 MODEL = spice.ROOT / "build" / "model" / "Vtb_model"
+LOGIC = spice.ROOT / "build" / "logic" / "Vtb_logic"
 TARGET_HZ = 4.092e6
 FS = 125e6
 RECORD = 32768
@@ -38,6 +40,11 @@ Y_DELAY_TT = 0.559 / FS
 CLOCK_TO_DAC_TT = 1.18e-9
 GD_LAG_TT = 0.181e-9
 REST_DELAY = Y_DELAY_TT - CLOCK_TO_DAC_TT - GD_LAG_TT
+
+# The logic releases hold on the third clock after reset release (its reset synchroniser), and
+# counts its sequence from there.
+HOLD_RELEASE_CLOCKS = 3
+CALIBRATE_FIGURES = ("hold_release_clocks", "cal_clocks", "code", "cal_error")
 
 RPPD_CELLS = ["g1", "gd", "g1b", "gm1", "gm2"]
 RHIGH_CELLS = ["gb1"]
@@ -109,21 +116,79 @@ def write_params(path, params, noise, loop_delay):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_trim(path, rppd, rhigh):
-    """Trim tables for the model's calibration mode, kept apart until the model reads them."""
+def write_calibration(path, params, noise, loop_delay, rppd, rhigh):
+    """Values at code 16 with the trim tables, for the model driven by the calibration logic.
+
+    The model scales every cell from code 16 by the tables. A node's loss keeps its code-16
+    value, because the change of gc's lead with code is not a table of the model.
+    """
+    write_params(path, params, noise, loop_delay)
     lines = ["# gm scale against code 16, rppd and rhigh cells"]
     lines += [f"trim_rppd_c{code:02d} = {rppd[code]:.8g}" for code in blocks.CODES]
     lines += [f"trim_rhigh_c{code:02d} = {rhigh[code]:.8g}" for code in blocks.CODES]
-    path.write_text("\n".join(lines) + "\n")
+    with path.open("a") as out:
+        out.write("\n".join(lines) + "\n")
 
 
-def build_model():
-    """Build the model once; concurrent samples wait on the lock."""
+def build(target, binary):
+    """Build a Verilator binary once; concurrent samples wait on the lock."""
     with open(spice.ROOT / "build" / ".model.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        result = subprocess.run(["make", "-s", "model"], cwd=spice.ROOT, capture_output=True, text=True)
-        if result.returncode != 0 or not MODEL.exists():
-            raise spice.BenchError(f"make model failed: {result.stdout}{result.stderr}")
+        result = subprocess.run(["make", "-s", target], cwd=spice.ROOT, capture_output=True, text=True)
+        if result.returncode != 0 or not binary.exists():
+            raise spice.BenchError(f"make {target} failed: {result.stdout}{result.stderr}")
+
+
+def run_logic(params_path, folder, *plusargs):
+    """The calibration logic around the model, as the logic bench runs it."""
+    command = [str(LOGIC), f"+params={params_path}", *plusargs]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise spice.BenchError(f"logic run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def calibrate(params_path, folder):
+    """Code, cal_error and the time from reset release to cal_done, in clocks."""
+    figures = read_figures(run_logic(params_path, folder, "+mode=calibrate"), CALIBRATE_FIGURES)
+    return figures["code"], figures["cal_error"], figures["hold_release_clocks"] + figures["cal_clocks"]
+
+
+def kicked_rotation(params_path, folder):
+    """The model's kicked stage-1 rotation at every code, in Hz."""
+    sweep = folder / "kick_sweep.txt"
+    run_logic(params_path, folder, "+mode=sweep", f"+out={sweep}")
+    frequencies = read_sweep(sweep, FS)
+    sweep.unlink()
+    return frequencies
+
+
+def block_figures(corner, folder):
+    """Block simulations at a corner and sample, reduced to what the model takes."""
+    cells = simulate("cells", lambda **kw: blocks.cells_deck(corner, **kw), blocks.cells_keys(), folder)
+    trim = simulate("trim", lambda **kw: blocks.trim_deck(corner, **kw), blocks.trim_keys(), folder)
+    nodes = simulate("nodes", lambda **kw: blocks.node_deck(corner, **kw), blocks.node_keys(), folder)
+    edges = simulate("quantizer", lambda **kw: blocks.quantizer_deck(corner, **kw), blocks.quantizer_keys(),
+                     folder)
+    rppd, rhigh, lead, g2_law = trim_tables(trim)
+    gains = [abs(admittance(cells, f"g1_{path}")) for path in "iq"]
+    clock_to_dac = loopfit.mean_delay([edges[f"dac_delay_{k}_ns"] * 1e-9 for k in blocks.QUANTIZER_EDGES])
+    preamp = loopfit.mean_delay([edges["preamp_delay_ns"] * 1e-9])
+    return {"cells": cells, "nodes": nodes, "rppd": rppd, "rhigh": rhigh, "lead": lead, "g2_law": g2_law,
+            "noise": loopfit.input_noise(cells["noise_pa"] * 1e-12, gains),
+            "clock_to_dac": clock_to_dac, "preamp": preamp}
+
+
+def at_code(figures, code):
+    return parameters(figures["cells"], figures["nodes"], figures["rppd"], figures["rhigh"], figures["lead"],
+                      figures["g2_law"], code)
+
+
+def calibration_file(figures, path):
+    """Parameter file for the model in calibration: code-16 values and the trim tables."""
+    write_calibration(path, at_code(figures, blocks.RESET_CODE), figures["noise"],
+                      figures["clock_to_dac"] + figures["preamp"], figures["rppd"], figures["rhigh"])
+    return path
 
 
 def run_model(params_path, seed, level, folder):
@@ -156,41 +221,34 @@ def main():
     # block simulations at this corner and sample
     print(f"model: block simulations at {corner['name']}, seed {seed}", file=sys.stderr, flush=True)
     cpu_before = spice.cpu_seconds()
-    cells = simulate("cells", lambda **kw: blocks.cells_deck(corner, **kw), blocks.cells_keys(), folder)
-    trim = simulate("trim", lambda **kw: blocks.trim_deck(corner, **kw), blocks.trim_keys(), folder)
-    nodes = simulate("nodes", lambda **kw: blocks.node_deck(corner, **kw), blocks.node_keys(), folder)
-    edges = simulate("quantizer", lambda **kw: blocks.quantizer_deck(corner, **kw), blocks.quantizer_keys(),
-                     folder)
+    figures = block_figures(corner, folder)
     spice.figure("blocks_cpu_s", spice.cpu_seconds() - cpu_before)
+    spice.figure("input_noise_nv_rthz", figures["noise"] * 1e9)
+    spice.figure("clock_to_dac_ns", figures["clock_to_dac"] * 1e9)
+    spice.figure("preamp_delay_ns", figures["preamp"] * 1e9)
 
-    # trim law, centre at code 16 and the code nearest the target
-    rppd, rhigh, lead, g2_law = trim_tables(trim)
-    law = {code: centre(parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)) for code in blocks.CODES}
-    code = loopfit.nearest_code(law, TARGET_HZ)
-    spice.figure("code", code)
+    # centre at every code from the block-simulated stage resonances
+    law = {code: centre(at_code(figures, code)) for code in blocks.CODES}
+    spice.figure("nearest_code", loopfit.nearest_code(law, TARGET_HZ))
     spice.figure("fc_untrimmed_mhz", law[blocks.RESET_CODE] / 1e6, 6)
     spice.figure("fc_untrimmed_error_pct", 100 * (law[blocks.RESET_CODE] / TARGET_HZ - 1))
+
+    # calibration by the logic around the model
+    build("model", MODEL)
+    build("logic-bench", LOGIC)
+    print("model: calibration by the logic", file=sys.stderr, flush=True)
+    code, error, clocks = calibrate(calibration_file(figures, folder / "calibration.params"), folder)
+    spice.figure("code", code)
+    spice.figure("cal_error", error)
+    spice.figure("cal_time_us", 1e6 * clocks / FS)
     spice.figure("fc_trim_mhz", law[code] / 1e6, 6)
+    spice.figure("fc_error_pct", 100 * abs(law[code] / TARGET_HZ - 1))
 
-    # input noise of g1 and gd
-    gains = [abs(admittance(cells, f"g1_{path}")) for path in "iq"]
-    noise = loopfit.input_noise(cells["noise_pa"] * 1e-12, gains)
-    spice.figure("input_noise_nv_rthz", noise * 1e9)
-
-    # loop delay of the DAC-to-Y path
-    clock_to_dac = loopfit.mean_delay([edges[f"dac_delay_{k}_ns"] * 1e-9 for k in blocks.QUANTIZER_EDGES])
-    preamp = loopfit.mean_delay([edges["preamp_delay_ns"] * 1e-9])
-    spice.figure("clock_to_dac_ns", clock_to_dac * 1e9)
-    spice.figure("preamp_delay_ns", preamp * 1e9)
-
-    # parameter files
-    params = parameters(cells, nodes, rppd, rhigh, lead, g2_law, code)
+    # conversion parameters at the calibrated code
     params_path = folder / "model.params"
-    write_params(params_path, params, noise, clock_to_dac + preamp)
-    write_trim(folder / "trim.params", rppd, rhigh)
+    write_params(params_path, at_code(figures, code), figures["noise"], figures["clock_to_dac"] + figures["preamp"])
 
-    # level sweep of the model at the trim code
-    build_model()
+    # level sweep of the model at the calibrated code
     cpu_before = spice.cpu_seconds()
     sndr = []
     image = None

@@ -58,17 +58,27 @@ the quantizer's clock-to-DAC delay (the mean of the three edges) in
 ``gd_delay``: its own lag at 62.5 MHz beyond its lag at 4.1 MHz, plus the rest
 of the delay from the DAC to the turn of the ramp at Y.
 
-Trim code and model runs
-------------------------
+Calibration and model runs
+--------------------------
 
 Each stage's resonance is the imaginary part of the eigenvalue of its two
 nodes in the model, and the centre is the mean of the two stages. The bench
-takes the code whose centre lies nearest 4.092 MHz. This stands in for the
-calibration, which the model does not run yet. It writes the parameters at
-that code to ``model.params`` in the run folder, and the trim tables to
-``trim.params`` beside it, because the model refuses keys that it does not
-know. When the model reads the trim keys, both go into one file, with the
-values at code 16.
+writes the block figures at code 16 with the trim tables to
+``calibration.params`` in the run folder, and runs the calibration logic
+around the model on that file, as the logic bench does
+(``build/logic/Vtb_logic``). The model scales every cell from code 16 by the
+tables, and each node keeps its code-16 loss in calibration, because the
+change of gc's lead with the code is not a table of the model. The code that
+the logic leaves is the calibrated code. Its centre from the block-simulated
+resonances against 4.092 MHz is ``fc_error_pct``, and the clocks from reset
+release to ``cal_done`` give ``cal_time_us``. The bench then writes the
+parameters at the calibrated code to ``model.params``.
+
+The kick bench takes the same block simulations and ``calibration.params`` at
+its own corner, runs the model's kicked rotation at every code
+(``+mode=sweep``, 2048 clocks a code after the kick), and compares the
+rotation at the transistor kick's code with the transistor rotation
+(``freq_error_pct``).
 
 The model then runs 1024 + 32768 clocks for each level of a tone on bin 1089
 of 32768 (4.1542 MHz), at -40, -30, -20, -12, -6, -3, -2 and -1 dBFS, with
@@ -83,7 +93,11 @@ figure                      definition
 ``image_rejection_db``      tone against its image bin at -6 dBFS
 ``fc_untrimmed_error_pct``  centre at code 16 against 4.092 MHz, signed, in percent
 ``input_noise_nv_rthz``     input noise of g1 and gd together, each path
-``code``, ``fc_trim_mhz``   the code taken and its centre
+``code``, ``fc_trim_mhz``   the calibrated code and its centre
+``fc_error_pct``            that centre against 4.092 MHz, unsigned, in percent
+``cal_time_us``             reset release to ``cal_done``
+``cal_error``               the logic's ``cal_error`` at ``cal_done``
+``nearest_code``            the code whose centre lies nearest 4.092 MHz
 ``clock_to_dac_ns``         mean delay from the 1.2 V clock pin to the DAC's midpoint
 ``preamp_delay_ns``         the preamplifier's delay
 ``bench_cpu_s``             CPU time of the bench and its simulations
@@ -99,8 +113,7 @@ The model does not take these from block simulations yet:
   the turn at Y of the ``loop_delay`` bench at tt (schematic, run before
   landing), less the quantizer bench's 1.18 ns clock-to-DAC delay and gd's
   0.181 ns lag at tt.
-- The calibration. The code comes from the block-simulated resonances, as
-  above, not from the kick-and-count logic.
+- The change of gc's lead with the code during calibration (see above).
 - The quantizer offset (``offset`` is 0) and the pole at Y (``y_pole`` is 0).
 - The lags at 4.1 MHz of g1, gd, g1b, gm1 and gm2, and gb1's lead (``cb1`` is 0).
 - The noise of the cells other than g1 and gd.
@@ -108,32 +121,10 @@ The model does not take these from block simulations yet:
 Results
 -------
 
-These figures are from ``signoff sim signoff/durqan.toml model --corner
-CORNER`` at each corner in turn, on the schematic, with the nominal run and
-five mismatch samples. The first figure of each cell is the nominal run, and
-the range in parentheses is that of the five samples.
-
-=======  ====  =============  ======================  ======================  ======================
-corner   code  fc at code 16  peak SNDR (dB)          image at -6 dBFS (dB)   DR (dB)
-=======  ====  =============  ======================  ======================  ======================
-tt       16    -0.65%         58.84 (57.70 to 61.04)  43.72 (32.21 to 46.84)  55.01 (54.38 to 57.87)
-ss_hot   6     -19.17%        63.27 (60.68 to 63.15)  55.21 (31.36 to 47.07)  64.47 (62.05 to 65.94)
-ss_cold  7     -16.39%        62.02 (60.17 to 62.49)  44.69 (30.39 to 45.58)  62.68 (59.23 to 62.68)
-ff_hot   27    +20.27%        57.22 (55.64 to 57.72)  51.76 (35.49 to 48.90)  53.53 (52.07 to 54.00)
-=======  ====  =============  ======================  ======================  ======================
-
-The peak SNDR meets 46 dB in every run. The image misses 35 dB in sample 2 at
-tt, ss_hot and ss_cold and in sample 1 at tt. In sample 2 at tt g1/gd is 1.010
-on I and 0.964 on Q, and this 4.7% gain difference between the paths puts the
-image 32.6 dB down. The input noise of g1 and gd is 150.1, 171.1, 147.2 and
-147.6 nV/rtHz at tt, ss_hot, ss_cold and ff_hot, against the 150 nV/rtHz of
-the plan.
-
-The codes agree with the modulator bench's trim search on the whole filter
-(codes 16, 6, 7 and 27, CI run of 86fb9b5), and the centres at code 16 lie
-within 0.3% of its 4.066, 3.299, 3.414 and 4.935 MHz.
-
-The bench's CPU time (``bench_cpu_s``) was 41.7, 44.4, 46.0 and 43.2 s in the
-nominal runs at tt, ss_hot, ss_cold and ff_hot, and at most 47.6, 50.5, 54.8
-and 46.9 s in the samples, which signoff runs side by side. About 6.5 s of
-each is the model, the rest is ngspice (one thread).
+The README's results tables give the bench's figures from the CI run that
+they name. The image misses found in the first local runs (commit 85d737f,
+before gm1 and gm2 moved to a quarter and gc_core was drawn) came from gd's
+mismatch: in sample 2 at tt, g1/gd was 1.010 on I and 0.964 on Q, and this
+4.7% gain difference between the paths puts the image 32.6 dB down, against
+32.21 dB read. The nominal runs of the bench take 45 to 75 CPU-s a corner,
+about 7 s of it the model and the logic, the rest ngspice on one thread.
