@@ -52,6 +52,35 @@ Layout script failures read as a built layout
    which exits 1, and writes the GDS under another name first, so a failed
    run leaves no new file behind.
 
+Third circuit
+-------------
+
+Power over 7 mW at tt
+   The second circuit drew 7.154 mW at tt (modulator bench, CI run of
+   86fb9b5), because gm1, gm2 and the DAC-to-Y path ran at half the
+   specification's values into a 5.32 kohm Rsum, and gd's faster followers
+   had taken the rest of the margin. gm1 and gm2 now run at a quarter (rn0
+   44.0 and 72.6 kohm, if0 10.1 and 6.25 uA) into a 10.64 kohm Rsum, and the
+   DAC-to-Y resistors are twice as long, so the ratios that set Y's sign are
+   unchanged. Over 32 clocks at code 16 and tt (``make power-split``) the
+   total fell from 7.165 to 6.383 mW, all of it in the filter (5.896 to
+   5.119 mW). The loop delay to the preamplifier's turn moved from 0.661 to
+   0.663 Ts at tt (loop_delay bench), and gm1's and gm2's local loops kept
+   65 deg or more at tt and ss_hot (loops bench).
+
+Hold sweep lost at 2.56 V at ss_cold
+   With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
+   20 mV steps lost its solution at 2.56 V at ss_cold ("trouble with node
+   ib"). The sweep now takes 10 mV steps, which found the free filter at
+   every corner with the tt, ss_hot and ff_hot figures unchanged to the
+   last printed digit.
+
+Model bench refused the drawn core's cells
+   The model bench reads each transconductor's instance line from the
+   netlists, and took only gm instances, so once gc_core moved to gm_drawn
+   it stopped on the first gc cell. It now takes gm and gm_drawn, and wires
+   each cell as the netlist names it.
+
 Second circuit: loop filter
 ---------------------------
 

@@ -20,6 +20,13 @@ accuracy:
 	@mkdir -p $(RESULTS)
 	cp $(RUNS)/studies.sim.accuracy/spec/accuracy/$(CORNER)/accuracy.txt $(RESULTS)/accuracy_$(CORNER).txt
 
+# power of every source and block over 32 clocks of the conversion at code 16
+power-split:
+	signoff sim $(STUDIES) power_split --corner $(CORNER)
+	@mkdir -p $(RESULTS)
+	cp $(RUNS)/studies.sim.power_split/spec/power_split/$(CORNER)/power_split.txt \
+		$(RESULTS)/power_split_$(CORNER).txt
+
 # Each signoff sim empties its run folder first, so every corner's rows are kept in $(ROWS) at once.
 ROWS := build/results
 
