@@ -33,7 +33,7 @@ def main():
     sources, blocks = modulator.power_figures(run, instances, clocks=CLOCKS, record=RECORD)
     total = power.total(sources, [name for name, _, _ in modulator.SOURCES])
     spice.figure("power_mw", 1e3 * total)
-    rows = [f"| {corner['name']} | total | {1e3 * total:.3f} |"]
+    rows = ["| corner | part | power (mW) |", "|---|---|---|", f"| {corner['name']} | total | {1e3 * total:.3f} |"]
     for name, value in sources.items():
         spice.figure(f"power_mw_{name}", 1e3 * value)
         rows.append(f"| {corner['name']} | source {name} | {1e3 * value:.3f} |")
