@@ -33,6 +33,11 @@ SECTIONS = [
         "trim_rppd_switch", "trim_rhigh_switch", "trim_rppd_step_range", "trim_rppd_monotonic",
         "trim_rhigh_monotonic", "g1_gm_match", "gc_gm_match", "gm1_gm_match",
     ]),
+    ("Behavioural model and calibration logic", [
+        "sndr_model", "image_model", "fc_calibrated", "calibration_time", "kick_agreement",
+        "sndr_model_stretch", "dynamic_range_stretch", "fc_untrimmed", "input_noise",
+        "logic_bench", "logic_reset", "flow_violations", "flow_setup", "flow_hold",
+    ]),
     ("Quantizer chain", [
         "quantizer_dac_overlap", "quantizer_dac_delay", "quantizer_dac_delay_small", "quantizer_delay_shift",
         "quantizer_dac_edge", "quantizer_enable_margin", "quantizer_preamp_gain", "quantizer_offset",
@@ -83,6 +88,15 @@ LABELS = {
     "g1_gm_match": "one-sigma gm mismatch of g1 and gd over the mean, code 16",
     "gc_gm_match": "one-sigma gm mismatch of gc over the mean, code 16",
     "gm1_gm_match": "one-sigma gm mismatch of gm1 over the mean, code 16",
+    "sndr_model": "model: peak in-band SNDR, calibrated code, each mismatch sample",
+    "image_model": "model: image rejection at -6 dBFS, calibrated code, each mismatch sample",
+    "fc_calibrated": "model: calibrated centre frequency against 4.092 MHz, magnitude",
+    "calibration_time": "model: reset release to cal_done",
+    "kick_agreement": "model against transistors: kicked rotation against the transistors' at the kick's code",
+    "sndr_model_stretch": "model: peak in-band SNDR, nominal run",
+    "dynamic_range_stretch": "model: dynamic range, nominal run",
+    "fc_untrimmed": "model: centre frequency at code 16 against 4.092 MHz",
+    "input_noise": "model input: input-referred noise of g1 and gd, .noise estimate",
     "quantizer_dac_overlap": "DAC select overlap, summed over every edge and mode change",
     "quantizer_dac_delay": "clock pin to DAC midpoint, |Y| = 100 mV",
     "quantizer_delay_shift": "DAC edge shift between |Y| of 100 mV and 0.5 mV",
@@ -145,7 +159,12 @@ def read_values(path, specs):
         if not math.isfinite(value):
             raise TableError(f"{path} line {number}: value {text!r} of row {name} is not a number")
         corner, _, detail = where.partition(",")
-        corner = corner.strip()
+        corner, _, sample = corner.strip().partition(" ")
+        if sample:
+            words = sample.split()
+            if detail or len(words) != 2 or words[0] != "sample" or not words[1].isdigit():
+                raise TableError(f"{path} line {number}: row {name} at {where!r} is no corner and sample")
+            detail = sample
         if corner not in CORNERS:
             raise TableError(f"{path} line {number}: row {name} at {where!r} is at none of {', '.join(CORNERS)}")
         values.setdefault(name, []).append((corner, detail.strip(), value, unit, netlist))
@@ -166,12 +185,23 @@ def with_unit(text, unit):
 
 
 def corner_cell(figures):
-    """One corner's figures, grouped by where text and unit, repeats of one printed value dropped."""
+    """One corner's figures, grouped by where text and unit, repeats of one printed value dropped.
+
+    The mismatch samples of a row (where text 'sample N') go into one part, as the range of their
+    values and their count.
+    """
     groups = {}
+    samples = {}
     for _, detail, value, unit, _ in figures:
+        if detail.startswith("sample "):
+            samples.setdefault(unit, {})[detail] = value
+            continue
         texts = groups.setdefault((detail, unit), [])
         if significant(value) not in texts:
             texts.append(significant(value))
+    for unit, drawn in samples.items():
+        low, high = min(drawn.values()), max(drawn.values())
+        groups[(f"{len(drawn)} samples", unit)] = [f"{significant(low)} to {significant(high)}"]
     parts = []
     for (detail, unit), texts in groups.items():
         part = with_unit(", ".join(texts), unit)

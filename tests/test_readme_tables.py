@@ -58,6 +58,12 @@ def test_sample_row_shows_its_where_text_beside_its_values():
                                      "max 10 mV at tt (stretch)", "schematic"]
 
 
+def test_mismatch_samples_show_their_range_whichever_comes_first():
+    assert small_cells("drift") == ["output drift over mismatch samples",
+                                    "1.500 mV; -0.7500 to 2.250 mV (3 samples)", "-3.500 to 4.125 mV (2 samples)",
+                                    "", "", "max 5 mV", "schematic"]
+
+
 def test_spec_row_missing_from_values_is_blank():
     assert small_cells("phase") == ["phase margin with 1 pF load", "", "", "", "", "min 45 deg", ""]
 
@@ -117,6 +123,7 @@ def test_windows_line_ends_are_kept(tmp_path):
     ("values_bad_header.csv", "starts with"),
     ("values_not_number.csv", "'n/a' of row gain is not a number"),
     ("values_unknown_row.csv", "row 'slew' is in no [[spec]]"),
+    ("values_bad_sample.csv", "'tt sample two' is no corner and sample"),
 ])
 def test_bad_values_fail(tmp_path, values, message):
     readme = copy_case("readme_small.md", tmp_path)

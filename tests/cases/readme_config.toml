@@ -25,3 +25,11 @@ reason = "mismatch is judged at the typical corner"
 stretch = true
 unit = "mV"
 about = "input offset over 30 mismatch samples"
+
+[[spec]]
+name = "drift"
+figure = "amp.drift_mv"
+max = 5
+samples = 3
+unit = "mV"
+about = "output drift over mismatch samples"
