@@ -92,7 +92,7 @@ LABELS = {
     "image_model": "model: image rejection at -6 dBFS, calibrated code, each mismatch sample",
     "fc_calibrated": "model: calibrated centre frequency against 4.092 MHz, magnitude",
     "calibration_time": "model: reset release to cal_done",
-    "kick_agreement": "model against transistors: kicked rotation against the transistors' at the kick's code",
+    "kick_agreement": "kicked rotation, model against transistors, at the kick's code",
     "sndr_model_stretch": "model: peak in-band SNDR, nominal run",
     "dynamic_range_stretch": "model: dynamic range, nominal run",
     "fc_untrimmed": "model: centre frequency at code 16 against 4.092 MHz",
