@@ -62,13 +62,13 @@ def stop_time(clocks=CLOCKS):
 
 
 def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operating_point=False, solver=None,
-                    nodeset=None, shunt=False, klu=None):
+                    nodeset=None, shunt=False, klu=None, phase_deg=0.0):
     """The whole circuit converting the tone; writes its ammeter copy of the top into folder.
 
     With operating_point, the deck stops after the operating point, writes it into op.raw and
     so can be timed. solver replaces SOLVER's options. nodeset names a file of .nodeset lines to
     start the operating point from, and shunt adds rshunt for a first, seeding operating point.
-    klu replaces KLU.
+    klu replaces KLU, and phase_deg advances the tone's phase at the first edge.
     """
     check_ports("durqan_analog", TOP_PORTS)
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,10 +99,10 @@ def conversion_deck(corner, code, folder, clocks=CLOCKS, reltol=RELTOL, operatin
         "Rclk clks clk 50",
 
         "* quadrature tone, I = cos and Q = sin from the first edge, 1 kohm per side",
-        f"Vip ips 0 sin({VCM} {side} {TONE_HZ} {FIRST_EDGE} 0 90)", "Rip ips inip 1k",
-        f"Vin ins 0 sin({VCM} {-side} {TONE_HZ} {FIRST_EDGE} 0 90)", "Rin ins inin 1k",
-        f"Vqp qps 0 sin({VCM} {side} {TONE_HZ} {FIRST_EDGE} 0 0)", "Rqp qps inqp 1k",
-        f"Vqn qns 0 sin({VCM} {-side} {TONE_HZ} {FIRST_EDGE} 0 0)", "Rqn qns inqn 1k",
+        f"Vip ips 0 sin({VCM} {side} {TONE_HZ} {FIRST_EDGE} 0 {90 + phase_deg:g})", "Rip ips inip 1k",
+        f"Vin ins 0 sin({VCM} {-side} {TONE_HZ} {FIRST_EDGE} 0 {90 + phase_deg:g})", "Rin ins inin 1k",
+        f"Vqp qps 0 sin({VCM} {side} {TONE_HZ} {FIRST_EDGE} 0 {phase_deg:g})", "Rqp qps inqp 1k",
+        f"Vqn qns 0 sin({VCM} {-side} {TONE_HZ} {FIRST_EDGE} 0 {phase_deg:g})", "Rqn qns inqn 1k",
 
         "* the IP",
         "Xdut vdd vddd 0 inip inin inqp inqn vcm vrefp vrefn ibias clk hold cal kick",

@@ -27,6 +27,20 @@ power-split:
 	cp $(RUNS)/studies.sim.power_split/spec/power_split/$(CORNER)/power_split.txt \
 		$(RESULTS)/power_split_$(CORNER).txt
 
+# the tt conversion at four tone phases, side by side, for the spread of one image record
+PHASES := 0 90 180 270
+phases:
+	@mkdir -p $(RESULTS)
+	for phase in $(PHASES); do \
+		signoff sim $(STUDIES) phase_$$phase --corner tt > build/phase_$$phase.log 2>&1 & \
+	done; wait
+	printf '| corner | tone phase (deg) | code | image (dB) | SNDR (dB) |\n|---|---|---|---|---|\n' \
+		> $(RESULTS)/image_phases_tt.txt
+	for phase in $(PHASES); do \
+		cat $(RUNS)/studies.sim.phase_$$phase/spec/phase_$$phase/tt/phase.txt >> $(RESULTS)/image_phases_tt.txt \
+			|| exit 1; \
+	done
+
 # Each signoff sim empties its run folder first, so every corner's rows are kept in $(ROWS) at once.
 ROWS := build/results
 
