@@ -68,6 +68,18 @@ Power over 7 mW at tt
    0.663 Ts at tt (loop_delay bench), and gm1's and gm2's local loops kept
    65 deg or more at tt and ss_hot (loops bench).
 
+Image record under 25 dB at tt
+   The first tt record after gm1 and gm2 moved to a quarter and gc_core was
+   drawn read 24.84 dB (modulator bench, local run of ae13072), against the
+   30.07 dB of the record before. Both changes draw a new record, because
+   the loop is chaotic and any change of the circuit moves every later
+   decision. The image bin lies 5.8 dB above the mean of the bins 0.3 to 2.9
+   MHz below zero, so the record is a poor draw from a mean near 30.6 dB,
+   while the behavioural model puts the mean at 31.7 dB at 0.7 Ts with no
+   record of 100 under 25 dB. The record is not drawn again. The rows stay
+   listed, with the four-phase records of ``make phases``, until a change
+   that raises the model's mean is made.
+
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
    20 mV steps lost its solution at 2.56 V at ss_cold ("trouble with node
