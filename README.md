@@ -156,41 +156,48 @@ corners with a 5% derate.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no block is drawn
-yet) or from the behavioural model, as the table says. The run that made each
-figure is named: a bench is repeated by `make BENCH CORNER=tt` (which runs
-`signoff sim signoff/durqan.toml BENCH --corner tt`), and a study by its own
-make target. Noise has not been estimated yet.
+Every figure below comes from the schematic, from the schematic with the
+extracted gc_core, or from the behavioural model, as each table says. The run
+that made each figure is named: a bench is repeated by `make BENCH CORNER=tt`
+(which runs `signoff sim signoff/durqan.toml BENCH --corner tt`), and a study
+by its own make target. The input noise is a .noise estimate.
 
-The second circuit repairs the first one's common mode, bias and quantizer
-chain, and starts up at every corner. gd no longer slews after a DAC step, and
-the DAC-to-Y path is sized in the model for the whole range of loop delay, so
-the total loop delay fell from 1.06 to 0.66 Ts at tt. The model puts the
-image-bin noise of one record about 32 dB below the tone on average at that
-delay. In the CI run of 86fb9b5 the records meet image rejection at every
-corner (30.07 dB at tt, 28.48 to 32.88 dB at the others), but the whole
-circuit draws 7.154 mW at tt, over the 7 mW row. The kick test, the technique that sets Durqan apart, works
-on transistors at tt, ss_cold and ff_hot; at ss_hot the kicked oscillation
-runs away to about 1 V and rotates 20% slow, so a calibration there would miss
-the 2% centre-frequency row.
+The third circuit runs gm1, gm2 and the DAC-to-Y path at a quarter of the
+specification's values into an Rsum twice as large, so the ratios that set
+Y's sign are unchanged and the whole circuit draws 6.581 mW at tt (modulator
+bench, local run of ae13072), against 7.154 mW before. Every bench that includes
+gc_core now simulates its extracted layout, whose wiring adds about 3.3% to
+each integrator node pair, so the trim codes moved down by about two. The
+model bench feeds the behavioural model from block simulations at each corner
+and sample, and the calibration logic trims it: the calibrated centre lies
+within 1.05% of 4.092 MHz at every corner, in 114.6 us at most (local runs of
+5bf296d).
 
-The power at tt, in the CI run of 4cf12a0, split into the filter 5.89 mW, the
-quantizers 0.549 mW, the input level shifters 0.219 mW, the bias 0.143 mW and
-the DACs' drivers 0.042 mW from vdd, with 0.039 mW from vrefp and 0.004 mW
-from vddd (the modulator bench's ammeters). Since then the filter draws 2.7 uA
-less at rest (`filter_op`), the quantizer chains 5.8 uA more, and the
-DAC-to-Y path no longer burns a divider between the references. The logic is
-not landed yet, so its power is not in the total.
+The first tt record of this circuit reads its image 24.84 dB below the tone,
+under both image rows. It is one draw of the image-bin noise, whose mean the
+behavioural model puts at 31.7 dB, and the record is not drawn again (see the
+design notes and `make phases`, which runs the tt conversion at four tone
+phases). The other corners read 32.23 to 42.21 dB. The kick test, the
+technique that sets Durqan apart, agrees with the model within 0.01% at tt,
+but at ss_hot the transistor oscillation still grows to about 1 V and rotates
+22% below the model (kick bench, local run of 5bf296d), because the sustaining
+cell does not regulate its amplitude yet.
+
+The power at tt over 32 clocks of the conversion at code 16 splits into the
+filter 5.144 mW, the quantizers 0.676 mW, the input level shifters 0.214 mW,
+the bias 0.143 mW and the DACs' drivers 0.088 mW from vdd, with 0.024 mW net
+from the references and 0.005 mW from vddd (`make power-split`,
+`doc/results/power_split_tt.txt`). The logic's power is not in the total.
 
 The `loop_delay` bench drives the filter from a forced square-wave DAC and
 times the turn of the ramp after each DAC edge. From the sampling edge to the
-turn at the preamplifier output it reads 0.661 Ts at tt (run before landing),
-against the 0.4 Ts budget, down from 1.063 Ts once gd's followers stopped
-slewing after each DAC step. At ss_hot Y drifts far enough open loop to
-saturate the preamplifier, so only the Y figure (0.672 Ts) is printed, and
-ss_cold and ff_hot have not been rerun. The DAC-to-Y path is sized in the
-model for the worst image over 0.4 to 1.2 Ts of total delay, which covers the
-corners, and is built at 8.5 uS beside gm1 and gm2 at 0.94 of their values.
+turn at the preamplifier output it reads 0.663 Ts at tt with gm1 and gm2 at a
+quarter (local run before gc_core was drawn), against the 0.4 Ts budget, down
+from 1.063 Ts once gd's followers stopped slewing after each DAC step. At
+ss_hot Y drifts far enough open loop to saturate the preamplifier, so only the
+Y figure is printed, and ss_cold and ff_hot run past the bench's 30 minutes.
+The DAC-to-Y path is sized in the model for the worst image over 0.4 to 1.2
+Ts of total delay, which covers the corners.
 
 <!-- Generated by scripts/readme_tables.py from the spec/values.csv of the CI run of 86fb9b5. Do not edit by hand, run make readme instead. -->
 
