@@ -185,8 +185,9 @@ cell does not regulate its amplitude yet.
 
 The power at tt over 32 clocks of the conversion at code 16 splits into the
 filter 5.144 mW, the quantizers 0.676 mW, the input level shifters 0.214 mW,
-the bias 0.143 mW and the DACs' drivers 0.088 mW from vdd, with 0.024 mW net
-from the references and 0.005 mW from vddd (`make power-split`,
+the bias 0.143 mW and the DACs' drivers 0.088 mW, of 6.298 mW from vdd in
+all, with 0.024 mW net from vrefp and vrefn, 0.003 mW from the clock and 0.005
+mW from vddd, 6.392 mW in total (`make power-split`,
 `doc/results/power_split_tt.txt`). The logic's power is not in the total.
 
 The `loop_delay` bench drives the filter from a forced square-wave DAC and
