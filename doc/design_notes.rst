@@ -76,9 +76,11 @@ Image record under 25 dB at tt
    decision. The image bin lies 5.8 dB above the mean of the bins 0.3 to 2.9
    MHz below zero, so the record is a poor draw from a mean near 30.6 dB,
    while the behavioural model puts the mean at 31.7 dB at 0.7 Ts with no
-   record of 100 under 25 dB. The record is not drawn again. The rows stay
-   listed, with the four-phase records of ``make phases``, until a change
-   that raises the model's mean is made.
+   record of 100 under 25 dB. The tt conversion at tone phases 0, 90, 180
+   and 270 deg reads 24.84, 31.12, 34.50 and 26.78 dB (``make phases``), a
+   power mean of 27.9 dB, so the transistor loop's mean may lie below the
+   model's. The record is not drawn again. The rows stay listed until a
+   change that raises the model's mean is made.
 
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in

@@ -176,8 +176,10 @@ within 1.05% of 4.092 MHz at every corner, in 114.6 us at most (local runs of
 The first tt record of this circuit reads its image 24.84 dB below the tone,
 under both image rows. It is one draw of the image-bin noise, whose mean the
 behavioural model puts at 31.7 dB, and the record is not drawn again (see the
-design notes and `make phases`, which runs the tt conversion at four tone
-phases). The other corners read 32.23 to 42.21 dB. The kick test, the
+design notes). `make phases` runs the tt conversion at four tone phases, and
+its records read 24.84, 31.12, 34.50 and 26.78 dB, a power mean of 27.9 dB
+(`doc/results/image_phases_tt.txt`). The other corners read 32.23 to 42.21
+dB. The kick test, the
 technique that sets Durqan apart, agrees with the model within 0.01% at tt,
 but at ss_hot the transistor oscillation still grows to about 1 V and rotates
 22% below the model (kick bench, local run of 5bf296d), because the sustaining
