@@ -64,7 +64,8 @@ Power over 7 mW at tt
    DAC-to-Y resistors are twice as long, so the ratios that set Y's sign are
    unchanged. Over 32 clocks at code 16 and tt (``make power-split``) the
    total fell from 7.165 to 6.383 mW, all of it in the filter (5.896 to
-   5.119 mW). The loop delay to the preamplifier's turn moved from 0.661 to
+   5.119 mW), and the whole conversion drew 6.581 mW at tt over its 512-clock
+   record (CI run of fcdaf75). The loop delay to the preamplifier's turn moved from 0.661 to
    0.663 Ts at tt (loop_delay bench), and gm1's and gm2's local loops kept
    65 deg or more at tt and ss_hot (loops bench).
 
