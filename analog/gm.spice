@@ -85,55 +85,55 @@ Xwcn cn vss cparasitic c=2f
 .param wdc={max(0.3u,wc/(nq*fsink))}
 
 * input followers in halves, placed A B B A
-XM1pa yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
-XM1pb yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
-XM1na yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
-XM1nb yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u}
+XM1pa yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u} $ half of gm's XM1p, so the A B B A halves keep its width
+XM1pb yp inp rp vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u} $ as XM1pa
+XM1na yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u} $ as XM1pa
+XM1nb yn inn rn vss sg13_hv_nmos w={w1/2} l={l1} ng=1 ad={w1/2*0.34u} as={w1/2*0.34u} pd={w1+0.68u} ps={w1+0.68u} $ as XM1pa
 
 * gate-drain charge cancellation
-XMXp yp inn yp vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u}
-XMXn yn inp yn vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u}
+XMXp yp inn yp vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u} $ as gm's XMXp, stays off
+XMXn yn inp yn vss sg13_hv_nmos w={wx} l={l1} ng=1 ad={wx*0.34u} as={wx*0.34u} pd={2*wx+0.68u} ps={2*wx+0.68u} $ as XMXp
 
 * follower current
-XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
-XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u}
+XMI1p yp pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ as gm's XMI1p, i1 from pbias
+XMI1n yn pbias vdd vdd sg13_hv_pmos w={wi1} l=2u ng=1 ad={wi1*0.34u} as={wi1*0.34u} pd={2*wi1+0.68u} ps={2*wi1+0.68u} $ as XMI1p
 
 * feedback devices in halves, placed A B B A
-XMFpa gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
-XMFpb gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
-XMFna gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
-XMFnb gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq}
+XMFpa gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq} $ half of gm's XMFp, half its fingers
+XMFpb gp yp vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq} $ as XMFpa
+XMFna gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq} $ as XMFpa
+XMFnb gn yn vdd vdd sg13_hv_pmos w={wf/2} l={lf} ng={nq/2} ad={nq/4*wq*0.34u} as={(nq/4+1)*wq*0.34u} pd={nq/2*0.34u} ps={(nq/4+1)*0.68u+2*wq} $ as XMFpa
 
 * feedback cascodes
-XMFCp fp pcas gp vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XMFCn fn pcas gn vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XMFCp fp pcas gp vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as gm's XMFCp
+XMFCn fn pcas gn vdd sg13_hv_pmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMFCp
 
 * source sinks
-XMSp rp nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
-XMSn rn nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u}
+XMSp rp nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u} $ as gm's XMSp, isrc from the line
+XMSn rn nsrc vss vss sg13_hv_nmos w={wis} l=2u ng=1 ad={wis*0.34u} as={wis*0.34u} pd={2*wis+0.68u} ps={2*wis+0.68u} $ as XMSp
 
 * output copies in halves, placed A B B A
-XMOpa cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
-XMOpb cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
-XMOna cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
-XMOnb cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq}
+XMOpa cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ half of gm's XMOp, twice the feedback fingers in all
+XMOpb cp yp vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ as XMOpa
+XMOna cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ as XMOpa
+XMOnb cn yn vdd vdd sg13_hv_pmos w={wf} l={lf} ng={nq} ad={nq/2*wq*0.34u} as={(nq/2+1)*wq*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wq} $ as XMOpa
 
 * output cascodes
-XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u}
-XMPCn outn pcas cn vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u}
-XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XMPCp outp pcas cp vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u} $ as gm's XMPCp
+XMPCn outn pcas cn vdd sg13_hv_pmos w={2*wc} l=0.5u ng=2 ad={wc*0.34u} as={wc*0.68u} pd={wc+1.36u} ps={2*wc+2.04u} $ as XMPCp
+XMNCp outp ncas sp vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as gm's XMNCp
+XMNCn outn ncas sn vss sg13_hv_nmos w={wc} l=0.5u ng=1 ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u} $ as XMNCp
 
 * common-mode copy and sink diode
-XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
-XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u}
-XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc/nq} l=0.5u ng=1 ad={wc/nq*0.68u} as={wc/nq*0.68u} pd={4*wc/nq+0.68u} ps={4*wc/nq+0.68u}
+XMQp cq yp vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ as gm's XMQp, one feedback finger
+XMQn cq yn vdd vdd sg13_hv_pmos w={wq} l={lf} ng=1 ad={wq*0.34u} as={wq*0.34u} pd={2*wq+0.68u} ps={2*wq+0.68u} $ as XMQp
+XMQC dq pcas cq vdd sg13_hv_pmos w={2*wc/nq} l=0.5u ng=1 ad={wc/nq*0.68u} as={wc/nq*0.68u} pd={4*wc/nq+0.68u} ps={4*wc/nq+0.68u} $ as gm's XMQC
 
-XMDC dq ncas xq vss sg13_hv_nmos w={wdc} l=0.5u ng=1 ad={wdc*0.34u} as={wdc*0.34u} pd={2*wdc+0.68u} ps={2*wdc+0.68u}
-XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u}
+XMDC dq ncas xq vss sg13_hv_nmos w={wdc} l=0.5u ng=1 ad={wdc*0.34u} as={wdc*0.34u} pd={2*wdc+0.68u} ps={2*wdc+0.68u} $ as gm's XMDC
+XMDQ xq dq vss vss sg13_hv_nmos w={wdq} l=1u ng=1 ad={wdq*0.34u} as={wdq*0.34u} pd={2*wdq+0.68u} ps={2*wdq+0.68u} $ as gm's XMDQ, one sink finger
 
 * output sinks
-XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu}
-XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu}
+XMSNp sp dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ as gm's XMSNp, fsink times twice if0
+XMSNn sn dq vss vss sg13_hv_nmos w={wsn} l=1u ng={nq} ad={nq/2*wu*0.34u} as={(nq/2+1)*wu*0.34u} pd={nq*0.34u} ps={(nq/2+1)*0.68u+2*wu} $ as XMSNp
 
 .ends
