@@ -126,5 +126,5 @@ they name. The image misses found in the first local runs (commit 85d737f,
 before gm1 and gm2 moved to a quarter and gc_core was drawn) came from gd's
 mismatch: in sample 2 at tt, g1/gd was 1.010 on I and 0.964 on Q, and this
 4.7% gain difference between the paths puts the image 32.6 dB down, against
-32.21 dB read. The nominal runs of the bench take 45 to 75 CPU-s a corner,
+32.21 dB read. In the CI run of fcdaf75 each run of the bench took 50 to 58 CPU-s,
 about 7 s of it the model and the logic, the rest ngspice on one thread.
