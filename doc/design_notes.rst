@@ -96,6 +96,34 @@ Model bench refused the drawn core's cells
    it stopped on the first gc cell. It now takes gm and gm_drawn, and wires
    each cell as the netlist names it.
 
+Calibration logic
+-----------------
+
+No cal_error on a decayed ring
+   With the sustaining cells off, the noiseless behavioural model let the
+   kicked ring decay but kept a sign at each quantizer forever, so the
+   logic bench's no-oscillation case could not reach the net-count test.
+   The case (tests/cases/logic_no_ring.params) now sets a 5 mV quantizer
+   offset, as a real comparator has, and the decayed ring leaves both bits
+   at rest. The logic itself was not changed.
+
+Pin access on the platform's tracks
+   A trial of the flow on the ihp-sg13g2 platform's own routing tracks
+   needed over 1000 pin-access patterns in detailed routing, against 79 on
+   tracks laid on the standard cells' 0.48 by 0.42 um grid, and was stopped
+   before it ended. The flow now takes its tracks from logic/make_tracks.tcl
+   (the flow's MAKE_TRACKS hook) and runs at 20% utilisation, where it
+   routes in about 390 CPU-s with no violation.
+
+Swapped CMFB sense stalls the loops bench
+   A planted fault that puts every CMFB's sense pair on vcm and its
+   reference chain on the node pair turns all four common-mode loops
+   positive at once. The loops bench then searched for the whole filter's
+   operating point for over 15 minutes at tt, against 2.5 minutes without
+   it, and would be caught only by its time-out, which is no catch. The
+   fault is not planted yet; it needs a slip that leaves an operating point
+   the bench can solve.
+
 Second circuit: loop filter
 ---------------------------
 
