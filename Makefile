@@ -8,7 +8,7 @@ RESULTS := doc/results
 RUNS := build/signoff
 VALUES ?= $(RUNS)/durqan/spec/values.csv
 
-.PHONY: all test layout layout-picture conversion signoff readme clean
+.PHONY: all test layout layout-picture conversion signoff readme datasheet-curves clean
 
 all: model
 
@@ -47,10 +47,18 @@ conversion: modulator
 signoff:
 	signoff run $(CONFIG)
 
-# README results tables from one run's values: make readme RUN_LABEL="CI run of 9c3ab4b" [VALUES=...]
+# README results tables and the datasheet's summary from one run's values:
+# make readme RUN_LABEL="CI run of 9c3ab4b" [VALUES=...]
 readme:
 	$(if $(strip $(RUN_LABEL)),,$(error make readme: set RUN_LABEL to the run that made $(VALUES)))
 	$(PYTHON) scripts/readme_tables.py $(VALUES) "$(RUN_LABEL)" README.md
+	$(PYTHON) scripts/readme_tables.py --summary $(VALUES) "$(RUN_LABEL)" doc/datasheet.md
+
+# the datasheet's model curves from a model bench run at tt: make datasheet-curves RUN_LABEL="local run of 1234567"
+MODEL_RUN ?= $(RUNS)/durqan.sim.model/spec/model/tt
+datasheet-curves: model logic-bench
+	$(if $(strip $(RUN_LABEL)),,$(error make datasheet-curves: set RUN_LABEL to the run in $(MODEL_RUN)))
+	$(PYTHON) scripts/datasheet_curves.py $(MODEL_RUN) "tt, $(RUN_LABEL)"
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results tables of the README."""
+"""Results tables of the README and the datasheet's summary."""
 
 import argparse
 import csv
@@ -43,6 +43,22 @@ SECTIONS = [
         "quantizer_dac_edge", "quantizer_enable_margin", "quantizer_preamp_gain", "quantizer_offset",
         "quantizer_decisions", "quantizer_logic_bits", "quantizer_held_start", "quantizer_chain_current",
         "ls_up_delay", "ls_up_high", "ls_down_high", "ls_capture",
+    ]),
+]
+
+# The datasheet's summary: a line a row, its worst figure over the corners and samples it is judged at
+SUMMARY = [
+    ("Whole circuit on transistors", [
+        "image_typical", "image_corners", "power", "sndr_record", "startup",
+        "trim_code", "untrimmed_centre", "kick_rotation", "loop_delay_total",
+    ]),
+    ("Transconductors and loops", [
+        "gc_linearity", "gc_loop_margin", "gm_loop_stability", "cmfb_stability", "quantizer_offset",
+    ]),
+    ("Behavioural model and calibration logic", [
+        "sndr_model", "image_model", "fc_calibrated", "calibration_time", "kick_agreement",
+        "sndr_model_stretch", "dynamic_range_stretch", "fc_untrimmed", "input_noise",
+        "logic_bench", "logic_reset", "flow_setup", "flow_hold",
     ]),
 ]
 
@@ -244,6 +260,61 @@ def row_cells(spec, figures):
     return cells
 
 
+def judged(spec, figures):
+    """The figures of a row at the corners its limit applies to."""
+    corners = spec.get("corners") or CORNERS
+    return [figure for figure in figures if figure[0] in corners]
+
+
+def worst_figure(spec, figures):
+    """The judged figure nearest its limit or furthest beyond it: the least against a min, the
+    largest against a max, the least margin against both. None when the row has no limit or no
+    judged figure."""
+    bounds = [word for word in ("min", "max") if word in spec]
+    figures = judged(spec, figures)
+    if not bounds or not figures:
+        return None
+
+    def margin(figure):
+        value = figure[2]
+        return min((value - spec["min"]) if "min" in spec else math.inf,
+                   (spec["max"] - value) if "max" in spec else math.inf)
+    return min(figures, key=margin)
+
+
+def within(spec, value):
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def where_text(figure):
+    corner, detail = figure[0], figure[1]
+    return f"{corner} {detail}" if detail else corner
+
+
+def summary_cells(spec, figures):
+    """Label, worst figure with where it was read, limit, state and netlist of one row."""
+    netlists = []
+    for figure in figures:
+        if figure[4] not in netlists:
+            netlists.append(figure[4])
+    worst = worst_figure(spec, figures)
+    if not figures:
+        value, state = "", "no figure"
+    elif worst is None and any(word in spec for word in ("min", "max")):
+        value, state = "", "no figure at a judged corner"
+    elif worst is None:
+        low = min(figures, key=lambda figure: figure[2])
+        high = max(figures, key=lambda figure: figure[2])
+        span = significant(low[2]) if significant(low[2]) == significant(high[2]) else \
+            f"{significant(low[2])} to {significant(high[2])}"
+        value = with_unit(span, low[3])
+        state = "reported"
+    else:
+        value = f"{with_unit(significant(worst[2]), worst[3])} ({where_text(worst)})"
+        state = "met" if all(within(spec, figure[2]) for figure in judged(spec, figures)) else "missed"
+    return [row_label(spec), value, limit_cell(spec), state, ", ".join(netlists)]
+
+
 def table_line(cells):
     return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
 
@@ -274,6 +345,32 @@ def tables(specs, values, label, sections=SECTIONS, report=print):
     return lines
 
 
+def summary_tables(specs, values, label, sections=SUMMARY, report=print):
+    """The lines of the datasheet's generated block, its markers included."""
+    lines = [
+        BEGIN + label + BEGIN_END,
+        "",
+        f"The tables below give, for each row, the worst figure of the {label} over the",
+        "corners and mismatch samples at which the row's limit applies, and where it was",
+        "read. A stretch limit gates nothing. A missed row is on the project's pending list",
+        "with its reason.",
+    ]
+    for heading, names in sections:
+        missing = [name for name in names if name not in specs]
+        if missing:
+            raise TableError(f"{heading.lower()}: {', '.join(missing)} is in no [[spec]]")
+
+        lines += ["", f"### {heading}", "",
+                  table_line(["figure", "worst figure", "limit", "state", "netlist"]),
+                  "|---|---|---|---|---|"]
+        rows = [summary_cells(specs[name], values.get(name, [])) for name in names]
+        lines += [table_line(cells) for cells in rows]
+        missed = sum(cells[3] == "missed" for cells in rows)
+        report(f"readme_tables: summary of {heading.lower()}, {len(names)} rows, {missed} missed")
+    lines += ["", END]
+    return lines
+
+
 def replace_block(text, block, path="README"):
     """The text with the lines from the begin marker up to the end marker replaced by the block."""
     lines = text.splitlines(keepends=True)
@@ -289,7 +386,7 @@ def replace_block(text, block, path="README"):
     return "".join(lines[:first]) + newline.join(block[:-1]) + newline + "".join(lines[last:])
 
 
-def update(values_path, label, readme, config=CONFIG, root=ROOT, sections=SECTIONS, report=print):
+def update(values_path, label, readme, config=CONFIG, root=ROOT, sections=SECTIONS, report=print, build=tables):
     label = label.strip()
     if not label or "\n" in label or "-->" in label:
         raise TableError(f"run label {label!r} must be one line of text")
@@ -303,20 +400,24 @@ def update(values_path, label, readme, config=CONFIG, root=ROOT, sections=SECTIO
         text = Path(readme).read_bytes().decode("utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise TableError(f"cannot read {readme}: {error}") from None
-    block = tables(specs, values, label, sections, report)
+    block = build(specs, values, label, sections, report)
     Path(readme).write_bytes(replace_block(text, block, readme).encode("utf-8"))
     report(f"readme_tables: wrote {readme} from the {label}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the README's results tables from a run's values.csv")
+    parser = argparse.ArgumentParser(description="write the README's results tables, or the datasheet's summary, from a run's values.csv")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("label", help='the run that made it, for example "CI run of 9c3ab4b"')
     parser.add_argument("readme", help="README to update between its markers")
     parser.add_argument("--config", default=CONFIG, help="signoff configuration (default signoff/durqan.toml)")
+    parser.add_argument("--summary", action="store_true", help="write the datasheet's worst-figure summary instead")
     args = parser.parse_args(argv)
     try:
-        update(args.values, args.label, args.readme, args.config)
+        if args.summary:
+            update(args.values, args.label, args.readme, args.config, sections=SUMMARY, build=summary_tables)
+        else:
+            update(args.values, args.label, args.readme, args.config)
     except TableError as error:
         sys.exit(f"readme_tables: {error}")
     return 0

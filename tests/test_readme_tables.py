@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from scripts.readme_tables import (BEGIN, CONFIG, END, LABELS, SECTIONS, TableError, read_specs, read_values,
-                                   replace_block, row_cells, table_line, update)
+from scripts.readme_tables import (BEGIN, CONFIG, END, LABELS, SECTIONS, SUMMARY, TableError, read_specs,
+                                   read_values, replace_block, row_cells, summary_cells, summary_tables, table_line,
+                                   update, worst_figure)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -183,3 +184,78 @@ def test_every_section_row_is_a_spec_row():
 def test_every_label_belongs_to_a_section_row():
     names = {name for _, rows in SECTIONS for name in rows}
     assert sorted(set(LABELS) - names) == []
+
+
+# datasheet summary: worst figure over the judged corners and samples
+
+def small_summary(name):
+    specs = read_specs(SMALL_CONFIG, ROOT)
+    values = read_values(CASES / "values_small.csv", specs)
+    return summary_cells(specs[name], values.get(name, []))
+
+
+def test_summary_takes_the_least_figure_against_a_min():
+    assert small_summary("gain") == ["open-loop gain at 1 kHz", "48.10 dB (ss_hot)", "min 40 dB", "met",
+                                     "schematic"]
+
+
+def test_summary_takes_the_largest_figure_against_a_max_and_calls_it_missed():
+    assert small_summary("current") == ["supply current | quiescent", "252.0 uA (ff_hot)", "max 250 uA",
+                                        "missed", "extracted"]
+
+
+def test_summary_reads_mismatch_samples_and_names_the_sample():
+    assert small_summary("drift")[1:4] == ["4.125 mV (ss_hot sample 2)", "max 5 mV", "met"]
+
+
+def test_summary_of_a_row_without_a_limit_gives_its_range_or_one_value():
+    assert small_summary("settle")[1:4] == ["12.35 ns", "reported", "reported"]
+    spec = {"name": "level", "unit": "dB", "about": "level"}
+    figures = [("tt", "", 3.0, "dB", "schematic"), ("ss_hot", "", -1.5, "dB", "schematic")]
+    assert summary_cells(spec, figures)[1] == "-1.500 to 3 dB"
+
+
+def test_summary_of_a_row_without_figures():
+    assert small_summary("phase")[1:4] == ["", "min 45 deg", "no figure"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_same_in_both_orders(order):
+    spec = {"name": "window", "min": 0.0, "max": 10.0}
+    figures = [("tt", "", 1.0, "V", "schematic"), ("ss_hot", "", 9.5, "V", "schematic"),
+               ("ff_hot", "", 5.0, "V", "schematic")][::order]
+    assert worst_figure(spec, figures)[2] == 9.5
+    spec_min = {"name": "gain", "min": 40.0}
+    low = [("tt", "", 52.0, "dB", "schematic"), ("ss_cold", "", 41.0, "dB", "schematic")][::order]
+    assert worst_figure(spec_min, low)[0] == "ss_cold"
+    spec_max = {"name": "current", "max": 250.0}
+    assert worst_figure(spec_max, low)[0] == "tt"
+
+
+def test_summary_judges_only_the_corners_of_the_limit():
+    spec = {"name": "typical", "min": 30.0, "corners": ["tt"], "unit": "dB", "about": "typical"}
+    figures = [("tt", "", 31.0, "dB", "schematic"), ("ss_hot", "", 20.0, "dB", "schematic")]
+    assert summary_cells(spec, figures)[1:4] == ["31 dB (tt)", "min 30 dB at tt", "met"]
+    only_elsewhere = summary_cells(spec, figures[1:])
+    assert only_elsewhere[1:4] == ["", "min 30 dB at tt", "no figure at a judged corner"]
+
+
+def test_summary_block_has_its_markers_and_one_table_a_section():
+    specs = read_specs(SMALL_CONFIG, ROOT)
+    values = read_values(CASES / "values_small.csv", specs)
+    lines = summary_tables(specs, values, "local run of 1234567", SMALL_SECTIONS, report=lambda text: None)
+    assert lines[0].startswith(BEGIN) and lines[-1] == END
+    assert lines.count("| figure | worst figure | limit | state | netlist |") == 1
+
+
+def test_every_summary_row_is_a_spec_row():
+    specs = read_specs(CONFIG, ROOT)
+    missing = [name for _, names in SUMMARY for name in names if name not in specs]
+    assert not missing
+
+
+def test_command_writes_the_summary(tmp_path):
+    readme = copy_case("readme_small.md", tmp_path)
+    result = run_cli("--summary", "--config", SMALL_CONFIG, CASES / "values_small.csv", "local run of 1234567",
+                     readme)
+    assert result.returncode != 0 and "is in no [[spec]]" in result.stderr

@@ -446,6 +446,10 @@ would need far more than the 120 minutes CI allows.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with the worst figure of every main row,
+  the image row's pass probability, the calibration's yield limit and the
+  model's curves. `make readme` writes its summary table from the same run as
+  the README's tables, and `make datasheet-curves` draws its model curves.
 - `doc/study.rst`: the behavioural loop study (loop delay, image-bin noise,
   SQNR, compensation path).
 - `doc/model_bench.rst`: the model bench, which runs the behavioural model on
