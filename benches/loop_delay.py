@@ -20,6 +20,10 @@ FIRST_EDGE = 10e-9
 DRIVE = 0.05              # differential Y forced at the deciding quantizer
 MIN_GAIN = 2              # least ramp gain from Y to the preamplifier output (its small-signal gain is over 4)
 
+# At -40 C the pivots of nodes held only by leakage fall below the default pivtol (1e-13), and
+# factoring held the ss_cold transient past the bench's 30 minutes, as in the kick bench.
+PIVTOL = 1e-18
+
 
 def clock_edges():
     """Rising edges of the clock. The first period is half a clock, so that the first dac level
@@ -54,7 +58,7 @@ def deck(corner, edges):
     check_ports("filter", FILTER_PORTS)
     extra = " ".join(bias_lines())
     stop = edges[-1] + PERIOD
-    lines = [header(corner, "durqan loop delay"), supplies(corner)]
+    lines = [header(corner, "durqan loop delay", options={"pivtol": PIVTOL}), supplies(corner)]
 
     # bias, filter in conversion with its inputs at vcm, code 16
     lines += [
