@@ -274,30 +274,53 @@ def node_keys():
     return [f"node_{s}{p}_{unit}" for s in (1, 2) for p in "iq" for unit in ("ff", "us")]
 
 
-# DAC edges of the quantizer deck: the clock edge at k x 8 ns + 2 ns, each decision flipping
-QUANTIZER_EDGES = {1: "fall", 2: "rise", 3: "fall"}
+# Decisions of the quantizer deck: differential Y of the first and second path at each clock
+# edge k x 8 ns + 2 ns (edge 0 falls in hold). Edges 1 to 3 of the first path on +-100 mV set the
+# loop delay. Both paths stay on +-100 mV up to edge 4, because a small |Y| on the second path at
+# edge 3 moved the first path's edge by 0.1 ps. A small |Y| that the input's settling tail flipped
+# would leave its DAC edge out, and the bench then fails.
 Y_STEP = 0.05
+QUANTIZER_Y = [(2 * Y_STEP, -2 * Y_STEP), (-2 * Y_STEP, 2 * Y_STEP), (2 * Y_STEP, -2 * Y_STEP),
+               (-2 * Y_STEP, 2 * Y_STEP), (2e-3, -2e-3), (-0.5e-3, 0.5e-3)]
+QUANTIZER_EDGES = {1: "fall", 2: "rise", 3: "fall"}
+QUANTIZER_PATHS = ("dac", "dac2")
 PREAMP_FREQ = 10e6
 
 
-def quantizer_deck(corner, nodeset=None, operating_point=False):
-    """Both quantizer paths and their DACs deciding +-100 mV, wired as in the quantizer bench.
+def quantizer_decisions():
+    """Every DAC edge of the quantizer deck: (figure, path, direction, |Y|), edges 1 on."""
+    decisions = []
+    for path, name in enumerate(QUANTIZER_PATHS):
+        for k in range(1, len(QUANTIZER_Y)):
+            y, before = QUANTIZER_Y[k][path], QUANTIZER_Y[k - 1][path]
+            if (y > 0) == (before > 0):
+                raise spice.BenchError(f"quantizer deck: path {path + 1} keeps its sign at edge {k}")
+            decisions.append((f"{name}_delay_{k}_ns", path, "rise" if y > 0 else "fall", abs(y)))
+    return decisions
 
-    Prints the time from each rising clock at the 1.2 V pin to the DAC's differential zero
-    crossing, in ns, for the edges of QUANTIZER_EDGES.
+
+def y_source(name, node, values, side, ac):
+    """One side of a path's Y: vcm +- Y/2, new 1.05 ns after each edge and held to 0.95 ns after the next."""
+    corners = []
+    for k, y in enumerate(values):
+        level = VCM + side * y / 2
+        corners += [(0 if k == 0 else k * 8 - 4.95, level), (k * 8 + 2.95, level)]
+    points = " ".join(f"{t:g}n {level:g}" for t, level in corners)
+    return f"{name} {node} 0 dc {VCM} {ac} pwl({points})"
+
+
+def quantizer_deck(corner, nodeset=None, operating_point=False):
+    """Both quantizer paths and their DACs, wired as in the quantizer bench, deciding QUANTIZER_Y.
+
+    Prints the time from each rising clock at the 1.2 V pin to each DAC's differential zero
+    crossing, in ns, for every edge of quantizer_decisions(), and the preamplifier's delay and gain.
     """
     vdd, vddd = corner["vdd"], corner["vddd"]
     lines = [header(corner, "durqan model: quantizer clock to DAC", levels=("quantizer",))]
     if nodeset:
         lines.append(f".include {nodeset}")
-
-    # Y alternates about vcm, held from 1.05 ns after one edge to 0.95 ns after the next
-    corners = []
-    for k in range(5):
-        sign = 1 if k % 2 == 0 else -1
-        corners += [(0 if k == 0 else k * 8 - 4.95, sign), (k * 8 + 2.95, sign)]
-    points = " ".join(f"{t:g}n {VCM + sign * Y_STEP:g}" for t, sign in corners)
-    points_n = " ".join(f"{t:g}n {VCM - sign * Y_STEP:g}" for t, sign in corners)
+    first = [y for y, _ in QUANTIZER_Y]
+    second = [y for _, y in QUANTIZER_Y]
     lines += [
         f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vddd}", "Iib vdd ibias 10u",
         "Xbias ibias nbias pbias ncas pcas ntrk vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 bias",
@@ -310,21 +333,22 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
         f"Vhold holds 0 pwl(0 {vddd} 2.3n {vddd} 2.4n 0)", "Rhold holds hold 1k",
         "Xlshold hold holdh holdhb vddd vdd 0 lsup",
         "Vcalh calh 0 0", f"Vcalhb calhb 0 {vdd}", "Vkickh kickh 0 0", f"Vkickhb kickhb 0 {vdd}",
-        "* Y through Rsum, flipping 1 ns after each edge",
-        f"Vyp ypx 0 dc {VCM} ac 0.5 pwl({points})", f"Vyn ynx 0 dc {VCM} ac 0.5 180 pwl({points_n})",
+        "* Y through Rsum",
+        y_source("Vyp", "ypx", first, 1, "ac 0.5"), y_source("Vyn", "ynx", first, -1, "ac 0.5 180"),
         "Ryp ypx yp 5k", "Ryn ynx yn 5k", "Xwyp yp 0 cparasitic C=100f", "Xwyn yn 0 cparasitic C=100f",
         "Xq yp yn clk clkb holdh holdhb q qb nbias pbias vdd 0 quantizer",
         "Xdac q qb calh calhb kickh kickhb vrefp vrefn vcm outp outn vdd 0 dac",
         "Xwop outp 0 cparasitic C=70f", "Xwon outn 0 cparasitic C=70f",
-        "* second path on the same clock, deciding the opposite sign",
-        "Ry2p ynx y2p 5k", "Ry2n ypx y2n 5k", "Xwy2p y2p 0 cparasitic C=100f", "Xwy2n y2n 0 cparasitic C=100f",
+        "* second path on the same clock, on its own Y",
+        y_source("Vy2p", "y2px", second, 1, "ac 0.5 180"), y_source("Vy2n", "y2nx", second, -1, "ac 0.5"),
+        "Ry2p y2px y2p 5k", "Ry2n y2nx y2n 5k", "Xwy2p y2p 0 cparasitic C=100f", "Xwy2n y2n 0 cparasitic C=100f",
         "Xq2 y2p y2n clk clkb holdh holdhb q2 qb2 nbias pbias vdd 0 quantizer",
         "Xdac2 q2 qb2 calh calhb 0 vdd vrefp vrefn vcm outp2 outn2 vdd 0 dac",
         "Xwop2 outp2 0 cparasitic C=70f", "Xwon2 outn2 0 cparasitic C=70f",
     ]
     if operating_point:
         return "\n".join(lines + operating_point_control())
-    stop = (max(QUANTIZER_EDGES) + 0.5) * 8 + 2
+    last = len(QUANTIZER_Y) - 1
     control = [".control", "set num_threads=1",
 
                # preamplifier delay: its phase at a frequency far below its bandwidth, as a time
@@ -332,14 +356,20 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
                "let apre = (v(xq.ap)-v(xq.an))/(v(yp)-v(yn))"]
     control += echo("preamp_delay_ns", f"-ph(apre)/(2*pi*{PREAMP_FREQ:g})*1e9")
     control += echo("preamp_gain", "mag(apre)")
-    control += ["save v(ck) v(outp) v(outn)", f"tran 10p {stop:g}n", "let dd = v(outp)-v(outn)"]
-    for k in QUANTIZER_EDGES:
-        control += [f"meas tran tc{k} when v(ck)=0.6 rise=1 from={k * 8 + 1}n",
-                    f"meas tran to{k} when dd=0 cross=1 from={k * 8 + 1.5}n"]
-        control += echo(f"dac_delay_{k}_ns", f"(to{k}-tc{k})*1e9")
+
+    # The run stops 3 ns after the last edge, which leaves room for ss_hot's 1.8 ns.
+    control += ["save v(ck) v(outp) v(outn) v(outp2) v(outn2)", f"tran 10p {last * 8 + 5:g}n",
+                "let dac = v(outp)-v(outn)", "let dac2 = v(outp2)-v(outn2)"]
+    for k in range(1, last + 1):
+        control.append(f"meas tran tc{k} when v(ck)=0.6 rise=1 from={k * 8 + 1}n")
+    for figure, path, direction, _ in quantizer_decisions():
+        k = int(figure.split("_")[-2])
+        name = QUANTIZER_PATHS[path]
+        control += [f"meas tran t{name}_{k} when {name}=0 {direction}=1 from={k * 8 + 1.5}n"]
+        control += echo(figure, f"(t{name}_{k}-tc{k})*1e9")
     control += ["quit", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
 def quantizer_keys():
-    return [f"dac_delay_{k}_ns" for k in QUANTIZER_EDGES] + ["preamp_delay_ns", "preamp_gain"]
+    return [figure for figure, *_ in quantizer_decisions()] + ["preamp_delay_ns", "preamp_gain"]

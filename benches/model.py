@@ -108,21 +108,24 @@ def centre(params):
     return sum(stages) / 2
 
 
-def write_params(path, params, noise, loop_delay):
+def write_params(path, params, noise, loop_delay, law):
     lines = ["# Durqan model parameters from block simulations", "fs = 125e6", f"steps = {STEPS}",
              "vref = 0.9", "rsum = 10e3", f"noise = {noise:.6g}", "cb1 = 0",
              f"loop_delay = {loop_delay:.6g}", "y_pole = 0", "offset = 0"]
     lines += [f"{key} = {value:.8g}" for key, value in sorted(params.items())]
+    lines.append("# extra DAC delay against |Y| at the sampling edge (V, s)")
+    for point, (level, delay) in enumerate(law):
+        lines += [f"decision_y_{point:02d} = {level:.6g}", f"decision_delay_{point:02d} = {delay:.6g}"]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_calibration(path, params, noise, loop_delay, rppd, rhigh):
+def write_calibration(path, params, noise, loop_delay, law, rppd, rhigh):
     """Values at code 16 with the trim tables, for the model driven by the calibration logic.
 
     The model scales every cell from code 16 by the tables. A node's loss keeps its code-16
     value, because the change of gc's lead with code is not a table of the model.
     """
-    write_params(path, params, noise, loop_delay)
+    write_params(path, params, noise, loop_delay, law)
     lines = ["# gm scale against code 16, rppd and rhigh cells"]
     lines += [f"trim_rppd_c{code:02d} = {rppd[code]:.8g}" for code in blocks.CODES]
     lines += [f"trim_rhigh_c{code:02d} = {rhigh[code]:.8g}" for code in blocks.CODES]
@@ -174,9 +177,11 @@ def block_figures(corner, folder):
     gains = [abs(admittance(cells, f"g1_{path}")) for path in "iq"]
     clock_to_dac = loopfit.mean_delay([edges[f"dac_delay_{k}_ns"] * 1e-9 for k in blocks.QUANTIZER_EDGES])
     preamp = loopfit.mean_delay([edges["preamp_delay_ns"] * 1e-9])
+    law = loopfit.decision_law([(level, (path, direction), edges[figure] * 1e-9)
+                                for figure, path, direction, level in blocks.quantizer_decisions()])
     return {"cells": cells, "nodes": nodes, "rppd": rppd, "rhigh": rhigh, "lead": lead, "g2_law": g2_law,
             "noise": loopfit.input_noise(cells["noise_pa"] * 1e-12, gains),
-            "clock_to_dac": clock_to_dac, "preamp": preamp}
+            "clock_to_dac": clock_to_dac, "preamp": preamp, "decision_law": law}
 
 
 def at_code(figures, code):
@@ -187,7 +192,8 @@ def at_code(figures, code):
 def calibration_file(figures, path):
     """Parameter file for the model in calibration: code-16 values and the trim tables."""
     write_calibration(path, at_code(figures, blocks.RESET_CODE), figures["noise"],
-                      figures["clock_to_dac"] + figures["preamp"], figures["rppd"], figures["rhigh"])
+                      figures["clock_to_dac"] + figures["preamp"], figures["decision_law"], figures["rppd"],
+                      figures["rhigh"])
     return path
 
 
@@ -226,6 +232,8 @@ def main():
     spice.figure("input_noise_nv_rthz", figures["noise"] * 1e9)
     spice.figure("clock_to_dac_ns", figures["clock_to_dac"] * 1e9)
     spice.figure("preamp_delay_ns", figures["preamp"] * 1e9)
+    for level, delay in figures["decision_law"][:-1]:
+        spice.figure(f"decision_delay_{level * 1e3:g}mv_ps".replace(".", "p"), delay * 1e12)
 
     # centre at every code from the block-simulated stage resonances
     law = {code: centre(at_code(figures, code)) for code in blocks.CODES}
@@ -246,7 +254,8 @@ def main():
 
     # conversion parameters at the calibrated code
     params_path = folder / "model.params"
-    write_params(params_path, at_code(figures, code), figures["noise"], figures["clock_to_dac"] + figures["preamp"])
+    write_params(params_path, at_code(figures, code), figures["noise"], figures["clock_to_dac"] + figures["preamp"],
+                 figures["decision_law"])
 
     # level sweep of the model at the calibrated code
     cpu_before = spice.cpu_seconds()

@@ -91,6 +91,39 @@ def mean_delay(delays, period=8e-9):
     return float(np.mean(delays))
 
 
+def decision_law(decisions, period=8e-9):
+    """Extra clock-to-DAC delay (s) against |Y| at the sampling edge, from a quantizer deck.
+
+    decisions holds (|Y|, edge, delay) for every DAC edge, where edge names the path and the
+    direction of the step. The largest |Y| is the reference: each smaller |Y| gets the mean over
+    its edges of the delay less the mean reference delay of the same edge, because rising and
+    falling steps differ by far more than the law. Returns (|Y|, extra delay) pairs in rising
+    |Y|, the reference last at zero.
+    """
+    groups = {}
+    for level, edge, delay in decisions:
+        level = _finite("|Y|", level)
+        if level <= 0:
+            raise MeasError(f"|Y| of {level:g} V is not positive")
+        delay = _finite("delay", delay)
+        if not 0 < delay < period:
+            raise MeasError(f"a delay of {delay:g} s at |Y| = {level:g} V is outside one clock period")
+        groups.setdefault(level, {}).setdefault(edge, []).append(delay)
+    if len(groups) < 2:
+        raise MeasError("a decision law needs a reference |Y| and a smaller one")
+
+    reference = max(groups)
+    law = []
+    for level in sorted(groups)[:-1]:
+        shifts = []
+        for edge, delays in sorted(groups[level].items(), key=lambda item: str(item[0])):
+            if edge not in groups[reference]:
+                raise MeasError(f"edge {edge} at |Y| = {level:g} V has no reference at {reference:g} V")
+            shifts += [delay - float(np.mean(groups[reference][edge])) for delay in delays]
+        law.append((level, float(np.mean(shifts))))
+    return law + [(reference, 0.0)]
+
+
 def peak_sndr(levels, sndr):
     """Largest SNDR over a level sweep and the level (dBFS) where it falls."""
     levels, sndr = _sweep(levels, sndr)

@@ -19,6 +19,7 @@ module durqan_model (
   localparam int Q = 1;
   localparam int DEPTH = 8;
   localparam int CODES = 32;
+  localparam int LAW_POINTS = 8;
 
   // The sustaining conductance falls from sustain_g to zero over the top 5% of sustain_amp.
   localparam real SUSTAIN_SPAN = 0.05;
@@ -47,6 +48,13 @@ module durqan_model (
   real sustain_g;
   real sustain_amp;
 
+  // extra DAC delay against |Y| at the sampling edge, in rising |Y|
+  real decision_y[LAW_POINTS];
+  real decision_delay[LAW_POINTS];
+  bit decision_y_set[LAW_POINTS];
+  bit decision_delay_set[LAW_POINTS];
+  int decision_points;
+
   // gm scale against code 16, rppd and rhigh transconductors
   real trim_rppd[CODES];
   real trim_rhigh[CODES];
@@ -68,8 +76,9 @@ module durqan_model (
   real v[2][2];
   real y[2];
 
-  // DAC levels, newest decision first
+  // DAC levels and the extra delay of their edges, newest decision first
   real dac_history[2][DEPTH];
+  real edge_history[2][DEPTH];
 
   real vin_noise[2];
   int phase;
@@ -85,6 +94,11 @@ module durqan_model (
     noise = 150e-9;
     sustain_g = 12e-6;
     sustain_amp = 0.2;
+    decision_points = 0;
+    for (int k = 0; k < LAW_POINTS; k++) begin
+      decision_y_set[k] = 1'b0;
+      decision_delay_set[k] = 1'b0;
+    end
 
     // R(k) = 0.70 R + k 0.0194 R, and gm goes as 1/R
     for (int k = 0; k < CODES; k++) begin
@@ -166,6 +180,29 @@ module durqan_model (
       if (tens < 0 || tens > 9 || units < 0 || units > 9 || 10 * tens + units >= CODES) return 0;
       if (name[6] == "p") trim_rppd[10 * tens + units] = value;
       else trim_rhigh[10 * tens + units] = value;
+      return 1;
+    end
+
+    // decision law points, decision_y_00 and decision_delay_00 to _07
+    if (suffix.len() == 0 && (name.len() == 13 && name.substr(0, 10) == "decision_y_"
+                              || name.len() == 17 && name.substr(0, 14) == "decision_delay_")) begin
+      int tens;
+      int units;
+      int point;
+      tens = int'(name[name.len() - 2]) - 48;
+      units = int'(name[name.len() - 1]) - 48;
+      if (tens < 0 || tens > 9 || units < 0 || units > 9) return 0;
+      point = 10 * tens + units;
+      if (point >= LAW_POINTS) return 0;
+      if (name.len() == 13) begin
+        if (decision_y_set[point]) return 0;
+        decision_y[point] = value;
+        decision_y_set[point] = 1'b1;
+      end else begin
+        if (decision_delay_set[point]) return 0;
+        decision_delay[point] = value;
+        decision_delay_set[point] = 1'b1;
+      end
       return 1;
     end
 
@@ -253,6 +290,40 @@ module durqan_model (
 
   function automatic real normal();
     return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // check the decision law: whole points from 00 up, |Y| positive and rising
+  task automatic check_decision_law();
+    decision_points = 0;
+    while (decision_points < LAW_POINTS && (decision_y_set[decision_points] || decision_delay_set[decision_points]))
+      decision_points++;
+    for (int k = 0; k < LAW_POINTS; k++) begin
+      if (k >= decision_points && (decision_y_set[k] || decision_delay_set[k]))
+        $fatal(1, "durqan_model: decision law point %0d follows a missing point", k);
+      if (k < decision_points && !(decision_y_set[k] && decision_delay_set[k]))
+        $fatal(1, "durqan_model: decision law point %0d needs both decision_y and decision_delay", k);
+      if (k < decision_points && decision_y[k] <= 0.0)
+        $fatal(1, "durqan_model: decision_y at point %0d is not positive", k);
+      if (k > 0 && k < decision_points && decision_y[k] <= decision_y[k - 1])
+        $fatal(1, "durqan_model: decision_y does not rise at point %0d", k);
+      if (k < decision_points && decision_delay[k] != decision_delay[k])
+        $fatal(1, "durqan_model: decision_delay at point %0d is not a number", k);
+    end
+  endtask
+
+  // extra delay of a DAC edge after a decision on |Y|
+  // The law is linear in ln |Y| between its points, as a latch's regeneration time is, and flat
+  // outside them; with no points it is zero.
+  function automatic real decision_extra(real level);
+    real share;
+    if (decision_points == 0) return 0.0;
+    if (level <= decision_y[0]) return decision_delay[0];
+    for (int k = 1; k < decision_points; k++)
+      if (level <= decision_y[k]) begin
+        share = $ln(level / decision_y[k - 1]) / $ln(decision_y[k] / decision_y[k - 1]);
+        return decision_delay[k - 1] + share * (decision_delay[k] - decision_delay[k - 1]);
+      end
+    return decision_delay[decision_points - 1];
   endfunction
 
   // negative conductance of each sustaining cell at a stage-1 amplitude
@@ -350,12 +421,17 @@ module durqan_model (
     return rsum * (gm1_now[p] * v[0][p] + gm2_now[p] * v[1][p] - gdy_now[p] * dac_at(p, 1.0 / fs));
   endfunction
 
-  // DAC level of a path at a time tau after the last sampling edge, seen through a delay
+  // time after the last sampling edge at which a decision's DAC edge arrives through a delay
+  function automatic real edge_time(int p, int age, real delay);
+    return delay + edge_history[p][age] - age / fs;
+  endfunction
+
+  // DAC level of a path at a time tau after the last sampling edge, seen through a delay:
+  // that of the newest decision whose edge has arrived
   function automatic real dac_after(int p, real tau, real delay);
-    int age;
-    age = $rtoi($ceil((delay - tau) * fs));
-    if (age < 0) age = 0;
-    return dac_history[p][age];
+    for (int age = 0; age < DEPTH - 1; age++)
+      if (tau >= edge_time(p, age, delay)) return dac_history[p][age];
+    return dac_history[p][DEPTH - 1];
   endfunction
 
   // In calibration the DAC leaves the loop: zero, or the I DAC at plus full scale while kick.
@@ -377,6 +453,7 @@ module durqan_model (
     if (!$value$plusargs("params=%s", file_name))
       $fatal(1, "durqan_model: give the parameter file as +params=FILE");
     load(file_name);
+    check_decision_law();
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
     foreach (trim_rppd[k])
@@ -385,14 +462,30 @@ module durqan_model (
     if (steps < 16 || steps > 1024)
       $fatal(1, "durqan_model: steps = %0d is outside 16 to 1024", steps);
     for (int p = 0; p < 2; p++) begin
+      real earliest;
+      real latest;
       if (loop_delay[p] < 0.0 || loop_delay[p] * fs > DEPTH - 2)
         $fatal(1, "durqan_model: loop_delay %g s is outside 0 to %0d clocks", loop_delay[p], DEPTH - 2);
       if (gd_delay[p] < 0.0 || (loop_delay[p] + gd_delay[p]) * fs > DEPTH - 2)
         $fatal(1, "durqan_model: gd_delay %g s puts gd outside 0 to %0d clocks", gd_delay[p], DEPTH - 2);
+
+      // every edge the law can give must stay inside the history
+      earliest = loop_delay[p];
+      latest = loop_delay[p] + gd_delay[p];
+      for (int k = 0; k < decision_points; k++) begin
+        if (loop_delay[p] + decision_delay[k] < earliest) earliest = loop_delay[p] + decision_delay[k];
+        if (loop_delay[p] + gd_delay[p] + decision_delay[k] > latest)
+          latest = loop_delay[p] + gd_delay[p] + decision_delay[k];
+      end
+      if (earliest < 0.0 || latest * fs > DEPTH - 2)
+        $fatal(1, "durqan_model: decision_delay puts a DAC edge outside 0 to %0d clocks", DEPTH - 2);
       y[p] = 0.0;
       vin_noise[p] = 0.0;
       for (int s = 0; s < 2; s++) v[s][p] = 0.0;
-      for (int k = 0; k < DEPTH; k++) dac_history[p][k] = 0.0;
+      for (int k = 0; k < DEPTH; k++) begin
+        dac_history[p][k] = 0.0;
+        edge_history[p][k] = 0.0;
+      end
     end
     q_i = 1'b0;
     q_q = 1'b0;
@@ -402,12 +495,17 @@ module durqan_model (
   end
 
   // quantizer and DAC history
+  // Each DAC edge comes the decision law's delay later for the |Y| that the comparator saw.
   always @(posedge clk) begin
     logic bit_i;
     logic bit_q;
+    real decided_i;
+    real decided_q;
     set_mode();
-    bit_i = y_now(I) + offset[I] >= 0.0;
-    bit_q = y_now(Q) + offset[Q] >= 0.0;
+    decided_i = y_now(I) + offset[I];
+    decided_q = y_now(Q) + offset[Q];
+    bit_i = decided_i >= 0.0;
+    bit_q = decided_q >= 0.0;
 
     // hold keeps the latches closed
     if (hold) begin
@@ -415,9 +513,14 @@ module durqan_model (
       bit_q = q_q;
     end
     for (int p = 0; p < 2; p++)
-      for (int k = DEPTH - 1; k > 0; k--) dac_history[p][k] = dac_history[p][k - 1];
+      for (int k = DEPTH - 1; k > 0; k--) begin
+        dac_history[p][k] = dac_history[p][k - 1];
+        edge_history[p][k] = edge_history[p][k - 1];
+      end
     dac_history[I][0] = bit_i ? vref : -vref;
     dac_history[Q][0] = bit_q ? vref : -vref;
+    edge_history[I][0] = hold ? 0.0 : decision_extra(decided_i < 0.0 ? -decided_i : decided_i);
+    edge_history[Q][0] = hold ? 0.0 : decision_extra(decided_q < 0.0 ? -decided_q : decided_q);
     q_i <= bit_i;
     q_q <= bit_q;
 
@@ -432,36 +535,31 @@ module durqan_model (
     real step;
     real start;
     real stop;
-    real edges[6];
+    real edges[$];
     real dac[2];
     real dac_gd[2];
 
     step = 1.0 / (fs * steps);
     start = phase * step;
     stop = start + step;
-    edges[0] = start;
-    edges[5] = stop;
+
+    // collect the edges of both paths, as the DAC-to-Y path and as gd see them
     for (int p = 0; p < 2; p++) begin
       real delays[2];
       delays[0] = loop_delay[p];
       delays[1] = loop_delay[p] + gd_delay[p];
-      for (int d = 0; d < 2; d++) begin
-        real switch_time;
-        switch_time = delays[d] - $floor(delays[d] * fs) / fs;
-        edges[1 + 2 * p + d] = switch_time > start && switch_time < stop ? switch_time : start;
-      end
+      for (int d = 0; d < 2; d++)
+        for (int age = 0; age < DEPTH; age++) begin
+          real switch_time;
+          switch_time = edge_time(p, age, delays[d]);
+          if (switch_time > start && switch_time < stop) edges.push_back(switch_time);
+        end
     end
+    edges.sort();
+    edges.push_front(start);
+    edges.push_back(stop);
 
-    // sort the switch times
-    for (int k = 2; k < 5; k++)
-      for (int j = k; j > 1 && edges[j - 1] > edges[j]; j--) begin
-        real swap;
-        swap = edges[j];
-        edges[j] = edges[j - 1];
-        edges[j - 1] = swap;
-      end
-
-    for (int k = 0; k < 5; k++) begin
+    for (int k = 0; k + 1 < edges.size(); k++) begin
       real middle;
       if (edges[k + 1] <= edges[k]) continue;
       middle = 0.5 * (edges[k] + edges[k + 1]);

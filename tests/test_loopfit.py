@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.loopfit import (mean_delay, dynamic_range, input_noise, nearest_code, peak_sndr, stage_resonance,
+from meas.loopfit import (decision_law, mean_delay, dynamic_range, input_noise, nearest_code, peak_sndr, stage_resonance,
                           trim_scale)
 
 
@@ -164,3 +164,58 @@ def test_sweeps_refuse_garbled_input(levels, sndr):
         peak_sndr(levels, sndr)
     with pytest.raises(MeasError):
         dynamic_range(np.array(levels) - 40, sndr)
+
+
+# decision law from the quantizer deck's edges
+
+def quantizer_edges(shift_small=-3e-12, shift_smaller=-4e-12):
+    rise, fall = 1.174e-9, 1.147e-9
+    return [(0.1, ("dac", "fall"), fall), (0.1, ("dac", "rise"), rise), (0.1, ("dac", "fall"), fall + 0.2e-12),
+            (0.1, ("dac2", "rise"), rise + 1e-12), (0.1, ("dac2", "fall"), fall - 1e-12),
+            (2e-3, ("dac", "rise"), rise + shift_small), (2e-3, ("dac2", "fall"), fall - 1e-12 + shift_small),
+            (0.5e-3, ("dac", "fall"), fall + 0.1e-12 + shift_smaller),
+            (0.5e-3, ("dac2", "rise"), rise + 1e-12 + shift_smaller)]
+
+
+def test_decision_law_takes_each_edge_against_its_own_reference():
+    law = decision_law(quantizer_edges())
+    print("law", law)
+    assert [level for level, _ in law] == [0.5e-3, 2e-3, 0.1]
+    assert law[0][1] == pytest.approx(-4e-12, abs=1e-16)
+    assert law[1][1] == pytest.approx(-3e-12, abs=1e-16)
+    assert law[2][1] == 0.0
+
+
+def test_decision_law_keeps_a_later_small_edge_positive():
+    law = dict(decision_law(quantizer_edges(shift_small=2e-12, shift_smaller=5e-12)))
+    assert law[2e-3] == pytest.approx(2e-12, abs=1e-16)
+    assert law[0.5e-3] == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_decision_law_does_not_depend_on_the_order_of_the_edges():
+    edges = quantizer_edges(shift_small=-1e-12, shift_smaller=-6e-12)
+    assert decision_law(edges) == decision_law(edges[::-1])
+
+
+def test_decision_law_averages_unequal_edges_of_one_level():
+    edges = quantizer_edges()
+    edges[5] = (2e-3, ("dac", "rise"), 1.174e-9 - 1e-12)
+    edges[6] = (2e-3, ("dac2", "fall"), 1.147e-9 - 1e-12 - 5e-12)
+    assert dict(decision_law(edges))[2e-3] == pytest.approx(-3e-12, abs=1e-16)
+    assert dict(decision_law(edges[::-1]))[2e-3] == pytest.approx(-3e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda edges: edges[:5],
+    lambda edges: [edge for edge in edges if edge[0] != 0.1],
+    lambda edges: [edge for edge in edges if edge[1] != ("dac2", "rise") or edge[0] != 0.1],
+    lambda edges: edges + [(2e-3, ("dac", "rise"), 9.2e-9)],
+    lambda edges: edges + [(2e-3, ("dac", "rise"), -1e-12)],
+    lambda edges: edges + [(2e-3, ("dac", "rise"), float("nan"))],
+    lambda edges: edges + [(0.0, ("dac", "rise"), 1.17e-9)],
+    lambda edges: edges + [(-2e-3, ("dac", "rise"), 1.17e-9)],
+    lambda edges: [],
+])
+def test_decision_law_refuses_missing_or_garbled_edges(edit):
+    with pytest.raises(MeasError):
+        decision_law(edit(quantizer_edges()))

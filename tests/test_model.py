@@ -247,3 +247,117 @@ def test_bad_trim_key_fails(tmp_path, line):
     result, _ = run(tmp_path, path)
     assert result.returncode != 0
     assert "durqan_model" in result.stdout + result.stderr
+
+
+# decision law: extra DAC delay against |Y| at the sampling edge
+
+def law_lines(points):
+    lines = {}
+    for k, (level, delay) in enumerate(points):
+        lines[f"decision_y_{k:02d}"] = level
+        lines[f"decision_delay_{k:02d}"] = delay
+    return lines
+
+
+def law_delay(level, points):
+    """Extra delay of the law at |Y|, linear in ln |Y| and flat outside its points."""
+    levels = [point[0] for point in points]
+    delays = [point[1] for point in points]
+    return float(np.interp(np.log(max(level, 1e-30)), np.log(levels), delays))
+
+
+def reference_with_law(clocks, points, delay_fraction=0.4, steps=640):
+    """The loop equations with each path's DAC edge moved by the law for its own |Y|."""
+    g1 = gd = g1b = 36e-6
+    g2, gb1, gc, gm1, gm2, c, rsum = 3.5e-6, 1.08e-6, 51e-6, 74e-6, 45e-6, 2e-12, 10e3
+    amplitude = 0.9 * 10 ** (-6.0 / 20)
+    period = 1 / FS
+
+    def slope(t, v1, v2, dac):
+        vin = amplitude * np.exp(2j * np.pi * 4.150e6 * t)
+        return ((g1 * vin - gd * dac - g2 * v1 - gb1 * v2 + 1j * gc * v1) / c,
+                (g1b * v1 - g2 * v2 + 1j * gc * v2) / c)
+
+    v1 = v2 = 0j
+    old = new = 0j
+    bits, states = [], []
+    for n in range(clocks):
+        y = rsum * (gm1 * v1 + gm2 * v2)
+        bit = complex(1 if y.real >= 0 else -1, 1 if y.imag >= 0 else -1)
+        bits.append(bit)
+        states.append((v1, v2))
+        old, new = new, 0.9 * bit
+        switch_i = delay_fraction * period + law_delay(abs(y.real), points)
+        switch_q = delay_fraction * period + law_delay(abs(y.imag), points)
+        times = sorted(set(np.linspace(0, period, steps + 1).tolist() + [switch_i, switch_q]))
+        for start, stop in zip(times[:-1], times[1:]):
+            middle = 0.5 * (start + stop)
+            dac = complex(new.real if middle >= switch_i else old.real,
+                          new.imag if middle >= switch_q else old.imag)
+            t, h = n * period + start, stop - start
+            a1, a2 = slope(t, v1, v2, dac)
+            b1, b2 = slope(t + h / 2, v1 + h / 2 * a1, v2 + h / 2 * a2, dac)
+            c1, c2 = slope(t + h / 2, v1 + h / 2 * b1, v2 + h / 2 * b2, dac)
+            d1, d2 = slope(t + h, v1 + h * c1, v2 + h * c2, dac)
+            v1 += h / 6 * (a1 + 2 * b1 + 2 * c1 + d1)
+            v2 += h / 6 * (a2 + 2 * b2 + 2 * c2 + d2)
+    return np.array(bits), np.array(states)
+
+
+def test_each_dac_edge_moves_by_the_law_for_its_own_y(tmp_path):
+    # 2 ns later at 20 mV and below, none at 200 mV and above, so the edges spread over 0.25 Ts
+    points = [(0.02, 2e-9), (0.2, 0.0)]
+    clocks = 120
+    result, out = run(tmp_path, params(tmp_path, noise=0, **law_lines(points)), clocks=clocks)
+    assert result.returncode == 0, result.stderr
+    data = table(out)
+    bits, states = reference_with_law(clocks, points)
+    plain, _ = reference_with_law(clocks, [(1.0, 0.0)])
+    print(f"comparing {clocks} clocks with the reference; "
+          f"{np.count_nonzero(bits != plain)} decisions differ from a loop without the law")
+    assert np.count_nonzero(bits != plain) > 0
+    model_bits = (2 * data[:, 0] - 1) + 1j * (2 * data[:, 1] - 1)
+    assert np.array_equal(model_bits, bits)
+    assert np.max(np.abs(data[:, 2] + 1j * data[:, 3] - states[:, 0])) < 2e-5
+    assert np.max(np.abs(data[:, 4] + 1j * data[:, 5] - states[:, 1])) < 2e-5
+
+
+def test_flat_law_adds_to_the_loop_delay_of_gd_and_the_path(tmp_path):
+    common = {"noise": 0, "gdy": 5e-6, "gd_delay": 0.8e-9}
+    law = ok(run(tmp_path, params(tmp_path, "law.params", loop_delay=2.2e-9,
+                                  **law_lines([(1e-3, 1e-9), (0.5, 1e-9)]), **common), name="law.txt"))
+    whole = ok(run(tmp_path, params(tmp_path, "whole.params", loop_delay=3.2e-9, **common),
+                   name="whole.txt"))
+    first, second = table(law), table(whole)
+    print("largest state difference", np.max(np.abs(first[:, 2:] - second[:, 2:])))
+    assert np.array_equal(first[:, :2], second[:, :2])
+    assert np.max(np.abs(first[:, 2:] - second[:, 2:])) < 1e-9
+
+
+def test_zero_law_leaves_the_model_as_it_was(tmp_path):
+    zero = ok(run(tmp_path, params(tmp_path, "zero.params", **law_lines([(1e-3, 0.0), (0.1, 0.0)])),
+                  name="zero.txt"))
+    none = ok(run(tmp_path, IDEAL, name="none.txt"))
+    assert zero.read_text() == none.read_text()
+
+
+@pytest.mark.parametrize("lines", [
+    ["decision_y_00 = 1e-3"],
+    ["decision_delay_00 = 1e-12"],
+    ["decision_y_01 = 1e-3", "decision_delay_01 = 1e-12"],
+    ["decision_y_00 = 2e-3", "decision_delay_00 = 0", "decision_y_01 = 1e-3", "decision_delay_01 = 0"],
+    ["decision_y_00 = 1e-3", "decision_delay_00 = 0", "decision_y_01 = 1e-3", "decision_delay_01 = 0"],
+    ["decision_y_00 = 0", "decision_delay_00 = 0"],
+    ["decision_y_00 = 1e-3", "decision_y_00 = 2e-3", "decision_delay_00 = 0"],
+    ["decision_y_08 = 1e-3", "decision_delay_08 = 0"],
+    ["decision_y_0 = 1e-3", "decision_delay_0 = 0"],
+    ["decision_y_00_i = 1e-3", "decision_delay_00 = 0"],
+    ["decision_y_00 = 1e-3", "decision_delay_00 = -4e-9"],
+    ["decision_y_00 = 1e-3", "decision_delay_00 = 45e-9"],
+])
+def test_bad_decision_law_fails(tmp_path, lines):
+    path = params(tmp_path)
+    path.write_text(path.read_text() + "\n".join(lines) + "\n")
+    result, _ = run(tmp_path, path)
+    assert result.returncode != 0
+    assert "durqan_model" in result.stdout + result.stderr

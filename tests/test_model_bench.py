@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -168,3 +169,41 @@ def test_parameters_follow_the_trim_law():
     # gc's lead turns to a lag below code 16, which takes damping away
     assert low["g2_1i"] == pytest.approx(3.5e-6 + 0.3e-6 - 2.0e-6 + 3.9e-6 / 0.8 - 3.9e-6)
     assert model.centre(low) > model.centre(high)
+
+
+def test_quantizer_deck_decides_small_y_of_both_signs_after_the_loop_delay_edges():
+    decisions = blocks.quantizer_decisions()
+    first = {int(figure.split("_")[-2]): (direction, level) for figure, path, direction, level in decisions
+             if path == 0}
+    for edge, direction in blocks.QUANTIZER_EDGES.items():
+        assert first[edge] == (direction, 0.1)
+    small = {}
+    for _, path, direction, level in decisions:
+        if level < 0.1:
+            small.setdefault(level, set()).add(direction)
+    print("small |Y| and their edges", small)
+    assert small == {0.5e-3: {"rise", "fall"}, 2e-3: {"rise", "fall"}}
+
+
+def test_quantizer_deck_measures_every_decision():
+    deck = blocks.quantizer_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 3.3, "vddd": 1.2})
+    assert "tran 10p 45n" in deck
+    assert "meas tran tdac2_5 when dac2=0 rise=1 from=41.5n" in deck
+    assert "meas tran tdac_5 when dac=0 fall=1 from=41.5n" in deck
+    assert "Vy2p y2px 0 dc 1.65 ac 0.5 180 pwl(0n 1.6 2.95n 1.6 3.05n 1.7" in deck
+
+
+def test_params_carry_the_decision_law_that_the_model_reads(tmp_path):
+    cells, nodes = figures()
+    tables = model.trim_tables(trim_figures())
+    law = [(0.5e-3, -3.4e-12), (2e-3, -3.9e-12), (0.1, 0.0)]
+    path = tmp_path / "law.params"
+    model.write_params(path, model.parameters(cells, nodes, *tables, 16), 150e-9, 2e-9, law)
+    text = path.read_text()
+    assert "decision_y_00 = 0.0005\ndecision_delay_00 = -3.4e-12\n" in text
+    assert "decision_y_02 = 0.1\ndecision_delay_02 = 0\n" in text
+    if not model.MODEL.exists():
+        pytest.fail(f"{model.MODEL} is missing; run 'make model' first")
+    result = subprocess.run([str(model.MODEL), f"+params={path}", "+clocks=64", f"+out={tmp_path / 'bits.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
