@@ -277,8 +277,9 @@ def node_keys():
 # Decisions of the quantizer deck: differential Y of the first and second path at each clock
 # edge k x 8 ns + 2 ns (edge 0 falls in hold). Edges 1 to 3 of the first path on +-100 mV set the
 # loop delay. Both paths stay on +-100 mV up to edge 4, because a small |Y| on the second path at
-# edge 3 moved the first path's edge by 0.1 ps. A small |Y| that the input's settling tail flipped
-# would leave its DAC edge out, and the bench then fails.
+# edge 3 moved the first path's edge by 0.1 ps. A path's offset in a mismatch sample can decide a
+# small |Y| the other way, so a small |Y| edge is read only where the DAC moved, in the direction
+# it moved, and reads 0 where it did not.
 Y_STEP = 0.05
 QUANTIZER_Y = [(2 * Y_STEP, -2 * Y_STEP), (-2 * Y_STEP, 2 * Y_STEP), (2 * Y_STEP, -2 * Y_STEP),
                (-2 * Y_STEP, 2 * Y_STEP), (2e-3, -2e-3), (-0.5e-3, 0.5e-3)]
@@ -288,7 +289,10 @@ PREAMP_FREQ = 10e6
 
 
 def quantizer_decisions():
-    """Every DAC edge of the quantizer deck: (figure, path, direction, |Y|), edges 1 on."""
+    """Every decision of the quantizer deck: (figure, path, direction, |Y|), edges 1 on.
+
+    The direction is the one that Y asks for, which a small |Y| may not get.
+    """
     decisions = []
     for path, name in enumerate(QUANTIZER_PATHS):
         for k in range(1, len(QUANTIZER_Y)):
@@ -362,14 +366,50 @@ def quantizer_deck(corner, nodeset=None, operating_point=False):
                 "let dac = v(outp)-v(outn)", "let dac2 = v(outp2)-v(outn2)"]
     for k in range(1, last + 1):
         control.append(f"meas tran tc{k} when v(ck)=0.6 rise=1 from={k * 8 + 1}n")
-    for figure, path, direction, _ in quantizer_decisions():
+    measured = set()
+    for figure, path, direction, level in quantizer_decisions():
         k = int(figure.split("_")[-2])
         name = QUANTIZER_PATHS[path]
-        control += [f"meas tran t{name}_{k} when {name}=0 {direction}=1 from={k * 8 + 1.5}n"]
-        control += echo(figure, f"(t{name}_{k}-tc{k})*1e9")
+        if level >= 2 * Y_STEP:
+            control += [f"meas tran t{name}_{k} when {name}=0 {direction}=1 from={k * 8 + 1.5}n"]
+            control += echo(figure, f"(t{name}_{k}-tc{k})*1e9")
+            continue
+
+        # small |Y|: the DAC level 2.9 ns after this edge and the one before, and a crossing if it moved
+        for edge in (k - 1, k):
+            if f"l{name}_{edge}" not in measured:
+                control.append(f"meas tran l{name}_{edge} find {name} at={edge * 8 + 4.9:g}n")
+                measured.add(f"l{name}_{edge}")
+        control += [f"if l{name}_{k - 1}*l{name}_{k} < 0",
+                    f"  meas tran t{name}_{k} when {name}=0 cross=1 from={k * 8 + 1.5}n",
+                    f"  let out = (t{name}_{k}-tc{k})*1e9", "else", "  let out = 0", "end",
+                    f'echo "{figure} = $&out"']
+        control += echo(level_figure(figure), f"l{name}_{k}")
     control += ["quit", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
+def level_figure(figure):
+    return figure.replace("_delay_", "_level_").replace("_ns", "_v")
+
+
 def quantizer_keys():
-    return [figure for figure, *_ in quantizer_decisions()] + ["preamp_delay_ns", "preamp_gain"]
+    keys = [figure for figure, *_ in quantizer_decisions()]
+    keys += [level_figure(figure) for figure, _, _, level in quantizer_decisions() if level < 2 * Y_STEP]
+    return keys + ["preamp_delay_ns", "preamp_gain"]
+
+
+def quantizer_edges(values):
+    """The DAC edges that the quantizer deck read: (|Y|, (path, direction), delay in s).
+
+    A small |Y| edge takes the direction in which its DAC moved, and is left out where it did not move.
+    """
+    edges = []
+    for figure, path, direction, level in quantizer_decisions():
+        delay = values[figure] * 1e-9
+        if level < 2 * Y_STEP:
+            if delay == 0:
+                continue
+            direction = "rise" if values[level_figure(figure)] > 0 else "fall"
+        edges.append((level, (path, direction), delay))
+    return edges

@@ -177,8 +177,7 @@ def block_figures(corner, folder):
     gains = [abs(admittance(cells, f"g1_{path}")) for path in "iq"]
     clock_to_dac = loopfit.mean_delay([edges[f"dac_delay_{k}_ns"] * 1e-9 for k in blocks.QUANTIZER_EDGES])
     preamp = loopfit.mean_delay([edges["preamp_delay_ns"] * 1e-9])
-    law = loopfit.decision_law([(level, (path, direction), edges[figure] * 1e-9)
-                                for figure, path, direction, level in blocks.quantizer_decisions()])
+    law = loopfit.decision_law(blocks.quantizer_edges(edges))
     return {"cells": cells, "nodes": nodes, "rppd": rppd, "rhigh": rhigh, "lead": lead, "g2_law": g2_law,
             "noise": loopfit.input_noise(cells["noise_pa"] * 1e-12, gains),
             "clock_to_dac": clock_to_dac, "preamp": preamp, "decision_law": law}

@@ -98,7 +98,7 @@ def decision_law(decisions, period=8e-9):
     direction of the step. The largest |Y| is the reference: each smaller |Y| gets the mean over
     its edges of the delay less the mean reference delay of the same edge, because rising and
     falling steps differ by far more than the law. Returns (|Y|, extra delay) pairs in rising
-    |Y|, the reference last at zero.
+    |Y|, the reference last at zero, which alone is a law of no extra delay.
     """
     groups = {}
     for level, edge, delay in decisions:
@@ -109,8 +109,8 @@ def decision_law(decisions, period=8e-9):
         if not 0 < delay < period:
             raise MeasError(f"a delay of {delay:g} s at |Y| = {level:g} V is outside one clock period")
         groups.setdefault(level, {}).setdefault(edge, []).append(delay)
-    if len(groups) < 2:
-        raise MeasError("a decision law needs a reference |Y| and a smaller one")
+    if not groups:
+        raise MeasError("no quantizer edges for a decision law")
 
     reference = max(groups)
     law = []

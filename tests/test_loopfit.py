@@ -205,8 +205,11 @@ def test_decision_law_averages_unequal_edges_of_one_level():
     assert dict(decision_law(edges[::-1]))[2e-3] == pytest.approx(-3e-12, abs=1e-16)
 
 
+def test_decision_law_of_reference_edges_alone_is_zero():
+    assert decision_law(quantizer_edges()[:5]) == [(0.1, 0.0)]
+
+
 @pytest.mark.parametrize("edit", [
-    lambda edges: edges[:5],
     lambda edges: [edge for edge in edges if edge[0] != 0.1],
     lambda edges: [edge for edge in edges if edge[1] != ("dac2", "rise") or edge[0] != 0.1],
     lambda edges: edges + [(2e-3, ("dac", "rise"), 9.2e-9)],

@@ -188,8 +188,9 @@ def test_quantizer_deck_decides_small_y_of_both_signs_after_the_loop_delay_edges
 def test_quantizer_deck_measures_every_decision():
     deck = blocks.quantizer_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 3.3, "vddd": 1.2})
     assert "tran 10p 45n" in deck
-    assert "meas tran tdac2_5 when dac2=0 rise=1 from=41.5n" in deck
-    assert "meas tran tdac_5 when dac=0 fall=1 from=41.5n" in deck
+    assert "meas tran tdac2_3 when dac2=0 rise=1 from=25.5n" in deck
+    assert "if ldac_4*ldac_5 < 0\n  meas tran tdac_5 when dac=0 cross=1 from=41.5n" in deck
+    assert deck.count("meas tran ldac2_4 find dac2 at=36.9n") == 1
     assert "Vy2p y2px 0 dc 1.65 ac 0.5 180 pwl(0n 1.6 2.95n 1.6 3.05n 1.7" in deck
 
 
@@ -207,3 +208,16 @@ def test_params_carry_the_decision_law_that_the_model_reads(tmp_path):
     result = subprocess.run([str(model.MODEL), f"+params={path}", "+clocks=64", f"+out={tmp_path / 'bits.txt'}"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_small_y_edges_take_the_way_their_dac_moved():
+    values = {figure: 1.15 for figure, *_ in blocks.quantizer_decisions()}
+    values.update({"dac_delay_4_ns": 1.17, "dac_level_4_v": 0.9, "dac_delay_5_ns": 0.0, "dac_level_5_v": 0.9,
+                   "dac2_delay_4_ns": 1.14, "dac2_level_4_v": 0.9, "dac2_delay_5_ns": 1.16,
+                   "dac2_level_5_v": -0.9})
+    edges = blocks.quantizer_edges(values)
+    small = [edge for edge in edges if edge[0] < 0.1]
+    print("small |Y| edges", small)
+    assert small == [(2e-3, (0, "rise"), pytest.approx(1.17e-9)), (2e-3, (1, "rise"), pytest.approx(1.14e-9)),
+                     (0.5e-3, (1, "fall"), pytest.approx(1.16e-9))]
+    assert len(edges) == 6 + 3
