@@ -96,6 +96,14 @@ Model bench refused the drawn core's cells
    it stopped on the first gc cell. It now takes gm and gm_drawn, and wires
    each cell as the netlist names it.
 
+Small-Y quantizer edges lost to the offset
+   The model bench's quantizer deck first timed each 2 mV and 0.5 mV edge in
+   the direction that Y asked for. In mismatch samples 1 and 2 at tt a
+   path's offset decided those inputs the other way, the DAC did not move,
+   and the measure failed, so the bench stopped. The deck now reads the DAC
+   level after each small-Y edge and times the edge only where the DAC
+   moved, in the direction in which it moved.
+
 Calibration logic
 -----------------
 

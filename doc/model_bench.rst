@@ -37,10 +37,10 @@ trim law         one gc cell and one g2 cell at every code from 0     ``trim_rpp
 node pairs       the filter in conversion mode at code 16, each       ``c``, ``g2``
                  integrator node pair driven alone with the other
                  three held (the loads of ``benches/node_cap.sp``)
-quantizer        both quantizer paths and DACs on one clock           ``loop_delay``
-                 shifter, three DAC edges after decisions on
-                 +-100 mV, and the preamplifier's phase at 10 MHz
-                 as a delay
+quantizer        both quantizer paths and DACs on one clock           ``loop_delay``,
+                 shifter, DAC edges after decisions on +-100 mV,      ``decision_y_NN``,
+                 2 mV and 0.5 mV, and the preamplifier's phase at     ``decision_delay_NN``
+                 10 MHz as a delay
 ===============  ===================================================  ==================================
 
 Each node's ``g2`` is the net conductance of its node pair plus the
@@ -57,6 +57,35 @@ the quantizer's clock-to-DAC delay (the mean of the three edges) in
 ``loop_delay``, which the DAC-to-Y path sees. gd sees the DAC later by
 ``gd_delay``: its own lag at 62.5 MHz beyond its lag at 4.1 MHz, plus the rest
 of the delay from the DAC to the turn of the ramp at Y.
+
+The DAC edge also moves a little with the abs(Y) that the comparator decides
+on. The quantizer deck therefore runs two more clocks after the three
+loop-delay edges, with the two paths on 2 mV and then 0.5 mV of opposite signs
+(differential Y), and times each DAC edge from the clock pin as before. Each
+edge is taken against the same path's 100 mV edges in the same direction,
+because rising and falling edges differ by about 27 ps at tt. The mean over
+the edges at each abs(Y) gives a table of extra delay against abs(Y) with zero
+at 100 mV (``meas/loopfit.py``, ``decision_law``). The bench writes it to the
+parameter files as ``decision_y_NN`` and ``decision_delay_NN`` and prints it
+as ``decision_delay_2mv_ps`` and ``decision_delay_0p5mv_ps``. The model moves
+each decision's DAC edge, for gd and for the DAC-to-Y path alike, by the
+table's value at the abs(Y + offset) that it decided on. The table is
+interpolated linearly in ln abs(Y) and is flat outside its points, and a
+parameter file without it gives no extra delay. In a mismatch sample a path's
+offset can decide a small abs(Y) the other way. Its edge is then read in the
+direction in which the DAC moved, or left out where the DAC did not move, and
+a sample in which no small abs(Y) edge moved gets no extra delay.
+
+In the local run of the model bench at tt on commit 3669927 (signoff sim of
+model, branch decision_delay, blocks on the schematic), the nominal sample
+read -3.40 ps at 0.5 mV and -3.87 ps at 2 mV, so the small-abs(Y) edges come
+early. Mismatch samples 1, 2 and 4 read -3.6 to -13.3 ps, and in samples 3 and
+5 no small-abs(Y) edge moved. At most 13 ps is 0.0017 of a clock, which is too
+little to move the model's figures beyond the spread of one record. Against
+the same run on commit 24f1c77, before the change, the nominal sample's
+sndr_db read 60.74 against 60.95 dB and its image_rejection_db 56.41 against
+50.94 dB, and samples 3 and 5, with no extra delay, read the same figures as
+before.
 
 Calibration and model runs
 --------------------------
@@ -100,6 +129,7 @@ figure                      definition
 ``nearest_code``            the code whose centre lies nearest 4.092 MHz
 ``clock_to_dac_ns``         mean delay from the 1.2 V clock pin to the DAC's midpoint
 ``preamp_delay_ns``         the preamplifier's delay
+``decision_delay_*_ps``     the decision law's extra DAC delay at 2 mV and 0.5 mV
 ``bench_cpu_s``             CPU time of the bench and its simulations
 ==========================  =========================================================
 
