@@ -29,8 +29,8 @@ Xdi qih qibh calh calhb kickh kickhb vrefp vrefn vcm dip din vdd vss dac
 Xdq qqh qqbh calh calhb vss vdd vrefp vrefn vcm dqp dqn vdd vss dac
 
 * dac-to-Y compensation paths
-Xdyi dip din yip yin vss dac_to_y
-Xdyq dqp dqn yqp yqn vss dac_to_y
+Xdyi dip din yip yin c4b c3b c2b c1b c0b vss dac_to_y
+Xdyq dqp dqn yqp yqn c4b c3b c2b c1b c0b vss dac_to_y
 
 * level shifters out
 Xloi qih qi vddd vdd vss lsdn

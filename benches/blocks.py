@@ -109,8 +109,8 @@ def filter_cells():
 
 def check_dac_to_y():
     words = find_instance(logical_lines(spice.ROOT / "analog" / "durqan_analog.spice"), "Xdyi")
-    if words[-1] != "dac_to_y" or len(words) != 7:
-        raise spice.BenchError("Xdyi in durqan_analog is not a dac_to_y instance with 5 nodes")
+    if words[-1] != "dac_to_y" or len(words) != 12:
+        raise spice.BenchError("Xdyi in durqan_analog is not a dac_to_y instance with 10 nodes")
     return words
 
 
@@ -156,7 +156,7 @@ def cells_circuit(corner):
         lines += [f"* DAC-to-Y path {path}",
                   f"Edy{path}p xdy{path}p vcm vid 0 0.5", f"Edy{path}n xdy{path}n vcm vid 0 -0.5",
                   f"Vody{path}p dy{path}_op vcm dc 0 ac 0", f"Vody{path}n dy{path}_on vcm dc 0 ac 0 180",
-                  f"Xdy{path} xdy{path}p xdy{path}n dy{path}_op dy{path}_on 0 dac_to_y"]
+                  f"Xdy{path} xdy{path}p xdy{path}n dy{path}_op dy{path}_on c4b c3b c2b c1b c0b 0 dac_to_y"]
     return lines
 
 

@@ -103,8 +103,8 @@ def deck(corner, edges):
     lines += [
         "Xdi qi qib holdh holdhb 0 vdd vrefp vrefn vcm dip din vdd 0 dac",
         "Xdq qq qqb holdh holdhb 0 vdd vrefp vrefn vcm dqp dqn vdd 0 dac",
-        "Xdyi vcm vcm yip yin 0 dac_to_y",
-        "Xdyq vcm vcm yqp yqn 0 dac_to_y",
+        "Xdyi vcm vcm yip yin c4b c3b c2b c1b c0b 0 dac_to_y",
+        "Xdyq vcm vcm yqp yqn c4b c3b c2b c1b c0b 0 dac_to_y",
         ".control",
         "set num_threads=1",
         f"save v(clks) v(dip) v(din) v(yip) v(yin) v(xwi.ap) v(xwi.an) {states}",

@@ -89,7 +89,7 @@ def parameters(cells, nodes, rppd, rhigh, lead, g2_law, code):
             params[f"{cell}_{path}"] = abs(admittance(cells, f"{cell}_{path}")) * rppd[code]
         for cell in RHIGH_CELLS:
             params[f"{cell}_{path}"] = abs(admittance(cells, f"{cell}_{path}")) * rhigh[code]
-        params[f"gdy_{path}"] = -admittance(cells, f"dy{path}").real
+        params[f"gdy_{path}"] = -admittance(cells, f"dy{path}").real * rppd[code]
         params[f"gd_delay_{path}"] = REST_DELAY + cells[f"gd_{path}_delay_62m_ns"] * 1e-9
         for stage in (1, 2):
             node = f"{stage}{path}"

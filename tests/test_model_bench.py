@@ -165,6 +165,7 @@ def test_parameters_follow_the_trim_law():
     assert low["gm1_i"] == pytest.approx(40e-6 / 0.8)
     assert high["gb1_q"] == pytest.approx(40e-6 / 1.2)
     assert low["gc_2i"] == pytest.approx(51e-6 / 0.8)
+    assert high["gdy_i"] == pytest.approx(8.5e-6 / 1.2)
 
     # gc's lead turns to a lag below code 16, which takes damping away
     assert low["g2_1i"] == pytest.approx(3.5e-6 + 0.3e-6 - 2.0e-6 + 3.9e-6 / 0.8 - 3.9e-6)

@@ -48,7 +48,7 @@ Rpc pcas 0 1meg noisy=0
 Rt ntrk 0 1meg noisy=0
 .ends
 
-.subckt dac_to_y outp outn yp yn vss
+.subckt dac_to_y outp outn yp yn c4b c3b c2b c1b c0b vss
 Ryn outp yn 59k noisy=0
 Ryp outn yp 59k noisy=0
 .ends
