@@ -83,6 +83,23 @@ Image record under 25 dB at tt
    model's. The record is not drawn again. The rows stay listed until a
    change that raises the model's mean is made.
 
+DAC-to-Y path off its ratio at the corners
+   The DAC-to-Y path was one plain rppd a side at 0.112 gm1 at code 16, so
+   its ratio to gm1 moved with the trim code (about 0.09 at ss_hot's code 5
+   and 0.13 at ff_hot's code 25), and it sat above the plan's 0.081 gm1.
+   On the model bench's tt parameters at the measured delays (local run of
+   24f1c77, 400 bench records a point), 0.081 gm1 puts the image-bin noise
+   mean at 33.3 dB against 32.45 dB for 0.108 gm1, and 33.06 against 32.63
+   dB at 0.75 Ts. The path is now an rppd trim array on the shared code
+   (R_lo from the DAC, binary segments next to Y), 3.07 uS at code 16 and
+   tt, which follows the trim law within 1.1% at ss_hot and code 5. Note
+   that the kit's rppd model puts a resistor's capacitance at its
+   terminals, so the plain resistor showed no lag of its own, while the
+   segmented path lags 1.4 ns at 10 MHz. In the model, 1.1 ns more delay
+   of the path alone left the 400 records' image figures unchanged, because
+   Y is read at the sampling edge, when the path shows the newest DAC level
+   either way. These model runs were scratch runs, not kept.
+
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
    20 mV steps lost its solution at 2.56 V at ss_cold ("trouble with node
