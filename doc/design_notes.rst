@@ -83,6 +83,36 @@ Image record under 25 dB at tt
    model's. The record is not drawn again. The rows stay listed until a
    change that raises the model's mean is made.
 
+Kicked ring sustained through gd at ss_hot
+   The kick deck cut to 300 clocks of window at ss_hot and code 5 (scratch
+   runs on this tree, schematic with the extracted gc_core) shows the ring
+   growing from the kick to about 1.0 V within 240 clocks with the
+   sustaining cells enabled, and to 1.05 V with both cells disabled (en
+   low, calibration mode otherwise unchanged). The cell is therefore not
+   what holds the ring up. A forced rotation of stepped amplitude at
+   4.04 MHz across both stage-1 pairs of the filter alone in calibration
+   mode, with the DAC inputs tied to vcm through 1 kohm and the cells
+   disabled, reads a net node conductance of +1.3 uS up to 0.2 V, +0.7 uS
+   at 0.5 V, and -1.8, -1.4 and -0.7 uS at 0.8, 1.0 and 1.2 V, with the
+   rotation falling from 4.044 to 3.07 MHz at 1.0 V (schematic). The node
+   alone is thus lossy at the plan's amplitude but sustains a ring near
+   1 V by itself, where gc compresses. In the whole circuit the ring grows
+   from 0.3 V already, at about -1.6 uS, because the I DAC in zero mode
+   holds its outputs at vcm only through its 1u/0.45u switches, and gd's
+   40 um followers couple the ring back onto them: dip - din carries 4.7
+   to 5.9% of the stage-1 swing in antiphase, which gd (about 40 uS) turns
+   into about -2.4 uS on the node. Doubling the area of gc_core's lead
+   capacitors changed neither the growth nor the final 1.0 V, so gc's lag
+   is not the lever. With the DAC's zero-mode switches (Xn21, Xn23) ten
+   times wider, 10u/0.45u, the same short deck with the cells enabled holds
+   the ring at 0.371 V from clock 144 on, with the coupling down to 0.69%,
+   and it rotates at 4.0249 MHz against the model's 4.0361 MHz (0.28%).
+   That change has not been run through the kick bench at any corner, nor
+   through node_cap, startup or the quantizer bench, whose DAC edges it
+   loads with the wider switches' junctions, so the circuit is unchanged
+   and the kick rows stay open. The amplitude would still sit above 0.18 to
+   0.22 V, because the cell's soft clamp does not regulate it.
+
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
    20 mV steps lost its solution at 2.56 V at ss_cold ("trouble with node
