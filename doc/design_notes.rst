@@ -106,7 +106,8 @@ Kicked ring sustained through gd at ss_hot
    is not the lever. With the DAC's zero-mode switches (Xn21, Xn23) ten
    times wider, 10u/0.45u, the same short deck with the cells enabled holds
    the ring at 0.371 V from clock 144 on, with the coupling down to 0.69%,
-   and it rotates at 4.0249 MHz against the model's 4.0361 MHz (0.28%).
+   and it rotates at 4.0249 MHz against the model's 4.0361 MHz
+   (kick bench, CI run of fcdaf75), 0.28% apart.
    That change has not been run through the kick bench at any corner, nor
    through node_cap, startup or the quantizer bench, whose DAC edges it
    loads with the wider switches' junctions, so the circuit is unchanged
