@@ -5,7 +5,7 @@ BENCHES := modulator kick startup loop_delay gc_lin gc_loop loops gm_ac gm_dc no
 	quantizer quantizer_offset ls_shifters
 BENCH_TARGETS := $(subst _,-,$(BENCHES))
 
-.PHONY: $(BENCH_TARGETS) model-bench accuracy rate kick-ends
+.PHONY: $(BENCH_TARGETS) model-bench accuracy rate kick-ends power-split phases image-odds
 
 $(BENCH_TARGETS):
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
@@ -64,3 +64,11 @@ kick-ends:
 	$(call per_corner,kick_ends)
 	$(PYTHON) scripts/results.py kick_ends $(RESULTS)/kick_ends.txt \
 		$(foreach corner,$(CORNERS),$(ROWS)/kick_ends_$(corner).txt)
+
+# the transistor image rows' pass odds, from the model on the model bench's parameters at each corner
+image-odds: model logic-bench
+	signoff sim $(CONFIG) model --samples 0 --out $(RUNS)/image_odds
+	@mkdir -p $(RESULTS)
+	$(PYTHON) scripts/image_odds.py \
+		$(foreach corner,$(CORNERS),$(corner)=$(RUNS)/image_odds/spec/model/$(corner)/model.params) \
+		> $(RESULTS)/image_odds.txt
