@@ -116,13 +116,24 @@ Pin access on the platform's tracks
    routes in about 390 CPU-s with no violation.
 
 Swapped CMFB sense stalls the loops bench
-   A planted fault that puts every CMFB's sense pair on vcm and its
-   reference chain on the node pair turns all four common-mode loops
-   positive at once. The loops bench then searched for the whole filter's
-   operating point for over 15 minutes at tt, against 2.5 minutes without
-   it, and would be caught only by its time-out, which is no catch. The
-   fault is not planted yet; it needs a slip that leaves an operating point
-   the bench can solve.
+   A planted fault that swapped both sense pairs of the CMFB with their
+   reference chains turned the common-mode loops of the loops bench's three
+   node pairs positive. The bench then ran for over 15 minutes at tt
+   against 2.5 minutes without the fault (local run of 5bf296d), which only
+   its time-out would catch. In a cut deck of the three node pairs at tt,
+   gmin and source stepping both failed on its operating point before a
+   transient operating point settled. A positive loop latches its node pair
+   and has no unity-gain crossing, so even a solved run would have been
+   voided by its failed margin measures.
+
+   The fault now swaps the NMOS half only (tests/faults/cmfb_swap.patch),
+   which carries most of the sense gain. Gmin stepping converges with the
+   node pairs latched at 2.94 to 3.00 V (schematic, the same cut deck at
+   tt, branch cmfb_fault). The loops bench lists its three common-mode
+   margin measures in may_fail, so a latched loop prints -999 and misses
+   cmfb_stability. A swap of the PMOS half alone leaves the loop negative,
+   with 96 deg on node pair na at code 0 in the same cut deck, and is not
+   caught.
 
 Second circuit: loop filter
 ---------------------------
