@@ -132,8 +132,8 @@ Swapped CMFB sense stalls the loops bench
    tt, branch cmfb_fault). The loops bench lists its three common-mode
    margin measures in may_fail, so a latched loop prints -999 and misses
    cmfb_stability. A swap of the PMOS half alone leaves the loop negative,
-   with 96 deg on node pair na at code 0 in the same cut deck, and is not
-   caught.
+   with 96 deg at code 0 in a cut deck of node pair na alone at tt, and is
+   not caught.
 
 Second circuit: loop filter
 ---------------------------
