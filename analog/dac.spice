@@ -45,8 +45,8 @@ Xp12 nn kickb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.17p as=0.17p pd=1.68u
 * The PMOS wells sit on vrefp, not vdd, so the body effect does not slow the rising output.
 Xp20 outp pp vrefp vrefp sg13_hv_pmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.4u $ edge under 300 ps at ss_hot into 70 fF
 Xn20 outp pn vrefn vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u $ as Xp20, the source at 1.2 V costs it body effect
-Xn21 outp zero vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, zero mode
+Xn21 outp zero vcm vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.4u $ zero mode; a 1 um switch let gd couple 5% of the calibration ring back into stage 1, enough to sustain it at ss_hot
 Xp22 outn np vrefp vrefp sg13_hv_pmos w=10u l=0.4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.4u $ as Xp20
 Xn22 outn nn vrefn vss sg13_hv_nmos w=6u l=0.45u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u $ as Xn20
-Xn23 outn zero vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as Xn21
+Xn23 outn zero vcm vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.4u $ as Xn21
 .ends
