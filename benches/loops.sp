@@ -352,7 +352,14 @@ let tm_g1 = mag(t_g1)
 let tp_g1 = 180 + ph(t_g1)*180/pi
 let pm_g1 = -999
 meas ac pm_g1 find tp_g1 when tm_g1=1 fall=1
+* A return ratio near +-180 deg at 100 kHz is positive feedback, whose margin would read
+* 180 to 360 deg; it is taken as no margin.
+let low_g1 = ph(t_g1[0])*180/pi
+if abs(low_g1) > 150
+  let pm_g1 = -999
+end
 echo "code 0 g1 phase margin $&pm_g1"
+echo "code 0 g1 phase at 100 kHz $&low_g1"
 if pm_g1 < worst
   let worst = pm_g1
 end
@@ -367,7 +374,12 @@ let tm_gd = mag(t_gd)
 let tp_gd = 180 + ph(t_gd)*180/pi
 let pm_gd = -999
 meas ac pm_gd find tp_gd when tm_gd=1 fall=1
+let low_gd = ph(t_gd[0])*180/pi
+if abs(low_gd) > 150
+  let pm_gd = -999
+end
 echo "code 0 gd phase margin $&pm_gd"
+echo "code 0 gd phase at 100 kHz $&low_gd"
 if pm_gd < worst
   let worst = pm_gd
 end
@@ -382,7 +394,12 @@ let tm_g1b = mag(t_g1b)
 let tp_g1b = 180 + ph(t_g1b)*180/pi
 let pm_g1b = -999
 meas ac pm_g1b find tp_g1b when tm_g1b=1 fall=1
+let low_g1b = ph(t_g1b[0])*180/pi
+if abs(low_g1b) > 150
+  let pm_g1b = -999
+end
 echo "code 0 g1b phase margin $&pm_g1b"
+echo "code 0 g1b phase at 100 kHz $&low_g1b"
 if pm_g1b < worst
   let worst = pm_g1b
 end
@@ -397,7 +414,12 @@ let tm_g2 = mag(t_g2)
 let tp_g2 = 180 + ph(t_g2)*180/pi
 let pm_g2 = -999
 meas ac pm_g2 find tp_g2 when tm_g2=1 fall=1
+let low_g2 = ph(t_g2[0])*180/pi
+if abs(low_g2) > 150
+  let pm_g2 = -999
+end
 echo "code 0 g2 phase margin $&pm_g2"
+echo "code 0 g2 phase at 100 kHz $&low_g2"
 if pm_g2 < worst
   let worst = pm_g2
 end
@@ -412,7 +434,12 @@ let tm_gb1 = mag(t_gb1)
 let tp_gb1 = 180 + ph(t_gb1)*180/pi
 let pm_gb1 = -999
 meas ac pm_gb1 find tp_gb1 when tm_gb1=1 fall=1
+let low_gb1 = ph(t_gb1[0])*180/pi
+if abs(low_gb1) > 150
+  let pm_gb1 = -999
+end
 echo "code 0 gb1 phase margin $&pm_gb1"
+echo "code 0 gb1 phase at 100 kHz $&low_gb1"
 if pm_gb1 < worst
   let worst = pm_gb1
 end
@@ -427,7 +454,12 @@ let tm_gc = mag(t_gc)
 let tp_gc = 180 + ph(t_gc)*180/pi
 let pm_gc = -999
 meas ac pm_gc find tp_gc when tm_gc=1 fall=1
+let low_gc = ph(t_gc[0])*180/pi
+if abs(low_gc) > 150
+  let pm_gc = -999
+end
 echo "code 0 gc phase margin $&pm_gc"
+echo "code 0 gc phase at 100 kHz $&low_gc"
 if pm_gc < worst
   let worst = pm_gc
 end
@@ -442,7 +474,12 @@ let tm_gm1 = mag(t_gm1)
 let tp_gm1 = 180 + ph(t_gm1)*180/pi
 let pm_gm1 = -999
 meas ac pm_gm1 find tp_gm1 when tm_gm1=1 fall=1
+let low_gm1 = ph(t_gm1[0])*180/pi
+if abs(low_gm1) > 150
+  let pm_gm1 = -999
+end
 echo "code 0 gm1 phase margin $&pm_gm1"
+echo "code 0 gm1 phase at 100 kHz $&low_gm1"
 if pm_gm1 < worst
   let worst = pm_gm1
 end
@@ -457,7 +494,12 @@ let tm_gm2 = mag(t_gm2)
 let tp_gm2 = 180 + ph(t_gm2)*180/pi
 let pm_gm2 = -999
 meas ac pm_gm2 find tp_gm2 when tm_gm2=1 fall=1
+let low_gm2 = ph(t_gm2[0])*180/pi
+if abs(low_gm2) > 150
+  let pm_gm2 = -999
+end
 echo "code 0 gm2 phase margin $&pm_gm2"
+echo "code 0 gm2 phase at 100 kHz $&low_gm2"
 if pm_gm2 < worst
   let worst = pm_gm2
 end
@@ -472,7 +514,12 @@ let tm_na = mag(t_na)
 let tp_na = 180 + ph(t_na)*180/pi
 let pm_na = -999
 meas ac pm_na find tp_na when tm_na=1 fall=1
+let low_na = ph(t_na[0])*180/pi
+if abs(low_na) > 150
+  let pm_na = -999
+end
 echo "code 0 na phase margin $&pm_na"
+echo "code 0 na phase at 100 kHz $&low_na"
 if pm_na < worstcm
   let worstcm = pm_na
 end
@@ -487,7 +534,12 @@ let tm_nk = mag(t_nk)
 let tp_nk = 180 + ph(t_nk)*180/pi
 let pm_nk = -999
 meas ac pm_nk find tp_nk when tm_nk=1 fall=1
+let low_nk = ph(t_nk[0])*180/pi
+if abs(low_nk) > 150
+  let pm_nk = -999
+end
 echo "code 0 nk phase margin $&pm_nk"
+echo "code 0 nk phase at 100 kHz $&low_nk"
 if pm_nk < worstcm
   let worstcm = pm_nk
 end
@@ -502,7 +554,12 @@ let tm_nc = mag(t_nc)
 let tp_nc = 180 + ph(t_nc)*180/pi
 let pm_nc = -999
 meas ac pm_nc find tp_nc when tm_nc=1 fall=1
+let low_nc = ph(t_nc[0])*180/pi
+if abs(low_nc) > 150
+  let pm_nc = -999
+end
 echo "code 0 nc phase margin $&pm_nc"
+echo "code 0 nc phase at 100 kHz $&low_nc"
 if pm_nc < worstcm
   let worstcm = pm_nc
 end
@@ -604,7 +661,12 @@ let tm_g1 = mag(t_g1)
 let tp_g1 = 180 + ph(t_g1)*180/pi
 let pm_g1 = -999
 meas ac pm_g1 find tp_g1 when tm_g1=1 fall=1
+let low_g1 = ph(t_g1[0])*180/pi
+if abs(low_g1) > 150
+  let pm_g1 = -999
+end
 echo "code 31 g1 phase margin $&pm_g1"
+echo "code 31 g1 phase at 100 kHz $&low_g1"
 if pm_g1 < worst
   let worst = pm_g1
 end
@@ -619,7 +681,12 @@ let tm_gd = mag(t_gd)
 let tp_gd = 180 + ph(t_gd)*180/pi
 let pm_gd = -999
 meas ac pm_gd find tp_gd when tm_gd=1 fall=1
+let low_gd = ph(t_gd[0])*180/pi
+if abs(low_gd) > 150
+  let pm_gd = -999
+end
 echo "code 31 gd phase margin $&pm_gd"
+echo "code 31 gd phase at 100 kHz $&low_gd"
 if pm_gd < worst
   let worst = pm_gd
 end
@@ -634,7 +701,12 @@ let tm_g1b = mag(t_g1b)
 let tp_g1b = 180 + ph(t_g1b)*180/pi
 let pm_g1b = -999
 meas ac pm_g1b find tp_g1b when tm_g1b=1 fall=1
+let low_g1b = ph(t_g1b[0])*180/pi
+if abs(low_g1b) > 150
+  let pm_g1b = -999
+end
 echo "code 31 g1b phase margin $&pm_g1b"
+echo "code 31 g1b phase at 100 kHz $&low_g1b"
 if pm_g1b < worst
   let worst = pm_g1b
 end
@@ -649,7 +721,12 @@ let tm_g2 = mag(t_g2)
 let tp_g2 = 180 + ph(t_g2)*180/pi
 let pm_g2 = -999
 meas ac pm_g2 find tp_g2 when tm_g2=1 fall=1
+let low_g2 = ph(t_g2[0])*180/pi
+if abs(low_g2) > 150
+  let pm_g2 = -999
+end
 echo "code 31 g2 phase margin $&pm_g2"
+echo "code 31 g2 phase at 100 kHz $&low_g2"
 if pm_g2 < worst
   let worst = pm_g2
 end
@@ -664,7 +741,12 @@ let tm_gb1 = mag(t_gb1)
 let tp_gb1 = 180 + ph(t_gb1)*180/pi
 let pm_gb1 = -999
 meas ac pm_gb1 find tp_gb1 when tm_gb1=1 fall=1
+let low_gb1 = ph(t_gb1[0])*180/pi
+if abs(low_gb1) > 150
+  let pm_gb1 = -999
+end
 echo "code 31 gb1 phase margin $&pm_gb1"
+echo "code 31 gb1 phase at 100 kHz $&low_gb1"
 if pm_gb1 < worst
   let worst = pm_gb1
 end
@@ -679,7 +761,12 @@ let tm_gc = mag(t_gc)
 let tp_gc = 180 + ph(t_gc)*180/pi
 let pm_gc = -999
 meas ac pm_gc find tp_gc when tm_gc=1 fall=1
+let low_gc = ph(t_gc[0])*180/pi
+if abs(low_gc) > 150
+  let pm_gc = -999
+end
 echo "code 31 gc phase margin $&pm_gc"
+echo "code 31 gc phase at 100 kHz $&low_gc"
 if pm_gc < worst
   let worst = pm_gc
 end
@@ -694,7 +781,12 @@ let tm_gm1 = mag(t_gm1)
 let tp_gm1 = 180 + ph(t_gm1)*180/pi
 let pm_gm1 = -999
 meas ac pm_gm1 find tp_gm1 when tm_gm1=1 fall=1
+let low_gm1 = ph(t_gm1[0])*180/pi
+if abs(low_gm1) > 150
+  let pm_gm1 = -999
+end
 echo "code 31 gm1 phase margin $&pm_gm1"
+echo "code 31 gm1 phase at 100 kHz $&low_gm1"
 if pm_gm1 < worst
   let worst = pm_gm1
 end
@@ -709,7 +801,12 @@ let tm_gm2 = mag(t_gm2)
 let tp_gm2 = 180 + ph(t_gm2)*180/pi
 let pm_gm2 = -999
 meas ac pm_gm2 find tp_gm2 when tm_gm2=1 fall=1
+let low_gm2 = ph(t_gm2[0])*180/pi
+if abs(low_gm2) > 150
+  let pm_gm2 = -999
+end
 echo "code 31 gm2 phase margin $&pm_gm2"
+echo "code 31 gm2 phase at 100 kHz $&low_gm2"
 if pm_gm2 < worst
   let worst = pm_gm2
 end
@@ -724,7 +821,12 @@ let tm_na = mag(t_na)
 let tp_na = 180 + ph(t_na)*180/pi
 let pm_na = -999
 meas ac pm_na find tp_na when tm_na=1 fall=1
+let low_na = ph(t_na[0])*180/pi
+if abs(low_na) > 150
+  let pm_na = -999
+end
 echo "code 31 na phase margin $&pm_na"
+echo "code 31 na phase at 100 kHz $&low_na"
 if pm_na < worstcm
   let worstcm = pm_na
 end
@@ -739,7 +841,12 @@ let tm_nk = mag(t_nk)
 let tp_nk = 180 + ph(t_nk)*180/pi
 let pm_nk = -999
 meas ac pm_nk find tp_nk when tm_nk=1 fall=1
+let low_nk = ph(t_nk[0])*180/pi
+if abs(low_nk) > 150
+  let pm_nk = -999
+end
 echo "code 31 nk phase margin $&pm_nk"
+echo "code 31 nk phase at 100 kHz $&low_nk"
 if pm_nk < worstcm
   let worstcm = pm_nk
 end
@@ -754,7 +861,12 @@ let tm_nc = mag(t_nc)
 let tp_nc = 180 + ph(t_nc)*180/pi
 let pm_nc = -999
 meas ac pm_nc find tp_nc when tm_nc=1 fall=1
+let low_nc = ph(t_nc[0])*180/pi
+if abs(low_nc) > 150
+  let pm_nc = -999
+end
 echo "code 31 nc phase margin $&pm_nc"
+echo "code 31 nc phase at 100 kHz $&low_nc"
 if pm_nc < worstcm
   let worstcm = pm_nc
 end
