@@ -125,11 +125,15 @@ Kicked ring sustained through gd at ss_hot
    the ring at 0.371 V from clock 144 on, with the coupling down to 0.69%,
    and it rotates at 4.0249 MHz against the model's 4.0361 MHz
    (kick bench, CI run of fcdaf75), 0.28% apart.
-   That change has not been run through the kick bench at any corner, nor
-   through node_cap, startup or the quantizer bench, whose DAC edges it
-   loads with the wider switches' junctions, so the circuit is unchanged
-   and the kick rows stay open. The amplitude would still sit above 0.18 to
-   0.22 V, because the cell's soft clamp does not regulate it.
+   The zero-mode switches are now 10u/0.45u in two fingers. The kick bench
+   (local runs with the circuit of 1f881b2) then reads the model against the transistors
+   within 0.093, 0.287, 0.149 and 0.138% at tt, ss_hot, ss_cold and
+   ff_hot, and the kicked amplitude holds 0.245 to 0.376 V from the first
+   eighth of the window to the last. The wider switches load the DAC
+   outputs, and the quantizer bench's ss_hot DAC edge rose from 287.8 to
+   297.2 ps (300 ps allowed) and its clock-to-DAC delay from 1.778 to 1.782
+   ns. The amplitude still sits above 0.18 to 0.22 V at every corner,
+   because the cell's soft clamp does not regulate it.
 
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
@@ -190,6 +194,14 @@ Swapped CMFB sense stalls the loops bench
    cmfb_stability. A swap of the PMOS half alone leaves the loop negative,
    with 96 deg at code 0 in a cut deck of node pair na alone at tt, and is
    not caught.
+
+   A positive loop that settled at its balance point instead of latching
+   would still cross unity gain, and the bench, which reads the margin as
+   180 deg plus the phase at the crossing, would then read 180 to 360 deg.
+   Every loop of the bench now counts as having no margin when its return
+   ratio's phase at 100 kHz lies beyond +-150 deg. The healthy loops read
+   -94 to 118 deg there at tt (loops bench, local run of 9ed27ba), and
+   their margins did not change.
 
 Second circuit: loop filter
 ---------------------------

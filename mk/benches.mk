@@ -67,7 +67,7 @@ kick-ends:
 
 # the transistor image rows' pass odds, from the model on the model bench's parameters at each corner
 image-odds: model logic-bench
-	signoff sim $(CONFIG) model --samples 0 --out $(RUNS)/image_odds
+	signoff sim $(CONFIG) model --samples 0 -j 2 --out $(RUNS)/image_odds
 	@mkdir -p $(RESULTS)
 	$(PYTHON) scripts/image_odds.py \
 		$(foreach corner,$(CORNERS),$(corner)=$(RUNS)/image_odds/spec/model/$(corner)/model.params) \
