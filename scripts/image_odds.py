@@ -56,7 +56,9 @@ def main(argv=None):
     parser.add_argument("--records", type=int, default=400)
     args = parser.parse_args(argv)
 
-    lines = ["corner  records  power mean (dB)  under 30 dB  under 25 dB  P(30 dB)  P(25 dB)"]
+    lines = ["# Written by scripts/image_odds.py (make image-odds): behavioural model, bench records of a -6 dBFS",
+             "# tone at 4.150 MHz, image read over the last 512 of 576 clocks, on the model bench's parameters.",
+             "corner  records  power mean (dB)  under 30 dB  under 25 dB  P(30 dB)  P(25 dB)"]
     for item in args.params:
         corner, _, path = item.partition("=")
         if not path or not Path(path).is_file():
