@@ -147,6 +147,12 @@ The model does not take these from block simulations yet:
 - The quantizer offset (``offset`` is 0) and the pole at Y (``y_pole`` is 0).
 - The lags at 4.1 MHz of g1, gd, g1b, gm1 and gm2, and gb1's lead (``cb1`` is 0).
 - The noise of the cells other than g1 and gd.
+- The difference between rising and falling DAC edges (about 27 ps at tt in
+  the quantizer deck). ``loop_delay`` takes the mean of two falling edges and
+  one rising edge.
+- The DAC-to-Y path's own lag (about 1.4 ns at 10 MHz in its segmented
+  netlist), which settles well inside the clock and so does not change Y at
+  the sampling edge.
 
 Results
 -------

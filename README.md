@@ -329,6 +329,7 @@ each with the run that made it.
 | SQNR at -6 dBFS, ideal loop, 0.1 and 0.4 Ts of delay | 57.7 and 55.6 dB | model, `make study` |
 | image-bin noise below a -6 dBFS tone, 512-clock record, 0.4 Ts | 30.0 dB mean (41% of records under 30 dB) | model, `make study` |
 | the same with the 9 uS DAC-to-Y path, worst over 0.4 to 1.2 Ts of total delay | 31.5 dB mean (32.5 dB at 0.8 Ts, 14% of records under 30 dB) | model, `make study` |
+| image-bin noise below a -6 dBFS tone, 512-clock record, on the model bench's parameters with the trimmed 0.081 gm1 DAC-to-Y path, 400 records a corner | power mean 33.48, 33.04, 33.35 and 32.83 dB at tt, ss_hot, ss_cold and ff_hot (10.5 to 15% of records under 30 dB, at most 0.2% under 25 dB) | model on block simulations, `make image-odds`, local run of 9ed27ba (doc/results/image_odds.txt) |
 
 ## Layout
 
