@@ -61,6 +61,14 @@ def spectrum_dbfs(i, q, record=RECORD):
     return frequency, 10 * np.log10(np.maximum(level, 1e-15))
 
 
+def finish(figure, axes, png, plt, legend="lower right"):
+    axes.grid(alpha=0.3)
+    axes.legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def draw_sndr(levels, sndr, label, png, plt):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     axes.plot(levels, sndr, "o-", lw=1)
@@ -68,11 +76,7 @@ def draw_sndr(levels, sndr, label, png, plt):
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 2 MHz (dB)")
     axes.set_title(f"SNDR against level, model, {label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axes, png, plt)
 
 
 def draw_spectrum(frequency, level, result, label, png, plt):
@@ -87,11 +91,7 @@ def draw_spectrum(frequency, level, result, label, png, plt):
     axes.set_ylabel(f"dBFS (Hann, {RECORD} clocks)")
     axes.set_title(f"{SPECTRUM_LEVEL:.0f} dBFS tone, SNDR {result['sndr_db']:.1f} dB, image "
                    f"{result['image_db']:.1f} dB below, model, {label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axes, png, plt)
 
 
 def draw_rotation(frequencies, code, label, png, plt):
@@ -102,11 +102,7 @@ def draw_rotation(frequencies, code, label, png, plt):
     axes.set_xlabel("trim code")
     axes.set_ylabel("kicked rotation (MHz)")
     axes.set_title(f"stage-1 rotation against code, model, {label}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axes, png, plt, legend="upper right")
 
 
 def main(argv=None):

@@ -319,6 +319,12 @@ def table_line(cells):
     return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
 
 
+def check_section(specs, heading, names):
+    missing = [name for name in names if name not in specs]
+    if missing:
+        raise TableError(f"{heading.lower()}: {', '.join(missing)} is in no [[spec]]")
+
+
 def tables(specs, values, label, sections=SECTIONS, report=print):
     """The lines of the generated block, its markers included."""
     lines = [
@@ -331,9 +337,7 @@ def tables(specs, values, label, sections=SECTIONS, report=print):
         "these tables leave out is in the run's `spec/table.md`.",
     ]
     for heading, names in sections:
-        missing = [name for name in names if name not in specs]
-        if missing:
-            raise TableError(f"{heading.lower()}: {', '.join(missing)} is in no [[spec]]")
+        check_section(specs, heading, names)
 
         lines += ["", f"### {heading}", "",
                   table_line(["figure", *CORNERS, "limit", "netlist"]),
@@ -356,9 +360,7 @@ def summary_tables(specs, values, label, sections=SUMMARY, report=print):
         "with its reason.",
     ]
     for heading, names in sections:
-        missing = [name for name in names if name not in specs]
-        if missing:
-            raise TableError(f"{heading.lower()}: {', '.join(missing)} is in no [[spec]]")
+        check_section(specs, heading, names)
 
         lines += ["", f"### {heading}", "",
                   table_line(["figure", "worst figure", "limit", "state", "netlist"]),
