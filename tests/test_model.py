@@ -15,6 +15,15 @@ FS = 125e6
 TONE_ON_BIN = 17 * FS / 512
 
 
+def rk4_step(slope, t, h, v1, v2, dac):
+    """One classical Runge-Kutta step of both stages with the DAC level held."""
+    a1, a2 = slope(t, v1, v2, dac)
+    b1, b2 = slope(t + h / 2, v1 + h / 2 * a1, v2 + h / 2 * a2, dac)
+    c1, c2 = slope(t + h / 2, v1 + h / 2 * b1, v2 + h / 2 * b2, dac)
+    d1, d2 = slope(t + h, v1 + h * c1, v2 + h * c2, dac)
+    return v1 + h / 6 * (a1 + 2 * b1 + 2 * c1 + d1), v2 + h / 6 * (a2 + 2 * b2 + 2 * c2 + d2)
+
+
 @pytest.fixture(scope="module", autouse=True)
 def built_model():
     if not MODEL.exists():
@@ -74,12 +83,7 @@ def reference(clocks, delay_fraction=0.4, level=-6.0, tone=4.150e6, steps=640):
         for k in range(steps):
             t = (n * steps + k) * h
             dac = dac_old if k < switch else dac_new
-            a1, a2 = slope(t, v1, v2, dac)
-            b1, b2 = slope(t + h / 2, v1 + h / 2 * a1, v2 + h / 2 * a2, dac)
-            c1, c2 = slope(t + h / 2, v1 + h / 2 * b1, v2 + h / 2 * b2, dac)
-            d1, d2 = slope(t + h, v1 + h * c1, v2 + h * c2, dac)
-            v1 += h / 6 * (a1 + 2 * b1 + 2 * c1 + d1)
-            v2 += h / 6 * (a2 + 2 * b2 + 2 * c2 + d2)
+            v1, v2 = rk4_step(slope, t, h, v1, v2, dac)
     return np.array(bits), np.array(states)
 
 
@@ -295,12 +299,7 @@ def reference_with_law(clocks, points, delay_fraction=0.4, steps=640):
             dac = complex(new.real if middle >= switch_i else old.real,
                           new.imag if middle >= switch_q else old.imag)
             t, h = n * period + start, stop - start
-            a1, a2 = slope(t, v1, v2, dac)
-            b1, b2 = slope(t + h / 2, v1 + h / 2 * a1, v2 + h / 2 * a2, dac)
-            c1, c2 = slope(t + h / 2, v1 + h / 2 * b1, v2 + h / 2 * b2, dac)
-            d1, d2 = slope(t + h, v1 + h * c1, v2 + h * c2, dac)
-            v1 += h / 6 * (a1 + 2 * b1 + 2 * c1 + d1)
-            v2 += h / 6 * (a2 + 2 * b2 + 2 * c2 + d2)
+            v1, v2 = rk4_step(slope, t, h, v1, v2, dac)
     return np.array(bits), np.array(states)
 
 
