@@ -59,9 +59,10 @@ row's pass probability follows from the mean that the behavioural model
 gives at the measured loop delay.
 
 `make image-odds` runs the behavioural model on the model bench's parameters
-of each corner (block simulations at that corner, with the measured clock-to-DAC,
-preamplifier and gd delays and the calibrated code) for 400 bench records
-each, and states the odds (`doc/results/image_odds.txt`, local run of 9ed27ba):
+of each corner (block simulations at that corner with its calibrated code,
+the quantizer's clock-to-DAC delay, the preamplifier's delay and gd's lag
+simulated there, and the rest of the loop delay held at its tt value) for 400
+bench records each, and states the odds (`doc/results/image_odds.txt`, local run of 9ed27ba):
 
 | corner | image-bin noise, power mean | records under 30 dB | records under 25 dB | P(record meets 30 dB) | P(record meets 25 dB) |
 |---|---|---|---|---|---|
@@ -72,6 +73,9 @@ each, and states the odds (`doc/results/image_odds.txt`, local run of 9ed27ba):
 
 A tt record therefore meets its 30 dB row with a probability of about 89%, and
 the four records together meet the 25 dB row with a probability of about 99%.
+The transistor records of the CI run of 5ebafcf read 28.97 dB at tt, one of
+the records under 30 dB, and 31.93, 34.46 and 37.12 dB at ss_hot, ss_cold and
+ff_hot.
 Matching of g1, gd and C is judged separately by the model on 32768-clock
 records with mismatch (`image_model`).
 
