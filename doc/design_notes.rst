@@ -135,6 +135,19 @@ Kicked ring sustained through gd at ss_hot
    ns. The amplitude still sits above 0.18 to 0.22 V at every corner,
    because the cell's soft clamp does not regulate it.
 
+Image record under 30 dB after the path moved
+   The first tt record with the trimmed 0.081 gm1 DAC-to-Y path and the
+   wider DAC zero-mode switches reads 28.97 dB (modulator bench, local run
+   of 9ed27ba), while ss_hot, ss_cold and ff_hot read 31.93, 34.46 and
+   37.12 dB, so the 25 dB row is met at every corner. The model on the same
+   corner's block parameters puts the tt mean at 33.48 dB with 10.5% of
+   records under 30 dB (``make image-odds``), so this record is a one in
+   ten draw. It is not drawn again, and image_typical stays listed with
+   these figures. Each conversion took 4458 to 4798 CPU-s, against 2749 to
+   2878 in the CI run of fcdaf75; ``make rate`` on this machine gives the
+   same time points and Newton iterations a clock with the plain path and
+   with the trim array, so the machine sets the longer time.
+
 Hold sweep lost at 2.56 V at ss_cold
    With gm1 and gm2 at a quarter, the filter_op bench's release of hold in
    20 mV steps lost its solution at 2.56 V at ss_cold ("trouble with node
