@@ -25,8 +25,8 @@ SAMPLE_AFTER = 4e-9       # read the capture flip-flops this long after their ed
 STEP = 0.5e-9             # largest step; the clock edges set the small ones
 
 # Over 32 clocks reltol 1e-4 keeps the states within 1 mV of a reltol 1e-5 run at tt and ss_cold
-# with no decision changed. At 3e-4 a decision at ss_cold flips on a Y 8.5 mV from zero at the
-# clock pin's edge (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt).
+# with no decision changed. At 3e-4, and with chgtol 3e-13, a decision at tt flips on a Y
+# 12.8 mV from zero at the clock pin's edge (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt).
 RELTOL = 1e-4
 
 # Nearly every device charge is below chgtol, so chgtol, not reltol, sets the truncation error

@@ -665,6 +665,18 @@ Conversion past its deadline under CI's load
    margin and keeps CI inside its 120 minutes. The cause, the full-swing
    stages of the quantizer chain, is not cut yet.
 
+Conversion past CI's time
+   CI of 1a0309d did not finish within its 7200 s: the tt conversion
+   stopped at its 104-minute deadline after 5796 s with 4.30 of its
+   4.63 us simulated, where the CI run of 5ebafcf, the same circuit, took
+   4330 CPU-s. Cause: about 7.5 CPU-s a clock, three times the plan's 24
+   CPU-minutes a corner, so a slower or busier machine runs out of time.
+   The solver levers are spent: over 32 clocks chgtol 3e-13 and reltol 3e-4
+   each cut the Newton iterations to about 0.78, but each changes a
+   decision at tt on a Y 12.8 mV from zero (``make accuracy``). Not fixed
+   yet: the fix is fewer full-swing stages in the quantizer chain after
+   each clock edge.
+
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient
    took 3273 CPU-s there, 2776 of them in matrix factoring. Each of
@@ -678,6 +690,9 @@ Slow factoring at ss_cold
    with pivtol 1e-18 it finishes in under 4 minutes with its tt figures
    unchanged. In the conversion deck pivtol changes neither the time points
    nor the CPU time a clock (5.98 and 6.10 s at ss_cold, ``make rate``).
+   The loop_delay bench ran past its 30 minutes at ss_cold in the CI run
+   of fcdaf75 for the same reason; with pivtol 1e-18 it finishes there in
+   about 22 CPU-minutes (local run), and its tt figures are unchanged.
 
 First circuit: quantizer, DAC and level shifters
 ------------------------------------------------

@@ -24,8 +24,8 @@ NEAR_ZERO = 0.002         # a fifth of the comparator's 10 mV offset budget
 # candidate settings: reltol, the options over gear with the default chgtol and abstol, and KLU
 TRAP = {"method": "trap", "chgtol": 1e-13, "abstol": 1e-9}
 CANDIDATES = [
-    (1e-4, TRAP, False),
     (1e-4, TRAP, True),
+    (1e-4, {**TRAP, "chgtol": 3e-13}, True),
     (3e-4, TRAP, True),
 ]
 

@@ -324,7 +324,7 @@ each with the run that made it.
 | figure | value | limit | source and run |
 |---|---|---|---|
 | conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13, KLU with pivrel 0.1 | 6.85, 6.16, 7.16 and 6.84 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (66.2, 59.5, 70.3 and 66.1 CPU-minutes for 576 clocks), 102 to 107 time points and 459 to 474 Newton iterations a clock, beside three to nine other runs | 24 CPU-minutes a corner on a quiet machine (plan) | schematic, `make rate` before 86fb9b5 (doc/results/conversion_rate.txt) |
-| integrator states against a reltol 1e-5 run, 32 clocks at code 16, up to the first differing decision | 0.86 mV at tt and 0.97 mV at ss_cold with KLU (pivrel 0.1), trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4, the same as SPARSE; at reltol 3e-4 2.63 mV at tt, but at ss_cold the decision at clock 7 differs on a Y 8.5 mV from zero at the clock pin's edge | 10 mV, and a differing decision only on a Y within 2 mV of zero | schematic, `make accuracy` at tt and ss_cold before 67b329d (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks at code 16, up to the first differing decision | 0.65 mV at tt and 0.52 mV at ss_cold with KLU (pivrel 0.1), trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4, 470 and 467 Newton iterations a clock; chgtol 3e-13 (369 and 377) and reltol 3e-4 (364 and 375) each change the decision at clock 16 at tt on a Y 12.8 mV from zero, and chgtol 3e-13 also at clock 19 at ss_cold on 3.9 mV | 10 mV, and a differing decision only on a Y within 2 mV of zero | schematic, `make accuracy` at tt and ss_cold on the circuit of 1a0309d (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) |
 | largest trim step, rppd and rhigh arrays | 2.77% | 3% | schematic, `trim_law` at tt, local run of 9c3ab4b |
 
 ### Behavioural model
@@ -440,14 +440,14 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, each row with its reason. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints the pending list. The four transistor conversions set
-its length. In a fresh clone of fcdaf75 with an empty HOME on this project's
-8-core machine, CI took 3339 s of wall time and 369 CPU-minutes, and ended
-`SIGNOFF OPEN` for `signoff/durqan.toml` and `SIGNOFF PASS` for
-`signoff/gc_core.toml`. Each conversion took 2749 to 2878 CPU-s on KLU and
-2894 to 3036 s of the bench's 104 minutes, each model bench run 50 to 58
-CPU-s, and the flow 390 CPU-s. CI of 9c3ab4b, still on SPARSE with 94
-minutes, failed on the machine that lands changes after 5685 s, most likely
-because a conversion ran past that deadline. On a 2-core machine the same run
+its length. In a fresh clone of 5ebafcf with an empty HOME on this project's
+8-core machine, CI took 6005 s of wall time, and ended `SIGNOFF OPEN` for
+`signoff/durqan.toml` and `SIGNOFF PASS` for `signoff/gc_core.toml`. Each
+conversion took 4163 to 4618 CPU-s on KLU. The CI run of 1a0309d, the same
+circuit, did not finish within CI's 7200 s on the machine that lands changes:
+the tt conversion stopped at its 104-minute deadline after 5796 s with 4.30 of
+its 4.63 us simulated. CI does not fit its time until the conversion is cut
+(`own:conversion_cpu` in `signoff/pending`). On a 2-core machine the same run
 would need far more than the 120 minutes CI allows.
 
 ## Documents
