@@ -663,19 +663,14 @@ Conversion past its deadline under CI's load
    minute, 80 to 90 minutes for 576 clocks. The deadline is therefore 105
    minutes in signoff and 104 in the bench, which leaves about a fifth of
    margin and keeps CI inside its 120 minutes. The cause, the full-swing
-   stages of the quantizer chain, is not cut yet.
-
-Conversion past CI's time
-   CI of 1a0309d did not finish within its 7200 s: the tt conversion
-   stopped at its 104-minute deadline after 5796 s with 4.30 of its
-   4.63 us simulated, where the CI run of 5ebafcf, the same circuit, took
-   4330 CPU-s. Cause: about 7.5 CPU-s a clock, three times the plan's 24
-   CPU-minutes a corner, so a slower or busier machine runs out of time.
-   The solver levers are spent: over 32 clocks chgtol 3e-13 and reltol 3e-4
-   each cut the Newton iterations to about 0.78, but each changes a
-   decision at tt on a Y 12.8 mV from zero (``make accuracy``). Not fixed
-   yet: the fix is fewer full-swing stages in the quantizer chain after
-   each clock edge.
+   stages of the quantizer chain, is not cut yet. It struck again in CI
+   of 1a0309d, which did not finish within its 7200 s: the tt conversion
+   stopped at its deadline after 5796 s with 4.30 of its 4.63 us
+   simulated, where the CI run of 5ebafcf, the same circuit, took 4330
+   CPU-s. The solver levers are spent: over 32 clocks chgtol 3e-13 and
+   reltol 3e-4 each cut the Newton iterations to about 0.78, but each
+   changes a decision at tt on a Y 12.8 mV from zero (``make accuracy``,
+   local runs).
 
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient

@@ -324,7 +324,7 @@ each with the run that made it.
 | figure | value | limit | source and run |
 |---|---|---|---|
 | conversion CPU time, 32 clocks at code 16, reltol 1e-4, trap, chgtol 1e-13, KLU with pivrel 0.1 | 6.85, 6.16, 7.16 and 6.84 CPU-s a clock at tt, ss_hot, ss_cold and ff_hot (66.2, 59.5, 70.3 and 66.1 CPU-minutes for 576 clocks), 102 to 107 time points and 459 to 474 Newton iterations a clock, beside three to nine other runs | 24 CPU-minutes a corner on a quiet machine (plan) | schematic, `make rate` before 86fb9b5 (doc/results/conversion_rate.txt) |
-| integrator states against a reltol 1e-5 run, 32 clocks at code 16, up to the first differing decision | 0.65 mV at tt and 0.52 mV at ss_cold with KLU (pivrel 0.1), trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4, 470 and 467 Newton iterations a clock; chgtol 3e-13 (369 and 377) and reltol 3e-4 (364 and 375) each change the decision at clock 16 at tt on a Y 12.8 mV from zero, and chgtol 3e-13 also at clock 19 at ss_cold on 3.9 mV | 10 mV, and a differing decision only on a Y within 2 mV of zero | schematic, `make accuracy` at tt and ss_cold on the circuit of 1a0309d (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) |
+| integrator states against a reltol 1e-5 run, 32 clocks at code 16, up to the first differing decision | 0.65 mV at tt and 0.52 mV at ss_cold with KLU (pivrel 0.1), trap, chgtol 1e-13 and abstol 1 nA at reltol 1e-4, 470 and 467 Newton iterations a clock; chgtol 3e-13 (369 and 377) and reltol 3e-4 (364 and 375) each change the decision at clock 16 at tt on a Y 12.8 mV from zero, and chgtol 3e-13 also at clock 19 at ss_cold on 3.9 mV | 10 mV, and a differing decision only on a Y within 2 mV of zero | schematic, `make accuracy` at tt and ss_cold, local run on the circuit of 1a0309d (doc/results/accuracy_tt.txt and accuracy_ss_cold.txt) |
 | largest trim step, rppd and rhigh arrays | 2.77% | 3% | schematic, `trim_law` at tt, local run of 9c3ab4b |
 
 ### Behavioural model
