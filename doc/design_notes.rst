@@ -672,6 +672,29 @@ Conversion past its deadline under CI's load
    changes a decision at tt on a Y 12.8 mV from zero (``make accuracy``,
    local runs).
 
+Time points set by separate full-swing edges
+   The quantizer chain, not the filter, places the conversion's time
+   points. Scratch decks at tt, made from the rate study's deck and run
+   over 16 clocks (clocks 4 to 16 counted), gave 86 accepted points and
+   482 Newton iterations a clock for the whole circuit, and 89 and 501 with
+   the filter replaced by sine sources and RC loads at Y and the DAC
+   outputs. Taking blocks out of that stub left 78 points and 422
+   iterations without the DACs, 70 and 353 without the latches, 62 and
+   275 without the comparators too, and 64 and 276 with the clock lsup
+   alone driving fixed loads. The lsup in a deck of its own takes the same
+   64 points. There, sharper outputs (output NMOS 4 to 6 um) raised it to
+   71 to 77 points and a stronger cross-coupled pair left it unchanged. In
+   the whole circuit the same resizes and wider comparator reset devices
+   stayed within 3% of the count, and an ideal smooth 40 ps clock at the
+   quantizers raised it to 104 points. On the lsup deck gear took 32%
+   more points and xmu 0.3 and 0.4 moved them by under 2%, and in the
+   whole circuit a 1 ns step limit moved them by under 1%. Each full-swing
+   edge that falls apart from the others costs 10 to 15 points, whatever
+   its slope, so the cut needs fewer separate full-swing events after each
+   clock edge, for example an lsup whose two sides switch together, and
+   not sharper or slower edges. That redesign of the chain is not made
+   yet.
+
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient
    took 3273 CPU-s there, 2776 of them in matrix factoring. Each of

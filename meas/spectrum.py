@@ -105,6 +105,14 @@ def measure_bits(i, q, **options):
     return measure(bipolar(i), bipolar(q), **options)
 
 
+def power_mean(images_db):
+    """Tone-to-image ratio of the mean image power over records, in dB."""
+    images = np.asarray(images_db, dtype=float)
+    if images.ndim != 1 or len(images) == 0 or not np.all(np.isfinite(images)):
+        raise MeasError("image figures must be a non-empty list of finite dB values")
+    return float(-10 * np.log10(np.mean(10 ** (-images / 10))))
+
+
 def read_bits(path, columns=2):
     """Read I and Q bits from the first two of `columns` columns."""
     if columns < 2:

@@ -78,7 +78,7 @@ def peaks(data, start=0):
 def image_statistics(images):
     images = np.asarray(images)
     return {
-        "power_mean": -10 * np.log10(np.mean(10 ** (-images / 10))),
+        "power_mean": spectrum.power_mean(images),
         "db_mean": images.mean(),
         "db_std": images.std(ddof=1),
         "min": images.min(),

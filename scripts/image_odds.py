@@ -22,14 +22,6 @@ class OddsError(Exception):
     pass
 
 
-def power_mean(images_db):
-    """Tone-to-image ratio of the mean image power over records, in dB."""
-    images = np.asarray(images_db, dtype=float)
-    if images.ndim != 1 or len(images) == 0 or not np.all(np.isfinite(images)):
-        raise OddsError("image figures must be a non-empty list of finite dB values")
-    return float(-10 * np.log10(np.mean(10 ** (-images / 10))))
-
-
 def pass_probability(mean_db, limit_db):
     """Chance that one record reads at least limit_db, when the image-bin noise power is
     exponentially distributed about the power mean mean_db."""
@@ -66,7 +58,7 @@ def main(argv=None):
         try:
             with tempfile.TemporaryDirectory() as folder:
                 images = [record_image(Path(path).resolve(), seed, folder) for seed in range(1, args.records + 1)]
-            mean = power_mean(images)
+            mean = spectrum.power_mean(images)
             odds = [pass_probability(mean, limit) for limit in LIMITS]
         except (OddsError, MeasError) as error:
             sys.exit(f"image_odds: {corner}: {error}")

@@ -1,10 +1,12 @@
-"""Tests of the image-row odds in scripts/image_odds.py."""
+"""Tests of the image-row odds in scripts/image_odds.py and the image power mean in meas/spectrum.py."""
 
 import math
 
 import pytest
 
-from scripts.image_odds import OddsError, pass_probability, power_mean
+from meas import MeasError
+from meas.spectrum import power_mean
+from scripts.image_odds import OddsError, pass_probability
 
 
 def test_pass_probability_of_a_mean_2_db_over_the_limit():
@@ -30,7 +32,7 @@ def test_power_mean_weights_the_worst_records_and_ignores_order():
 
 @pytest.mark.parametrize("images", [[], [30.0, float("nan")], [[30.0], [31.0]], [float("inf")]])
 def test_garbled_image_figures_fail(images):
-    with pytest.raises(OddsError):
+    with pytest.raises(MeasError):
         power_mean(images)
 
 

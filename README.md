@@ -446,7 +446,8 @@ its length. In a fresh clone of 5ebafcf with an empty HOME on this project's
 conversion took 4163 to 4618 CPU-s on KLU. The CI run of 1a0309d, the same
 circuit, did not finish within CI's 7200 s on the machine that lands changes:
 the tt conversion stopped at its 104-minute deadline after 5796 s with 4.30 of
-its 4.63 us simulated. CI does not fit its time until the conversion is cut
+its 4.63 us simulated. The landing CI of 5f34e58, the same circuit again,
+passed in 6870 s. CI fits its time only narrowly until the conversion is cut
 (`own:conversion_cpu` in `signoff/pending`). On a 2-core machine the same run
 would need far more than the 120 minutes CI allows.
 
