@@ -9,13 +9,12 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import blocks  # noqa: E402
 
-from meas import loopfit, spectrum  # noqa: E402
+from meas import MeasError, loopfit, spectrum  # noqa: E402
+from meas.record import model_record  # noqa: E402
 from meas.calibration import read_figures, read_sweep  # noqa: E402
 
 MODEL = spice.ROOT / "build" / "model" / "Vtb_model"
@@ -198,15 +197,11 @@ def calibration_file(figures, path):
 
 def run_model(params_path, seed, level, folder):
     out = folder / f"bits_{level:+.0f}.txt"
-    command = [str(MODEL), f"+params={params_path}", f"+seed={seed}", f"+clocks={SETTLE + RECORD}",
-               f"+tone={TONE_HZ!r}", f"+level={level}", f"+out={out}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise spice.BenchError(f"model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
-    data = np.loadtxt(out)
+    try:
+        data = model_record(MODEL, params_path, seed, SETTLE + RECORD, TONE_HZ, level, out)
+    except MeasError as error:
+        raise spice.BenchError(str(error)) from None
     out.unlink()
-    if data.ndim != 2 or data.shape != (SETTLE + RECORD, 6):
-        raise spice.BenchError(f"{out}: expected {SETTLE + RECORD} lines of 6 columns")
     return spectrum.measure_bits(data[:, 0], data[:, 1], clocks=SETTLE + RECORD, record=RECORD,
                                  tone=TONE_HZ)
 

@@ -2,7 +2,6 @@
 """Loop delay study of the Durqan behavioural model."""
 
 import argparse
-import subprocess
 import sys
 import textwrap
 from pathlib import Path
@@ -12,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import spectrum  # noqa: E402
+from meas import MeasError, spectrum  # noqa: E402
+from meas.record import model_record  # noqa: E402
 
 FS = 125e6
 TONE = 4.150e6
@@ -61,14 +61,12 @@ class Runner:
         return path
 
     def run(self, param_file, seed, clocks, tone, level=-6.0):
-        out = self.work / "run.txt"
-        command = [str(self.model), f"+params={param_file}", f"+seed={seed}",
-                   f"+clocks={clocks}", f"+tone={tone!r}", f"+level={level}", f"+out={out}"]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise SystemExit(f"study: model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
+        try:
+            data = model_record(self.model, param_file, seed, clocks, tone, level, self.work / "run.txt")
+        except MeasError as error:
+            raise SystemExit(f"study: {error}") from None
         self.count += 1
-        return np.loadtxt(out)
+        return data
 
 
 def peaks(data, start=0):

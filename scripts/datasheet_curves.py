@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import MeasError, spectrum  # noqa: E402
 from meas.calibration import read_figures, read_sweep  # noqa: E402
+from meas.record import model_record  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "Vtb_model"
 LOGIC = ROOT / "build" / "logic" / "Vtb_logic"
@@ -39,12 +40,7 @@ def run(command, folder):
 
 def model_bits(params, level, folder):
     """I and Q bits of one model record at a tone level, as the model bench runs it."""
-    out = Path(folder) / f"bits_{level:+.0f}.txt"
-    run([MODEL, f"+params={params}", f"+seed={SEED}", f"+clocks={SETTLE + RECORD}", f"+tone={TONE_HZ!r}",
-         f"+level={level}", f"+out={out}"], folder)
-    data = np.loadtxt(out)
-    if data.ndim != 2 or data.shape[0] != SETTLE + RECORD:
-        raise CurveError(f"{out}: expected {SETTLE + RECORD} lines")
+    data = model_record(MODEL, params, SEED, SETTLE + RECORD, TONE_HZ, level, Path(folder) / f"bits_{level:+.0f}.txt")
     return data[:, 0], data[:, 1]
 
 

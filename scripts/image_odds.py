@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -13,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import MeasError, spectrum  # noqa: E402
+from meas.record import model_record  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "Vtb_model"
 LIMITS = (30.0, 25.0)
@@ -32,13 +32,7 @@ def pass_probability(mean_db, limit_db):
 
 def record_image(params, seed, folder):
     """Image figure of one bench record: 576 clocks, -6 dBFS tone at 4.150 MHz, last 512 clocks."""
-    out = Path(folder) / "record.txt"
-    command = [str(MODEL), f"+params={params}", f"+seed={seed}", f"+clocks={spectrum.CLOCKS}",
-               f"+tone={spectrum.TONE!r}", "+level=-6.0", f"+out={out}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise OddsError(f"model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
-    data = np.loadtxt(out)
+    data = model_record(MODEL, params, seed, spectrum.CLOCKS, spectrum.TONE, -6.0, Path(folder) / "record.txt")
     return spectrum.measure_bits(data[:, 0], data[:, 1])["image_db"]
 
 

@@ -33,6 +33,10 @@ SECTIONS = [
         "trim_rppd_switch", "trim_rhigh_switch", "trim_rppd_step_range", "trim_rppd_monotonic",
         "trim_rhigh_monotonic", "g1_gm_match", "gc_gm_match", "gm1_gm_match",
     ]),
+    ("Regulated sustaining cell", [
+        "sustain_amplitude_low", "sustain_amplitude_high", "sustain_amplitude_spread", "sustain_conductance",
+        "sustain_mode_capacitance", "sustain_off_current",
+    ]),
     ("Behavioural model and calibration logic", [
         "sndr_model", "image_model", "fc_calibrated", "calibration_time", "kick_agreement",
         "sndr_model_stretch", "dynamic_range_stretch", "fc_untrimmed", "input_noise",
@@ -122,6 +126,12 @@ LABELS = {
     "quantizer_held_start": "DAC reset level under hold and the first decision after release",
     "quantizer_chain_current": "vdd current of both quantizer chains and the shifters at 125 MHz",
     "ls_up_delay": "lsup rising edge into the clock pins of two quantizer paths",
+    "sustain_amplitude_low": "settled orbit amplitude, node loss 1 to 6.7 uS, least",
+    "sustain_amplitude_high": "the same, largest",
+    "sustain_amplitude_spread": "swing of the orbit radius over the last 2 us of a loss step",
+    "sustain_conductance": "small-signal negative conductance across the pair, enabled",
+    "sustain_mode_capacitance": "capacitance across the pair, enabled against disabled",
+    "sustain_off_current": "supply current of one disabled cell",
 }
 
 

@@ -185,8 +185,12 @@ test, the technique that sets Durqan apart, agrees with the model within
 0.29% at every corner (kick bench, CI run of 5ebafcf), since the DAC's
 zero-mode switches were widened so that gd no longer feeds the calibration
 ring back into stage 1. The kicked amplitude still sits at 0.25 to 0.38 V,
-above the plan's 0.18 to 0.22 V, because the sustaining cell does not
-regulate it yet.
+above the plan's 0.18 to 0.22 V, because the filter still holds the soft
+clamp. The regulated sustaining cell (`analog/sustain_reg.spice`) is built
+and meets its rows on its own resonant node pair: it holds 0.198 to 0.207 V
+for 1 to 6.7 uS of loss at every corner (`sustain` bench, schematic, local
+runs before landing). Moving it into the filter is the next step
+(`sustain_regulation` in `signoff/pending`).
 
 The power at tt over 32 clocks of the conversion at code 16 splits into the
 filter 5.144 mW, the quantizers 0.676 mW, the input level shifters 0.214 mW,
