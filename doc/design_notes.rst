@@ -186,7 +186,10 @@ Sustaining cell that did not regulate
    follower output used to preset ctl was pulled up by the amplifier. The
    cross side is now switched between nbias and vss, the neutral side
    between ctl and nbias, ctl carries 37 fF of its own, and it is preset
-   from nbias.
+   from nbias. The cell meets its window only without mismatch: in 30
+   mismatch samples at tt, 26 settle outside 0.18 to 0.22 V at some loss,
+   because the detector's signal of order 10 mV is no larger than the
+   offsets of its small devices. Not repaired yet.
 
 Calibration logic
 -----------------
