@@ -189,8 +189,10 @@ above the plan's 0.18 to 0.22 V, because the filter still holds the soft
 clamp. The regulated sustaining cell (`analog/sustain_reg.spice`) is built
 and meets its rows on its own resonant node pair: it holds 0.198 to 0.207 V
 for 1 to 6.7 uS of loss at every corner (`sustain` bench, schematic, local
-runs before landing). Moving it into the filter is the next step
-(`sustain_regulation` in `signoff/pending`).
+runs before landing), but only without mismatch: over 30 mismatch samples at
+tt it settles anywhere from 0.071 to 0.323 V (`own:sustain_mismatch`). Moving
+it into the filter is not built yet (`sustain_regulation` in
+`signoff/pending`).
 
 The power at tt over 32 clocks of the conversion at code 16 splits into the
 filter 5.144 mW, the quantizers 0.676 mW, the input level shifters 0.214 mW,
