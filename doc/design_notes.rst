@@ -170,26 +170,29 @@ Small-Y quantizer edges lost to the offset
    moved, in the direction in which it moved.
 
 Sustaining cell that did not regulate
-   The first regulated cell compared the follower difference fp - fn with
-   a reference pair in a comparator and pulled its control node through a
-   diode at each peak. On a first sustain deck at tt the rectifier node had to
-   swing about 1 V before the diode conducted, so the loop only acted
-   0.1 V above the reference and held 0.31 V at 1 to 4 uS of loss. The cell
-   now compares the mean rise of a square-law source-coupled pair above a
+   The first regulated cell compared the follower difference fp - fn with a
+   reference pair in a comparator and pulled its control node through a diode
+   at each peak. On a first sustain deck at tt the rectifier node had to
+   swing about 1 V before the diode conducted, so the loop only acted 0.1 V
+   above the reference and held 0.31 V at 1 to 4 uS of loss. The cell now
+   compares the mean rise of a square-law source-coupled pair above a
    follower of the same common mode with the same detector on vcm +- 62.5 mV
    from vrefp and vrefn, in an amplifier that integrates on ctl. With 2 um
-   long mirror devices the 0.3 V between the mirror's two drains gave about
-   9 mV of offset, and the amplitude climbed from 0.21 to 0.32 V as the loss
-   fell. 8 um mirrors and weak-inversion input pairs hold 0.198 to 0.207 V
-   at every corner. Switching the neutral pair's gate from vdd to ctl at
-   enable dumped its charge onto ctl and stopped the kicked orbit, and a
-   follower output used to preset ctl was pulled up by the amplifier. The
-   cross side is now switched between nbias and vss, the neutral side
-   between ctl and nbias, ctl carries 37 fF of its own, and it is preset
-   from nbias. The cell meets its window only without mismatch: in 30
-   mismatch samples at tt, 26 settle outside 0.18 to 0.22 V at some loss,
-   because the detector's signal of order 10 mV is no larger than the
-   offsets of its small devices. Not repaired yet.
+   long mirror devices the 0.3 V between the mirror's two drains left the
+   amplifier about 9 mV off balance, and the amplitude climbed from 0.21 to
+   0.32 V as the loss fell. 8 um mirrors and weak-inversion input pairs hold
+   0.198 to 0.207 V at every corner (sustain bench, CI run of 0705227).
+   Switching the neutral pair's gate from vdd to ctl at enable dumped its
+   charge onto ctl and stopped the kicked orbit, and a follower output used
+   to preset ctl was pulled up by the amplifier. The cross side is now
+   switched between nbias and vss, the neutral side between ctl and nbias,
+   ctl carries 37 fF of its own, and it is preset from nbias. The cell meets
+   its window only without mismatch. In 30 mismatch samples at tt (local run
+   on the circuit of 0705227) 26 settle outside 0.18 to 0.22 V at some loss,
+   because the detector's signal of order 10 mV is no larger than the offsets
+   of its small devices, and a scratch copy with every detector and amplifier
+   device at four times the area still left 16 of 30 outside. Not repaired
+   yet.
 
 Calibration logic
 -----------------
