@@ -172,27 +172,28 @@ Small-Y quantizer edges lost to the offset
 Sustaining cell that did not regulate
    The first regulated cell compared the follower difference fp - fn with a
    reference pair in a comparator and pulled its control node through a diode
-   at each peak. On a first sustain deck at tt the rectifier node had to
-   swing about 1 V before the diode conducted, so the loop only acted 0.1 V
-   above the reference and held 0.31 V at 1 to 4 uS of loss. The cell now
-   compares the mean rise of a square-law source-coupled pair above a
-   follower of the same common mode with the same detector on vcm +- 62.5 mV
-   from vrefp and vrefn, in an amplifier that integrates on ctl. With 2 um
-   long mirror devices the 0.3 V between the mirror's two drains left the
-   amplifier about 9 mV off balance, and the amplitude climbed from 0.21 to
-   0.32 V as the loss fell. 8 um mirrors and weak-inversion input pairs hold
-   0.198 to 0.207 V at every corner (sustain bench, CI run of 0705227).
-   Switching the neutral pair's gate from vdd to ctl at enable dumped its
-   charge onto ctl and stopped the kicked orbit, and a follower output used
-   to preset ctl was pulled up by the amplifier. The cross side is now
-   switched between nbias and vss, the neutral side between ctl and nbias,
-   ctl carries 37 fF of its own, and it is preset from nbias. The cell meets
-   its window only without mismatch. In 30 mismatch samples at tt (local run
-   on the circuit of 0705227) 26 settle outside 0.18 to 0.22 V at some loss,
-   because the detector's signal of order 10 mV is no larger than the offsets
-   of its small devices, and a scratch copy with every detector and amplifier
-   device at four times the area still left 16 of 30 outside. Not repaired
-   yet.
+   at each peak. On a first scratch sustain deck at tt (schematic) the
+   rectifier node had to swing about 1 V before the diode conducted, so the
+   loop only acted 0.1 V above the reference and held 0.31 V at 1 to 4 uS of
+   loss. The cell now compares the mean rise of a square-law source-coupled
+   pair above a follower of the same common mode with the same detector on
+   vcm +- 62.5 mV from vrefp and vrefn, in an amplifier that integrates on
+   ctl. With 2 um long mirror devices the 0.3 V between the mirror's two
+   drains left the amplifier about 9 mV off balance, and the amplitude
+   climbed from 0.21 to 0.32 V as the loss fell. 8 um mirrors and weak-
+   inversion input pairs hold 0.198 to 0.207 V at every corner (sustain
+   bench, schematic, CI run of 0705227). Switching the neutral pair's gate
+   from vdd to ctl at enable dumped its charge onto ctl and stopped the
+   kicked orbit, and a follower output used to preset ctl was pulled up by
+   the amplifier. The cross side is now switched between nbias and vss, the
+   neutral side between ctl and nbias, ctl carries 37 fF of its own, and it
+   is preset from nbias. The cell meets its window only without mismatch. In
+   30 mismatch samples at tt (schematic, local run on the circuit of 0705227)
+   26 settle outside 0.18 to 0.22 V at some loss, because the detector's
+   signal of order 10 mV is no larger than the offsets of its small devices,
+   and a scratch copy (schematic, local run) with every detector and
+   amplifier device at four times the area still left 16 of 30 outside. Not
+   repaired yet.
 
 Calibration logic
 -----------------
@@ -698,27 +699,26 @@ Conversion past its deadline under CI's load
    local runs).
 
 Time points set by separate full-swing edges
-   The quantizer chain, not the filter, places the conversion's time
-   points. Scratch decks at tt, made from the rate study's deck and run
-   over 16 clocks (clocks 4 to 16 counted), gave 86 accepted points and
-   482 Newton iterations a clock for the whole circuit, and 89 and 501 with
-   the filter replaced by sine sources and RC loads at Y and the DAC
-   outputs. Taking blocks out of that stub left 78 points and 422
-   iterations without the DACs, 70 and 353 without the latches, 62 and
-   275 without the comparators too, and 64 and 276 with the clock lsup
-   alone driving fixed loads. The lsup in a deck of its own takes the same
-   64 points. There, sharper outputs (output NMOS 4 to 6 um) raised it to
-   71 to 77 points and a stronger cross-coupled pair left it unchanged. In
-   the whole circuit the same resizes and wider comparator reset devices
-   stayed within 3% of the count, and an ideal smooth 40 ps clock at the
-   quantizers raised it to 104 points. On the lsup deck gear took 32%
-   more points and xmu 0.3 and 0.4 moved them by under 2%, and in the
-   whole circuit a 1 ns step limit moved them by under 1%. Each full-swing
-   edge that falls apart from the others costs 10 to 15 points, whatever
-   its slope, so the cut needs fewer separate full-swing events after each
-   clock edge, for example an lsup whose two sides switch together, and
-   not sharper or slower edges. That redesign of the chain is not made
-   yet.
+   The quantizer chain, not the filter, places the conversion's time points.
+   Scratch schematic decks at tt, made from the rate study's deck and run
+   over 16 clocks (clocks 4 to 16 counted), gave 86 accepted points and 482
+   Newton iterations a clock for the whole circuit, and 89 and 501 with the
+   filter replaced by sine sources and RC loads at Y and the DAC outputs.
+   Taking blocks out of that stub left 78 points and 422 iterations without
+   the DACs, 70 and 353 without the latches, 62 and 275 without the
+   comparators too, and 64 and 276 with the clock lsup alone driving fixed
+   loads. The lsup in a deck of its own takes the same 64 points. There,
+   sharper outputs (output NMOS 4 to 6 um) raised it to 71 to 77 points and a
+   stronger cross- coupled pair left it unchanged. In the whole circuit the
+   same resizes and wider comparator reset devices stayed within 3% of the
+   count, and an ideal smooth 40 ps clock at the quantizers raised it to 104
+   points. On the lsup deck gear took 32% more points and xmu 0.3 and 0.4
+   moved them by under 2%, and in the whole circuit a 1 ns step limit moved
+   them by under 1%. Each full-swing edge that falls apart from the others
+   costs 10 to 15 points, whatever its slope, so the cut needs fewer separate
+   full-swing events after each clock edge, for example an lsup whose two
+   sides switch together, and not sharper or slower edges. That redesign of
+   the chain is not made yet.
 
 Slow factoring at ss_cold
    node_cap ran past its 10 minutes at ss_cold, and the kick transient

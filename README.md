@@ -189,8 +189,9 @@ above the plan's 0.18 to 0.22 V, because the filter still holds the soft
 clamp. The regulated sustaining cell (`analog/sustain_reg.spice`) is built
 and meets its rows on its own resonant node pair: it holds 0.198 to 0.207 V
 for 1 to 6.7 uS of loss at every corner (`sustain` bench, schematic, CI run
-of 0705227), but only without mismatch: over 30 mismatch samples at
-tt it settles anywhere from 0.071 to 0.323 V (`own:sustain_mismatch`). Moving
+of 0705227), but only without mismatch: over signoff's 30 mismatch samples
+at tt it settles anywhere from 0.071 to 0.323 V (`sustain` bench, schematic,
+local run on the circuit of 0705227, `own:sustain_mismatch`). Moving
 it into the filter is not built yet (`sustain_regulation` in
 `signoff/pending`).
 
@@ -460,7 +461,8 @@ uses, runs `make test`, then `signoff run` on every configuration in
 its length. In a fresh clone of 0705227 with an empty HOME on this project's
 8-core machine, CI took 3067 s of wall time, and ended `SIGNOFF OPEN` for
 `signoff/durqan.toml` and `SIGNOFF PASS` for `signoff/gc_core.toml`. Each
-conversion took 2259 to 2441 CPU-s on KLU. The same run on the circuit of
+conversion took 2259 to 2441 CPU-s on KLU, and the same CI on 32440db, which
+changed only documents, took 2951 s. The same run on the circuit of
 5ebafcf, on a busier machine, took 6005 s, with 4163 to 4618 CPU-s a
 conversion. The CI run of 1a0309d, the same
 circuit, did not finish within CI's 7200 s on the machine that lands changes:
